@@ -1,0 +1,30 @@
+import klayout.db as db
+
+from .pin import Pin
+from .stack import Stack, stack_length
+from .tap import Tap
+
+LIBRARY_NAME = "brick7_pcells"
+
+_library = None
+
+
+class PCellLibrary(db.Library):
+    def __init__(self, rules):
+        self.description = "brick7 transistor stacks, taps and pins"
+        self.layout().dbu = rules.dbu
+        self.layout().add_meta_info(db.LayoutMetaInfo("rules", rules.path))
+        self.layout().register_pcell("stack", Stack(rules))
+        self.layout().register_pcell("tap", Tap(rules))
+        self.layout().register_pcell("pin", Pin(rules))
+        self.register(LIBRARY_NAME)
+
+
+def library(rules):
+    global _library
+    if _library is None:
+        _library = PCellLibrary(rules)
+    return _library
+
+
+__all__ = ["LIBRARY_NAME", "PCellLibrary", "Pin", "Stack", "Tap", "library", "stack_length"]

@@ -1,0 +1,218 @@
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class RuleError(Exception):
+    pass
+
+
+LENGTH = "length"
+NUMBER = "number"
+TEXT = "text"
+LAYER = "layer"
+LENGTHS = "lengths"
+TEXTS = "texts"
+BANDS = "bands"
+COUNT = "count"
+
+KEEPOUT_LAYERS = ("diff", "tap", "poly", "licon", "npc", "li1", "mcon", "met1")
+END_KEEPOUT_LAYERS = ("diff", "tap", "poly", "licon", "npc")
+LAYER_NAMES = (
+    "nwell", "nwell_pin", "nwell_label", "pwell_pin", "pwell_label", "diff", "tap",
+    "poly", "licon", "npc", "nsdm", "psdm", "li1", "li1_pin", "li1_label", "mcon",
+    "met1", "met1_pin", "met1_label", "boundary",
+)
+
+SCHEMA = {
+    "process.kit": TEXT,
+    "process.grid": NUMBER,
+    "process.dbu": NUMBER,
+    **{f"layers.{name}": LAYER for name in LAYER_NAMES},
+    "site.name": TEXT,
+    "site.width": LENGTH,
+    "site.height": LENGTH,
+    "site.symmetry": TEXT,
+    "site.class": TEXT,
+    "rails.met1_width": LENGTH,
+    "rails.li1_width": LENGTH,
+    "rails.mcon_pitch": LENGTH,
+    "rails.mcon_offset": LENGTH,
+    "tracks.horizontal_layer": TEXT,
+    "tracks.horizontal_pitch": LENGTH,
+    "tracks.horizontal_offset": LENGTH,
+    "tracks.horizontal_free": LENGTHS,
+    "tracks.vertical_layers": TEXTS,
+    "tracks.vertical_pitch": LENGTH,
+    "tracks.vertical_offset": LENGTH,
+    "access.cut": LENGTH,
+    "access.landing_width": LENGTH,
+    "access.landing_length": LENGTH,
+    "access.min_points": COUNT,
+    "nwell.bottom": LENGTH,
+    "nwell.top_overhang": LENGTH,
+    "nwell.side_overhang": LENGTH,
+    "diffusion.n_bottom": LENGTH,
+    "diffusion.n_top": LENGTH,
+    "diffusion.p_bottom": LENGTH,
+    "diffusion.p_top": LENGTH,
+    **{f"keepout.side.{name}": LENGTH for name in KEEPOUT_LAYERS},
+    **{f"keepout.end.{name}": LENGTH for name in END_KEEPOUT_LAYERS},
+    "implants.end_overhang": LENGTH,
+    "tap.cell": TEXT,
+    "tap.max_distance": LENGTH,
+    "tap.n_bottom": LENGTH,
+    "tap.n_top": LENGTH,
+    "tap.p_bottom": LENGTH,
+    "tap.p_top": LENGTH,
+    "profile.core.nsdm": BANDS,
+    "profile.core.psdm": BANDS,
+    "profile.tap.nsdm": BANDS,
+    "profile.tap.psdm": BANDS,
+}
+
+
+def _lookup(data, key):
+    node = data
+    for part in key.split("."):
+        if not isinstance(node, dict) or part not in node:
+            raise RuleError(f"missing key '{key}'")
+        node = node[part]
+    return node
+
+
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def _on_grid(value, grid):
+    steps = value / grid
+    return math.isclose(steps, round(steps), abs_tol=1e-6)
+
+
+def _check(key, kind, value, grid):
+    def fail(what):
+        raise RuleError(f"key '{key}': {what}, got {value!r}")
+
+    if kind == TEXT:
+        if not isinstance(value, str) or not value:
+            fail("expected a non-empty string")
+    elif kind == TEXTS:
+        if not isinstance(value, list) or not value or not all(isinstance(v, str) for v in value):
+            fail("expected a list of strings")
+    elif kind == NUMBER:
+        if not _is_number(value) or value <= 0:
+            fail("expected a positive number")
+    elif kind == COUNT:
+        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+            fail("expected a whole number of at least 1")
+    elif kind == LAYER:
+        if (not isinstance(value, list) or len(value) != 2
+                or not all(isinstance(v, int) and not isinstance(v, bool) and 0 <= v < 65536 for v in value)):
+            fail("expected [layer, datatype]")
+    elif kind == LENGTH:
+        if not _is_number(value) or value < 0:
+            fail("expected a length in um")
+        if not _on_grid(value, grid):
+            fail(f"off the manufacturing grid of {grid} um")
+    elif kind == LENGTHS:
+        if not isinstance(value, list) or not value:
+            fail("expected a list of lengths")
+        for item in value:
+            if not _is_number(item) or not _on_grid(item, grid):
+                fail(f"expected lengths on the manufacturing grid of {grid} um")
+    elif kind == BANDS:
+        if not isinstance(value, list) or not value:
+            fail("expected a list of [bottom, top] bands")
+        for band in value:
+            if (not isinstance(band, list) or len(band) != 2 or not all(_is_number(v) for v in band)
+                    or band[0] >= band[1]):
+                fail("expected bands [bottom, top] with bottom below top")
+            if not all(_on_grid(v, grid) for v in band):
+                fail(f"band off the manufacturing grid of {grid} um")
+
+
+def _check_template(rules):
+    height = rules.height
+    if not _on_grid(rules.site_width, rules.grid):
+        raise RuleError("key 'site.width': off the manufacturing grid")
+    if rules.get("diffusion.n_top") <= rules.get("diffusion.n_bottom"):
+        raise RuleError("key 'diffusion.n_top': must lie above diffusion.n_bottom")
+    if rules.get("diffusion.p_top") <= rules.get("diffusion.p_bottom"):
+        raise RuleError("key 'diffusion.p_top': must lie above diffusion.p_bottom")
+    if rules.get("diffusion.p_top") > height:
+        raise RuleError("key 'diffusion.p_top': above the row height")
+    if not 0 < rules.get("nwell.bottom") < height:
+        raise RuleError("key 'nwell.bottom': must lie inside the row")
+    for free in rules.get("tracks.horizontal_free"):
+        steps = (free - rules.get("tracks.horizontal_offset")) / rules.get("tracks.horizontal_pitch")
+        if not math.isclose(steps, round(steps), abs_tol=1e-6) or not 0 < free < height:
+            raise RuleError(f"key 'tracks.horizontal_free': {free} is not a track inside the row")
+    for cls in ("core", "tap"):
+        for layer in ("nsdm", "psdm"):
+            reach = rules.get("implants.end_overhang")
+            for bottom, top in rules.get(f"profile.{cls}.{layer}"):
+                if bottom < -reach - 1e-9 or top > height + reach + 1e-9:
+                    raise RuleError(f"key 'profile.{cls}.{layer}': band [{bottom}, {top}] leaves the row")
+
+
+@dataclass
+class Rules:
+    data: dict
+    path: str
+
+    def get(self, key):
+        return _lookup(self.data, key)
+
+    @property
+    def grid(self):
+        return self.get("process.grid")
+
+    @property
+    def dbu(self):
+        return self.get("process.dbu")
+
+    @property
+    def height(self):
+        return self.get("site.height")
+
+    @property
+    def site_width(self):
+        return self.get("site.width")
+
+    def layer(self, name):
+        return tuple(self.get(f"layers.{name}"))
+
+    def keepout(self, name, where="side"):
+        return self.get(f"keepout.{where}.{name}")
+
+    def to_dbu(self, value):
+        return int(round(value / self.dbu))
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RuleError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise RuleError(f"{path}: not valid TOML ({error})") from None
+    return validate(data, str(path))
+
+
+def validate(data, path="<rules>"):
+    grid = _lookup(data, "process.grid")
+    if not _is_number(grid) or grid <= 0:
+        raise RuleError(f"{path}: key 'process.grid': expected a positive number, got {grid!r}")
+    try:
+        for key, kind in SCHEMA.items():
+            _check(key, kind, _lookup(data, key), grid)
+        rules = Rules(data, path)
+        _check_template(rules)
+    except RuleError as error:
+        raise RuleError(f"{path}: {error}") from None
+    return rules

@@ -1,0 +1,105 @@
+from pathlib import Path
+
+import klayout.db as db
+
+from . import pcells
+from .rules import load
+
+ROOT = Path(__file__).resolve().parents[2]
+DEFAULT_RULES = ROOT / "rules" / "brick7.toml"
+
+POWER_PINS = ("VPWR", "VGND", "VPB", "VNB")
+
+
+class CellLayout:
+    """One brick7 cell on the template: boundary, rails, wells and implants, plus what the generator adds."""
+
+    def __init__(self, name, sites, cls="core", rules=None, pins=None):
+        self.rules = rules or load(DEFAULT_RULES)
+        self.name = name
+        self.sites = sites
+        self.cls = cls
+        self.pins = dict(pins or {})
+        self.layout = db.Layout()
+        self.layout.dbu = self.rules.dbu
+        self.cell = self.layout.create_cell(name)
+        self.library = pcells.library(self.rules)
+        self.width = round(sites * self.rules.site_width, 6)
+        self.height = self.rules.height
+        self._draw_frame()
+
+    def to_dbu(self, value):
+        return self.rules.to_dbu(value)
+
+    def index(self, layer):
+        return self.layout.layer(*self.rules.layer(layer))
+
+    def box(self, layer, left, bottom, right, top):
+        self.cell.shapes(self.index(layer)).insert(db.Box(
+            self.to_dbu(left), self.to_dbu(bottom), self.to_dbu(right), self.to_dbu(top)))
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.index(layer)).insert(db.Text(text, db.Trans(self.to_dbu(x), self.to_dbu(y))))
+
+    def place(self, pcell, x, y, **params):
+        variant = self.layout.create_cell(pcell, pcells.LIBRARY_NAME, params)
+        if variant is None:
+            raise ValueError(f"no PCell '{pcell}' in {pcells.LIBRARY_NAME}")
+        self.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(self.to_dbu(x), self.to_dbu(y))))
+        return variant
+
+    def pin(self, name, layer, left, bottom, right, top):
+        self.place("pin", left, bottom, name=name, layer=layer, w=round(right - left, 6), h=round(top - bottom, 6))
+
+    def _draw_frame(self):
+        rules = self.rules
+        width, height = self.width, self.height
+        self.box("boundary", 0, 0, width, height)
+
+        half = rules.get("rails.met1_width") / 2
+        li_half = rules.get("rails.li1_width") / 2
+        cut = rules.get("access.cut")
+        pitch = rules.get("rails.mcon_pitch")
+        offset = rules.get("rails.mcon_offset")
+        for name, y in (("VGND", 0.0), ("VPWR", height)):
+            self.box("met1", 0, y - half, width, y + half)
+            self.box("met1_pin", 0, y - half, width, y + half)
+            self.label("met1_label", name, offset, y)
+            self.box("li1", 0, y - li_half, width, y + li_half)
+            x = offset
+            while x < width:
+                self.box("mcon", x - cut / 2, y - cut / 2, x + cut / 2, y + cut / 2)
+                x = round(x + pitch, 6)
+
+        overhang = rules.get("nwell.side_overhang")
+        top = height + rules.get("nwell.top_overhang")
+        self.box("nwell", -overhang, rules.get("nwell.bottom"), width + overhang, top)
+        self.box("nwell_pin", 0, rules.get("nwell.bottom"), width, height)
+        self.label("nwell_label", "VPB", offset, height)
+        self.box("pwell_pin", 0, 0, width, rules.get("nwell.bottom"))
+        self.label("pwell_label", "VNB", offset, 0.0)
+
+        for implant in ("nsdm", "psdm"):
+            for bottom, band_top in rules.get(f"profile.{self.cls}.{implant}"):
+                self.box(implant, 0, bottom, width, band_top)
+
+    def finish(self):
+        self.cell.flatten(True)
+        for layer in self.layout.layer_indexes():
+            region = db.Region(self.cell.shapes(layer))
+            if region.is_empty():
+                continue
+            texts = [shape.text for shape in self.cell.shapes(layer).each() if shape.is_text()]
+            self.cell.shapes(layer).clear()
+            self.cell.shapes(layer).insert(region.merged())
+            for text in texts:
+                self.cell.shapes(layer).insert(text)
+        return self
+
+    def write(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        self.layout.write(str(path), options)
+        return path
