@@ -135,20 +135,34 @@ def _check(key, kind, value, grid):
 
 def _check_template(rules):
     height = rules.height
-    if not _on_grid(rules.site_width, rules.grid):
-        raise RuleError("key 'site.width': off the manufacturing grid")
+    if not _on_grid(rules.grid, rules.dbu):
+        raise RuleError(f"key 'process.dbu': the grid of {rules.grid} um is not a whole number of {rules.dbu} um")
     if rules.get("diffusion.n_top") <= rules.get("diffusion.n_bottom"):
         raise RuleError("key 'diffusion.n_top': must lie above diffusion.n_bottom")
     if rules.get("diffusion.p_top") <= rules.get("diffusion.p_bottom"):
         raise RuleError("key 'diffusion.p_top': must lie above diffusion.p_bottom")
     if rules.get("diffusion.p_top") > height:
         raise RuleError("key 'diffusion.p_top': above the row height")
-    if not 0 < rules.get("nwell.bottom") < height:
+    nwell = rules.get("nwell.bottom")
+    if not 0 < nwell < height:
         raise RuleError("key 'nwell.bottom': must lie inside the row")
+    if rules.get("diffusion.n_top") > nwell:
+        raise RuleError("key 'diffusion.n_top': nfet diffusion reaches above key 'nwell.bottom'")
+    if rules.get("diffusion.p_bottom") < nwell:
+        raise RuleError("key 'diffusion.p_bottom': pfet diffusion starts below key 'nwell.bottom'")
+    for kind in ("n", "p"):
+        if rules.get(f"tap.{kind}_top") <= rules.get(f"tap.{kind}_bottom"):
+            raise RuleError(f"key 'tap.{kind}_top': must lie above tap.{kind}_bottom")
+
+    # a free track keeps half a pitch clear of the rail's met1
+    pitch = rules.get("tracks.horizontal_pitch")
+    clear = rules.get("rails.met1_width") / 2 + pitch / 2
     for free in rules.get("tracks.horizontal_free"):
-        steps = (free - rules.get("tracks.horizontal_offset")) / rules.get("tracks.horizontal_pitch")
-        if not math.isclose(steps, round(steps), abs_tol=1e-6) or not 0 < free < height:
-            raise RuleError(f"key 'tracks.horizontal_free': {free} is not a track inside the row")
+        steps = (free - rules.get("tracks.horizontal_offset")) / pitch
+        if not math.isclose(steps, round(steps), abs_tol=1e-6):
+            raise RuleError(f"key 'tracks.horizontal_free': {free} is not on the track pitch")
+        if not clear - 1e-9 <= free <= height - clear + 1e-9:
+            raise RuleError(f"key 'tracks.horizontal_free': {free} lies under a rail")
     for cls in ("core", "tap"):
         for layer in ("nsdm", "psdm"):
             reach = rules.get("implants.end_overhang")
@@ -205,10 +219,10 @@ def load(path):
 
 
 def validate(data, path="<rules>"):
-    grid = _lookup(data, "process.grid")
-    if not _is_number(grid) or grid <= 0:
-        raise RuleError(f"{path}: key 'process.grid': expected a positive number, got {grid!r}")
     try:
+        grid = _lookup(data, "process.grid")
+        if not _is_number(grid) or grid <= 0:
+            raise RuleError(f"key 'process.grid': expected a positive number, got {grid!r}")
         for key, kind in SCHEMA.items():
             _check(key, kind, _lookup(data, key), grid)
         rules = Rules(data, path)

@@ -3,6 +3,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import pcells
+from .pcells import stack_length
 from .rules import load
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -42,6 +43,11 @@ class CellLayout:
         self.cell.shapes(self.index(layer)).insert(db.Text(text, db.Trans(self.to_dbu(x), self.to_dbu(y))))
 
     def place(self, pcell, x, y, **params):
+        if pcell == "stack":
+            contacts = params.get("contacts", "")
+            if set(contacts) - {"0", "1"}:
+                raise ValueError(f"{self.name}: stack contacts '{contacts}' may hold only 0 and 1")
+            stack_length(params.get("gates", 1), params.get("l", 0.15), contacts)
         variant = self.layout.create_cell(pcell, pcells.LIBRARY_NAME, params)
         if variant is None:
             raise ValueError(f"no PCell '{pcell}' in {pcells.LIBRARY_NAME}")

@@ -1,0 +1,80 @@
+import klayout.db as db
+import pytest
+
+from bricklint import pcells
+from bricklint.pcells import stack_length
+
+
+@pytest.fixture(scope="module")
+def layout(rules):
+    pcells.library(rules)
+    layout = db.Layout()
+    layout.dbu = rules.dbu
+    return layout
+
+
+def nm(value):
+    return round(value * 1000)
+
+
+def draw(layout, rules, **params):
+    cell = layout.create_cell("stack", pcells.LIBRARY_NAME, params)
+    return {name: db.Region(cell.begin_shapes_rec(layout.layer(*rules.layer(name)))).merged()
+            for name in ("diff", "poly", "licon", "li1")}
+
+
+def columns(licon):
+    return sorted({polygon.bbox().left for polygon in licon.each()})
+
+
+def test_series_nfet(layout, rules):
+    shapes = draw(layout, rules, kind="n", w=0.42, l=0.15, gates=2, contacts="101")
+
+    # contacted end, gate, uncontacted poly space, gate, contacted end
+    length = 0.265 + 0.15 + 0.21 + 0.15 + 0.265
+    assert length == pytest.approx(1.04)
+    assert stack_length(2, 0.15, "101") == pytest.approx(length)
+    assert shapes["diff"].bbox() == db.Box(0, 0, nm(length), nm(0.42))
+
+    # end = licon enclosure 0.04 + licon 0.17 + licon to gate 0.055
+    ends = (shapes["diff"] - shapes["poly"]).interacting(shapes["licon"])
+    assert ends.count() == 2
+    assert all(polygon.area() == nm(0.265) * nm(0.42) for polygon in ends.each())
+
+    assert shapes["licon"].count() == 2
+    assert len(columns(shapes["licon"])) == 2
+    assert all(polygon.bbox().width() == nm(0.17) for polygon in shapes["licon"].each())
+
+    # gates of 0.15 with 0.13 endcaps above and below the 0.42 diffusion
+    gates = [polygon.bbox() for polygon in shapes["poly"].each()]
+    assert len(gates) == 2
+    for gate in gates:
+        assert gate.width() == nm(0.15)
+        assert (gate.bottom, gate.top) == (nm(-0.13), nm(0.42 + 0.13))
+
+
+def test_inv_1_pfet(layout, rules):
+    shapes = draw(layout, rules, kind="p", w=0.6, l=0.15, gates=2, contacts="111")
+
+    # the shared drain column is licon to gate 0.055 + licon 0.17 + 0.055
+    length = 0.265 + 0.15 + (0.055 + 0.17 + 0.055) + 0.15 + 0.265
+    assert length == pytest.approx(1.11)
+    assert shapes["diff"].bbox() == db.Box(0, 0, nm(length), nm(0.6))
+
+    # one licon a column, since a second needs 0.06 + 0.17 + 0.17 + 0.17 + 0.06 = 0.63 of width
+    assert shapes["licon"].count() == 3
+    assert len(columns(shapes["licon"])) == 3
+    assert shapes["li1"].count() == 3
+
+
+@pytest.mark.parametrize("contacts", ["10", "1011", ""])
+def test_contacts_of_wrong_length(layout, rules, contacts):
+    with pytest.raises(ValueError):
+        stack_length(2, 0.15, contacts)
+
+    # the PCell replaces a wrong string by one contacting every column
+    drawn = draw(layout, rules, kind="n", w=0.42, l=0.15, gates=2, contacts=contacts)
+    expected = draw(layout, rules, kind="n", w=0.42, l=0.15, gates=2, contacts="111")
+    for name in expected:
+        assert (drawn[name] ^ expected[name]).is_empty(), name
+    assert drawn["diff"].bbox().width() == nm(stack_length(2, 0.15, "111"))

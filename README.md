@@ -1,0 +1,28 @@
+# bricklint and brick7
+
+bricklint is a Python QA kit for standard-cell libraries, built on klayout.db. brick7 is the dense SKY130 library that proves it: a row of 2.38 um (seven met1 pitches of 0.34 um) on a site of 0.46 um, with cells drawn by the project's own generators from one rule file, `rules/brick7.toml`.
+
+## Commands
+
+Both commands do all set-up on a fresh machine (a virtual environment in `.venv/` with the Python packages the project imports):
+
+    make          # build the cells' GDS and LEF, extract them and run the sign-off
+    make test     # run the tests
+
+Other targets: `make gds`, `make lef`, `make extract` and `make signoff`. `make views` copies the built LEF into the committed `lef/` and is run by hand after a change to a cell, never by CI.
+
+## Tools the project needs
+
+The project uses the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, Netgen and KLayout, and the sign-off command `signoff`, which judges what the project has built. `signoff run signoff/brick7.toml` prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `src/bricklint/` | rule file reader, PCells, cell template, LEF writer, command line |
+| `rules/` | `brick7.toml`, the template |
+| `cells/NAME/` | the layout generator `layout.py` and the schematic `NAME.spice` of each cell |
+| `lef/` | committed LEF views, written by `make views` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the template and the design review |
+| `tests/` | pytest, with inputs in `tests/cases/` |
