@@ -4,7 +4,7 @@ from bricklint.template import CellLayout
 
 
 def build():
-    return CellLayout("brick7__fill_2", 2).finish()
+    return CellLayout("brick7__fill_2", 2, cls="fill").finish()
 
 
 if __name__ == "__main__":

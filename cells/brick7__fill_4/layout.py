@@ -4,7 +4,7 @@ from bricklint.template import CellLayout
 
 
 def build():
-    return CellLayout("brick7__fill_4", 4).finish()
+    return CellLayout("brick7__fill_4", 4, cls="fill").finish()
 
 
 if __name__ == "__main__":

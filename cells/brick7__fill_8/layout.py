@@ -4,7 +4,7 @@ from bricklint.template import CellLayout
 
 
 def build():
-    return CellLayout("brick7__fill_8", 8).finish()
+    return CellLayout("brick7__fill_8", 8, cls="fill").finish()
 
 
 if __name__ == "__main__":

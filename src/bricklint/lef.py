@@ -95,7 +95,7 @@ def write_macro(cell_layout):
     dbu = abstract.dbu
     name = cell_layout.name
     pins = abstract.pin_shapes()
-    cls = "CORE WELLTAP" if cell_layout.cls == "tap" else "CORE"
+    cls = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}.get(cell_layout.cls, "CORE")
     lines = [
         f"MACRO {name}",
         f"  CLASS {cls} ;",

@@ -20,6 +20,7 @@ class CellLayout:
         self.name = name
         self.sites = sites
         self.cls = cls
+        self.profile = "tap" if cls == "tap" else "core"
         self.pins = dict(pins or {})
         self.layout = db.Layout()
         self.layout.dbu = self.rules.dbu
@@ -86,7 +87,7 @@ class CellLayout:
         self.label("pwell_label", "VNB", offset, 0.0)
 
         for implant in ("nsdm", "psdm"):
-            for bottom, band_top in rules.get(f"profile.{self.cls}.{implant}"):
+            for bottom, band_top in rules.get(f"profile.{self.profile}.{implant}"):
                 self.box(implant, 0, bottom, width, band_top)
 
     def finish(self):

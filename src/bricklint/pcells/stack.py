@@ -54,6 +54,7 @@ class Stack(db.PCellDeclarationHelper):
         self.param("l", self.TypeDouble, "Length (um)", default=0.15)
         self.param("gates", self.TypeInt, "Gates in series or as fingers", default=1)
         self.param("contacts", self.TypeString, "1 where a column has licons, one flag a column", default="11")
+        self.param("li", self.TypeString, "1 where a contacted column gets its li1 strip; empty for every one", default="")
         self.param("endcap_bottom", self.TypeDouble, "Poly below the diffusion (um)", default=ENDCAP)
         self.param("endcap_top", self.TypeDouble, "Poly above the diffusion (um)", default=ENDCAP)
 
@@ -63,6 +64,8 @@ class Stack(db.PCellDeclarationHelper):
     def coerce_parameters_impl(self):
         if len(self.contacts) != self.gates + 1:
             self.contacts = "1" * (self.gates + 1)
+        if self.li and len(self.li) != self.gates + 1:
+            self.li = ""
 
     def produce_impl(self):
         layout = self.layout
@@ -90,11 +93,13 @@ class Stack(db.PCellDeclarationHelper):
                 span = column_pitch(contacted)
                 licon_left = x + LICON_GATE
             if contacted:
+                strap = not self.li or self.li[index] == "1"
                 for row in range(count):
                     bottom = offset + row * (LICON + LICON_SPACE)
                     box("licon", licon_left, bottom, licon_left + LICON, bottom + LICON)
                 top = offset + count * LICON + (count - 1) * LICON_SPACE
-                box("li1", licon_left, offset - LI_OVER_LICON, licon_left + LICON, top + LI_OVER_LICON)
+                if strap:
+                    box("li1", licon_left, offset - LI_OVER_LICON, licon_left + LICON, top + LI_OVER_LICON)
             x += span
             if index < self.gates:
                 box("poly", x, -self.endcap_bottom, x + self.l, self.w + self.endcap_top)

@@ -1,0 +1,194 @@
+Design review
+=============
+
+This table holds every finding against the brick7 template, its cells and its sign-off flow, with
+the fix and the check that covers it. Rows 1 to 10 come from the review of the plan ("Design
+review of the first plan"), rows 11 to 13 from the second review of the plan, and rows 14 to 16
+were found while the first six cells were drawn and signed off.
+
+A signoff check named in the last column passed in the run ``signoff run signoff/brick7.toml`` of
+2026-12-20 (signoff 1.6c), repeated on the same day after the fix of row 16. That run covered the six cells built so far (``brick7__inv_1``,
+``brick7__tap_1`` and ``brick7__fill_1``, ``_2``, ``_4``, ``_8``) and passed drc (the kit's KLayout
+deck and Magic's full rules, each cell placed between taps), lvs, pex, lef, original, abutment and
+rebuilt. Where the check does not exist yet, the column names the later work that adds it.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - nwell drawn flush with the side edges. A one-site tap then keeps at most 0.145 of nwell
+       around its n-tap against the 0.18 of diff/tap.10, and a pfet at the side keep-out fails
+       diff/tap.8 at the end of a row.
+     - high
+     - nwell runs 0.19 past both side edges in every cell and merges with its neighbours.
+     - signoff run of 2026-12-20, checks drc and abutment. Later bricklint's checks (wells, with a
+       case of nwell flush at an edge) and the routed block.
+   * - 2
+     - The build copied ``build/`` into the committed views, so ``[[rebuilt]]`` compared a file
+       with its own copy and could not fail, and the ``lef_pin_shift`` fault was undone by its own
+       rebuild.
+     - high
+     - Build steps write only into ``build/``. ``make views``, run by hand and never by CI,
+       copies the views. Everything downstream reads the committed views, and ``lef_pin_shift``
+       has no build step.
+     - signoff run of 2026-12-20, check rebuilt (the seven committed LEF files equal their
+       rebuilt copies). ``tests/test_lef.py`` compares the committed LEF of inv_1 with a fresh
+       one. The fault comes with bricklint's checks (lefgds).
+   * - 3
+     - A delay cell whose legs share one starving node reached a code 3 to code 0 ratio of only
+       1.8 (pre-layout, tt). A longer base leg loads the shared node, and scaled p copies of n
+       legs drift apart because the n/p drive ratio is 2.4 at 0.15 and 4.9 at 1 um.
+     - high
+     - Three inverting legs in parallel, each with its own input transistors. The base leg is a
+       weak inverter with its p and n lengths sized separately (pre-layout ratio 4.5 to 5,
+       mismatch within 8 % at tt and ss).
+     - the delay cell, with the ``dly2_1`` and ``dly2_2`` benches and their rows ``span`` and
+       ``step``
+   * - 4
+     - An inverter of nfet 0.42 and pfet 0.90 is 15 % unbalanced at tt. Balance needs a p/n ratio
+       of about 2.7, and the balancing ratio drifts by about 20 points of mismatch between tt and
+       ss, so no single size balances both.
+     - medium
+     - Cells are sized for equal rise and fall at tt within 5 %, and the mismatch at every corner
+       is bounded at 25 %. The single pfet finger of 1.09 planned here no longer fits (row 11),
+       so inv_1 has two fingers of 0.6 (ratio 2.9, pre-layout at tt).
+     - characterisation and the balance bench, rows ``inv_1_balance_tt`` and ``inv_1_balance``
+   * - 5
+     - A gate contact between the diffusions needs 0.19 to the nfet (licon.14), 0.17 of licon and
+       0.235 to the pfet (licon.9 with the psdm enclosure), 0.595 in all, where the plan allowed
+       0.55. The KLayout deck has no licon.9, and Magic's full rules have the 0.235.
+     - medium
+     - nfet diffusion up to 0.655, pfet diffusion from 1.25, nwell from 1.03 and the implant split
+       at 1.125, as worked in the template's device budget.
+     - signoff run of 2026-12-20, check drc (Magic's full rules) on all six cells. licon.9 to
+       psdm itself is not checked (row 16).
+   * - 6
+     - The tap cell must invert the implants around its taps, so its edges cannot show the core
+       profile. bricklint's wells check would fail a correct tap, or slivers of 0.02 would leave
+       0.04 between two abutted taps (nsdm.1, psdm.1).
+     - medium
+     - Each cell class has its own edge profile in the rule file (``profile.core``,
+       ``profile.tap``), and each edge is judged against its class.
+     - signoff run of 2026-12-20, check abutment. ``tests/test_rules.py`` rejects a rule file
+       without the tap profile. Later bricklint's checks (wells, with a case of a tap without its
+       band).
+   * - 7
+     - The survey of the kit always has findings, so bricklint exits 1 on it. CI would either
+       always fail or ignore the exit status, and then a crash or a missing kit file would pass.
+     - medium
+     - Exit 0 when all pass, 1 on findings and 2 when a check cannot run. CI accepts exit 1 on
+       the kit only when the fresh findings equal the committed report.
+     - the survey of sky130_fd_sc_hd, with a test of the survey target against a changed report
+       and a missing kit file
+   * - 8
+     - Hashing edge strips leaves about 700 distinct strips in the kit and 490,000 pairs at about
+       0.3 ms each, 2 to 4 minutes against a goal of one minute.
+     - medium
+     - Each edge is screened against the half-spacing keep-outs, and only intruding edges (about
+       20 of 846 in the kit) are paired with every edge and judged by vectorised distance
+       profiles.
+     - bricklint's checks (abutment) and the survey of sky130_fd_sc_hd, with a benchmark script
+       on the whole kit
+   * - 9
+     - Implants drawn past the top and bottom edges reach into the flipped row and cover its tap
+       diffusion with the wrong implant.
+     - medium
+     - Superseded by row 14. Together with the planned tap profile, the planned fix (implants
+       stop exactly at the top and bottom edges) let two taps placed diagonally touch corner to
+       corner. Every class now shows nsdm at VGND and psdm at
+       VPWR and carries both bands 0.19 past the edge, so the flipped row always meets an implant
+       of its own type and the failing case cannot occur.
+     - signoff run of 2026-12-20, checks drc and abutment. Later the routed block.
+   * - 10
+     - A bisection of I0 over 14 steps resolves the filtered width to 84 ps when the decay
+       constant is 70 ps.
+     - low
+     - The decay constant is at least 100 ps, and the search bisects the logarithm of I0.
+     - the C-element and SET filter study, with the ``setf_1`` and ``setf_2`` benches
+   * - 11
+     - With diffusion 0.135 from the top and bottom edges, a gate's poly endcap of 0.13 (poly.8)
+       ends 0.005 from the edge, so the gates of two rows that share a rail end 0.01 apart
+       against 0.21 (poly.2).
+     - high
+     - Diffusion keeps 0.235 from the top and bottom edges, half of poly.2 plus the endcap. One
+       pfet finger is then at most 0.895 and wider devices use more fingers.
+     - signoff run of 2026-12-20, checks drc and abutment, for the cells built so far.
+       ``tests/test_pcells.py`` holds the 0.13 endcaps of the stack. Later the routed block.
+   * - 12
+     - A gate contact near a side edge has its npc 0.1 around the licon (licon.15). With every
+       keep-out of the plan met, the npc shapes of two mirrored neighbours sit 0.11 apart against 0.27
+       (npc.2).
+     - medium
+     - An npc keep-out of 0.135 from every edge (``keepout.side.npc``, ``keepout.end.npc``). The
+       npc of inv_1 lies exactly on it at the left edge.
+     - signoff run of 2026-12-20, check abutment. Later bricklint's checks (abutment).
+   * - 13
+     - The plan has no comparison of brick7 cells with the kit's own cells in area, delay and
+       energy, so the gain of the dense template is never measured.
+     - medium
+     - A study of every brick7 cell beside its nearest sky130_fd_sc_hd equivalent at one slew,
+       load and corner set.
+     - not built. It stands in ``signoff/pending`` as ``plan:study:kit_comparison`` and comes
+       with the buffer and tie cells with the kit comparison.
+   * - 14
+     - With the planned tap profile (psdm at the bottom edge of the tap), two taps placed
+       diagonally across a shared rail touch corner to corner, which gives nsdm.1, nsdm.2, psdm.1
+       and psdm.2 errors. Found by signoff's abutment check.
+     - high
+     - Every class shows nsdm at VGND and psdm at VPWR. The tap keeps only 0.19 (nsdm) and 0.215
+       (psdm) of these bands inside the cell, narrower than the implant width of 0.38, so every class carries the bands
+       0.19 past the top and bottom edges (``implants.end_overhang``). Core cells cross too,
+       because a tap's band below a core neighbour's edge is otherwise a sliver 0.19 wide.
+     - signoff run of 2026-12-20, checks drc and abutment. ``tests/test_rules.py`` rejects
+       profile bands that reach further than ``implants.end_overhang``. Later bricklint's checks
+       (wells) and the routed block.
+   * - 15
+     - In the signoff run of 2026-12-20, check spec, the row ``inv_1_area`` reads 5.0336 um2
+       against at most 3.29, because signoff takes the area as the bounding box of every drawn
+       layer (1.76 x 2.86, the rails and the nwell overhang included). The cell boundary is 1.38 x 2.38 = 3.2844 um2, the value the
+       same run records for ``brick7__inv_1.area_um2`` under lvs.
+     - low
+     - No change to the cell. The row stands in ``signoff/pending`` with a reason that starts
+       with "tool:".
+     - ``tests/test_area.py`` checks that the SIZE of inv_1 in the committed LEF is within
+       3.29 um2, and that a macro one grid step wider would fail.
+   * - 16
+     - The first gate contact licon of inv_1 (y = 0.935 to 1.105) lay 0.02 below the psdm band
+       that starts at 1.125, against the 0.11 of licon.9. The kit's KLayout deck does not code
+       licon.9, and Magic checks only the 0.235 from a poly contact to p-diffusion, which the
+       pfet at 1.545 meets, so signoff's drc passed the cell. Found by a klayout.db separation
+       check of the built GDS.
+     - high
+     - The licon now lies from 0.845 to 1.015, 0.19 above the nfet diffusion (licon.14) and
+       0.11 below the implant split (licon.9). The nfet source is strapped with li1 past the
+       licon's sides, so pin A can reach down to its access point at y = 0.85. signoff cannot
+       check licon.9, so the row ``own:drc:licon.9`` in ``signoff/pending`` says so with a reason
+       that starts with "tool:".
+     - ``tests/test_implants.py``: a licon exactly 0.11 from psdm passes, one 0.105 away fails,
+       and every built cell keeps licon.9.
+
+Not covered yet
+---------------
+
+The run of 2026-12-20 covers layout, connectivity and abutment of six cells, not function or
+timing. The following are not covered by any check yet:
+
+- bricklint's checks (abutment, wells, access, grid, lefgds) and the three planted faults. Until
+  they exist, ``bricklint check`` exits 2.
+- characterisation, Liberty and Verilog views, and every bench. The run reports logic, liberty and
+  arcs as errors, and every spec row except ``inv_1_area`` fails for want of its bench.
+- the buffer, tie, delay and C-element cells, and the routed block (the run reports routed as an
+  error).
+- the survey of sky130_fd_sc_hd with its benchmark (rows 7 and 8), and the kit comparison
+  (row 13).
+
+Each of these stands in ``signoff/pending`` with its reason.
