@@ -79,8 +79,9 @@ Findings
      - Each cell class has its own edge profile in the rule file (``profile.core``,
        ``profile.tap``), and each edge is judged against its class.
      - signoff run of 2026-12-20, check abutment. ``tests/test_rules.py`` rejects a rule file
-       without the tap profile. Later bricklint's checks (wells, with a case of a tap without its
-       band).
+       without the tap profile. ``tests/test_check_wells.py``: ``test_tap_without_its_band``,
+       ``test_tap_drawn_with_core_profile`` and ``test_core_drawn_with_tap_profile``. The
+       planted fault ``well_gap_edge`` is caught by the wells check in signoff's faults check.
    * - 7
      - The survey of the kit always has findings, so bricklint exits 1 on it. CI would either
        always fail or ignore the exit status, and then a crash or a missing kit file would pass.
@@ -96,8 +97,10 @@ Findings
      - Each edge is screened against the half-spacing keep-outs, and only intruding edges (about
        20 of 846 in the kit) are paired with every edge and judged by vectorised distance
        profiles.
-     - bricklint's checks (abutment) and the survey of sky130_fd_sc_hd, with a benchmark script
-       on the whole kit
+     - ``tests/test_check_abutment.py``: ``test_screening_drops_no_failing_placement`` compares
+       the screened result with a klayout.db space check of every placement on generated
+       libraries, and ``test_stats_count_placements`` counts the placements. The time on the
+       whole kit comes with the survey of sky130_fd_sc_hd and its benchmark script.
    * - 9
      - Implants drawn past the top and bottom edges reach into the flipped row and cover its tap
        diffusion with the wrong implant.

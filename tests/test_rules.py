@@ -56,7 +56,7 @@ def test_committed_rules_load(rules):
     "nwell.bottom",
     "diffusion.n_top",
     "keepout.side.met1",
-    "keepout.end.npc",
+    "keepout.end.poly",
     "implants.end_overhang",
     "tap.cell",
     "profile.tap.psdm",
@@ -188,3 +188,20 @@ def test_missing_file(tmp_path):
     with pytest.raises(RuleError, match="cannot read") as error:
         load(path)
     assert str(path) in str(error.value)
+
+
+def test_npc_keepout_is_optional(committed):
+    data = copy.deepcopy(committed)
+    del data["keepout"]["side"]["npc"]
+    del data["keepout"]["end"]["npc"]
+    validate(data, "case.toml")
+
+
+def test_brick7_keeps_npc_clear_of_its_edges(committed):
+    assert committed["keepout"]["side"]["npc"] == committed["keepout"]["end"]["npc"] == 0.135
+
+
+def test_unknown_keepout_layer(committed):
+    data = copy.deepcopy(committed)
+    data["keepout"]["side"]["met2"] = 0.07
+    assert "'keepout.side'" in rejection(data, "keepout.side.met2", 0.07)

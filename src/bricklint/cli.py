@@ -1,19 +1,71 @@
 import argparse
 import sys
+import time
 
-from . import generate
+from . import checks, generate, report
+from .model import Result
+from .readers import read_library
+from .rules import RuleError, load
+
+
+def run_checks(library, cells, names):
+    """Verdicts {cell: {check: Result}}; each check's own figures and CPU time go to standard error."""
+    verdicts = {cell: {} for cell in cells}
+    for name in names:
+        start = time.process_time()
+        if library.errors:
+            results = {cell: Result.failed_to_run("; ".join(library.errors)) for cell in cells}
+        else:
+            results = checks.run(name, library, cells)
+        seconds = time.process_time() - start
+        for cell in cells:
+            verdicts[cell][name] = results[cell]
+        stats = getattr(checks.module(name).run, "last_stats", None) or {}
+        figures = ", ".join(f"{key.replace('_', ' ')} {value}" for key, value in stats.items())
+        print(f"bricklint: {name}: {figures + ', ' if figures else ''}{seconds:.2f} s", file=sys.stderr)
+    return verdicts
+
+
+def check(argv):
+    parser = argparse.ArgumentParser(prog="bricklint check", description="check a library against its rule file")
+    parser.add_argument("--rules", required=True)
+    parser.add_argument("--gds", required=True, nargs="+")
+    parser.add_argument("--lef", required=True, nargs="+")
+    parser.add_argument("--cells", nargs="+")
+    parser.add_argument("--checks", nargs="+", choices=checks.NAMES, default=list(checks.NAMES))
+    parser.add_argument("--json")
+    parser.add_argument("--markers")
+    args = parser.parse_args(argv)
+
+    try:
+        rules = load(args.rules)
+    except RuleError as error:
+        print(f"bricklint: {error}", file=sys.stderr)
+        return 2
+    library = read_library(rules, args.gds, args.lef, args.cells)
+    cells = list(library.cells)
+    if not cells:
+        for error in library.errors:
+            print(f"bricklint: {error}", file=sys.stderr)
+        print("bricklint: no cell to check", file=sys.stderr)
+        return 2
+
+    verdicts = run_checks(library, cells, args.checks)
+    sys.stdout.write(report.table(verdicts, args.checks))
+    if args.json:
+        report.write_json(args.json, verdicts, args.checks)
+    if args.markers:
+        report.write_markers(args.markers, verdicts, args.checks)
+    return report.exit_code(verdicts)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="bricklint", description="QA kit for standard-cell libraries")
-    commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("generate", help="write brick7 cells' GDS and LEF from their generators", add_help=False)
-    commands.add_parser("check", help="check a library against its rule file", add_help=False)
-    args, rest = parser.parse_known_args(argv)
-    if args.command == "generate":
-        return generate.main(rest)
-    print("bricklint check: the checks are not built yet", file=sys.stderr)
-    return 2
+    argv = sys.argv[1:] if argv is None else argv
+    commands = {"check": check, "generate": generate.main}
+    if not argv or argv[0] not in commands:
+        print("usage: bricklint {check,generate} ...", file=sys.stderr)
+        return 2
+    return commands[argv[0]](argv[1:])
 
 
 if __name__ == "__main__":

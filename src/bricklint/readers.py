@@ -185,18 +185,20 @@ def read_lef(rules, paths):
 
 
 def read_library(rules, gds_paths, lef_paths, names=None):
+    """Cells named, or else every LEF macro and every top cell of the GDS, each with its macro."""
     library = Library(rules, dbu=rules.dbu)
     gds_cells, macros = {}, {}
-    try:
-        gds_cells = read_gds(rules, gds_paths, names)
-    except ReadError as error:
-        library.errors.append(str(error))
     try:
         macros = read_lef(rules, lef_paths)
     except ReadError as error:
         library.errors.append(str(error))
-    wanted = names or sorted(set(gds_cells) | set(macros))
-    for name in wanted:
+    try:
+        # a macro may also be placed inside another one, so it is not always a top cell
+        wanted = names or sorted(set(macros) | set(top_cells(gds_paths)))
+        gds_cells = read_gds(rules, gds_paths, wanted)
+    except ReadError as error:
+        library.errors.append(str(error))
+    for name in names or sorted(set(gds_cells) | set(macros)):
         cell = gds_cells.get(name) or Cell(name)
         cell.macro = macros.get(name)
         if name not in gds_cells:
@@ -205,3 +207,11 @@ def read_library(rules, gds_paths, lef_paths, names=None):
             cell.errors.append(f"{name} is in no LEF file given")
         library.cells[name] = cell
     return library
+
+
+def top_cells(paths):
+    names = []
+    for path in paths:
+        layout = _read_layout(path)
+        names += [cell.name for cell in layout.top_cells()]
+    return names

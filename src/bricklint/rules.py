@@ -57,8 +57,8 @@ SCHEMA = {
     "diffusion.n_top": LENGTH,
     "diffusion.p_bottom": LENGTH,
     "diffusion.p_top": LENGTH,
-    **{f"keepout.side.{name}": LENGTH for name in KEEPOUT_LAYERS},
-    **{f"keepout.end.{name}": LENGTH for name in END_KEEPOUT_LAYERS},
+    **{f"keepout.side.{name}": LENGTH for name in KEEPOUT_LAYERS if name != "npc"},
+    **{f"keepout.end.{name}": LENGTH for name in END_KEEPOUT_LAYERS if name != "npc"},
     "implants.end_overhang": LENGTH,
     "tap.cell": TEXT,
     "tap.max_distance": LENGTH,
@@ -89,6 +89,11 @@ def _is_number(value):
 def _on_grid(value, grid):
     steps = value / grid
     return math.isclose(steps, round(steps), abs_tol=1e-6)
+
+
+# a library whose npc runs as a band to its side edges merges it with every neighbour, so its
+# rule file has no npc keep-out
+OPTIONAL = {"keepout.side.npc": LENGTH, "keepout.end.npc": LENGTH}
 
 
 def _check(key, kind, value, grid):
@@ -225,6 +230,16 @@ def validate(data, path="<rules>"):
             raise RuleError(f"key 'process.grid': expected a positive number, got {grid!r}")
         for key, kind in SCHEMA.items():
             _check(key, kind, _lookup(data, key), grid)
+        for key, kind in OPTIONAL.items():
+            try:
+                value = _lookup(data, key)
+            except RuleError:
+                continue
+            _check(key, kind, value, grid)
+        for where, known in (("side", KEEPOUT_LAYERS), ("end", END_KEEPOUT_LAYERS)):
+            unknown = set(_lookup(data, f"keepout.{where}")) - set(known)
+            if unknown:
+                raise RuleError(f"key 'keepout.{where}': no keep-out is known for {', '.join(sorted(unknown))}")
         rules = Rules(data, path)
         _check_template(rules)
     except RuleError as error:

@@ -1,0 +1,143 @@
+bricklint
+=========
+
+bricklint holds a standard-cell library to the template of one rule file. It reads the cells'
+GDS with klayout.db, the LEF geometry with klayout.db's own LEF reader, and the LEF header fields
+that reader does not expose (CLASS, SITE, SYMMETRY, SIZE, ORIGIN, pin USE and DIRECTION) with a
+small reader of its own. It then runs five checks and gives one verdict for each cell and check.
+
+Verdicts
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Verdict
+     - Meaning
+   * - PASS
+     - The check ran and found nothing.
+   * - FAIL
+     - The check ran and found a fault in the cell. Each finding names the rule, the layer, the
+       place in um and, where there is one, the measured value.
+   * - ERROR
+     - The check could not run: a missing or garbled file (the message names the file and, for a
+       text file, the line), a cell without its GDS or LEF, a layer the check needs and the cell
+       lacks, or a crash of the check. An ERROR is never counted as a pass.
+
+Command line
+------------
+
+::
+
+    bricklint check --rules RULES --gds GDS [GDS ...] --lef LEF [LEF ...]
+                    [--cells CELL ...] [--checks CHECK ...] [--json FILE] [--markers FILE.lyrdb]
+
+The command prints a table with a row for each cell and a column for each check, then every
+finding and error, then a summary line. It exits with 0 when every verdict is PASS, 1 when there
+is a FAIL and no ERROR, and 2 on any ERROR. A rule file that cannot be read, or inputs that give
+no cell at all, also exit with 2. The cells are those named by ``--cells``, or else every cell
+of the GDS and LEF files. Each check prints its CPU time and its own figures on standard error,
+so the table on standard output holds no times and can be compared between runs.
+
+``--json`` writes the verdicts and findings as JSON. ``--markers`` writes a KLayout marker
+database, with a category for each check and an item for each finding or error in the cell it
+names, which opens in KLayout's marker browser over the cell's GDS.
+
+``make lint`` runs the command on the built GDS and the committed LEF of brick7 and writes
+``reports/brick7.txt``, ``build/lint/brick7.json`` and ``build/lint/brick7.lyrdb``. CI runs it
+and fails on exit 1 or 2.
+
+Checks
+------
+
+Every check reads its numbers from the rule file. Cells are placed in the row's frame, with the
+origin at the lower left corner of the cell's LEF SIZE.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 28 16
+
+   * - Check
+     - What passes
+     - Rules reported
+     - ERROR when
+   * - ``abutment``
+     - Every ordered pair of row cells, each unflipped or mirrored about its vertical axis (four
+       placements a pair), has no two shapes of one layer of ``[keepout.side]`` closer across
+       the seam than twice that layer's keep-out, outside the rail bands of li1, mcon and met1.
+       Each met1 and li1 rail reaches both side edges at its width. The top and bottom edges
+       are held to ``[keepout.end]`` against every cell mirrored about the shared rail, at every
+       site offset and in both x flips.
+     - ``abutment.side.LAYER``, ``abutment.end.LAYER``, ``abutment.rail.met1``,
+       ``abutment.rail.li1``, one finding for each cell and rule with the worst spacing as
+       value, naming the other cell and the placement
+     - no LEF, no GDS, no SIZE, no met1 or li1
+   * - ``wells``
+     - Each side edge shows the edge profile of its class (``tap`` for CLASS CORE WELLTAP,
+       else ``core``): nwell from ``nwell.bottom`` to the height plus ``nwell.top_overhang``,
+       exactly ``nwell.side_overhang`` past the edge; each nsdm and psdm band ending exactly
+       at the edge and held for ``implants.end_overhang`` into the cell; met1 and li1 only as
+       rails at the edge.
+     - ``wells.nwell overhang``, ``wells.nsdm edge``, ``wells.psdm edge``, ``wells.LAYER in
+       BAND band``, ``wells.LAYER outside band``, ``wells.met1 rail edge``, ``wells.li1 rail
+       edge``
+     - no LEF or GDS, a missing nwell, implant or rail layer, a cell that is not CLASS CORE
+   * - ``access``
+     - Each signal pin has ``access.min_points`` access points in every placement that its
+       SYMMETRY allows (N, FN, FS, S): an mcon of ``access.cut`` centred on a crossing of a
+       vertical track and a free horizontal track, inside the pin, clear of other li1, with a
+       met1 landing of ``access.landing_width`` by ``access.landing_length`` clear of all other
+       met1, rails included.
+     - ``access.min_points``, with the count of points found as value
+     - no LEF or GDS, no SIZE, no met1 drawing
+   * - ``grid``
+     - Every vertex of the GDS and of the LEF lies on ``process.grid``. A row cell is a whole
+       number of sites wide and ``site.height`` tall, with ORIGIN 0 0 and SITE ``site.name``.
+       Each signal pin is crossed by a vertical track and by a free horizontal track.
+     - ``grid.vertex``, ``grid.width``, ``grid.height``, ``grid.origin``, ``grid.site``,
+       ``grid.pin vertical track``, ``grid.pin horizontal track``
+     - no LEF or GDS
+   * - ``lefgds``
+     - SIZE equals the GDS boundary (a cell without one is a FAIL finding). Each LEF pin shape
+       on li1 or met1 is covered by the GDS pin of that name (a pin-purpose shape under its
+       label), each GDS pin is in the LEF on its layer, and every li1 and met1 drawing shape
+       lies under an OBS or a LEF pin.
+     - ``lefgds.size``, ``lefgds.pin`` (also a label on no pin shape), ``lefgds.obs``
+     - no LEF or GDS
+
+The abutment check does not scale with the square of the cell count. An edge whose shapes all
+keep the keep-out from the seam is clean against any other such edge, so it is never placed.
+Only an intruding edge is placed against every edge, in every flip. Edges with identical strips
+are grouped and judged once. A pair is judged first from per-layer distance profiles of the two
+strips on the manufacturing grid, computed with NumPy, and every pair that the profiles flag is
+measured with klayout.db's space check before it is reported. The check prints the cells, the
+ordered placements, the edges, the intruding edges and the pairs judged after screening.
+
+Planted faults
+--------------
+
+Three faults under ``tests/faults/`` are patches that signoff's ``faults`` check applies to a
+copy of the project. Each starts with lines saying that it is a deliberate test bug, and each is
+caught by ``make lint`` on the copy, while the same command passes on a clean copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 16 16
+
+   * - Fault
+     - Patch
+     - Build
+     - Caught by
+   * - ``pin_off_track``
+     - the generator of inv_1 moves pin A 0.01 um along x, off the track at x = 0.23
+     - ``make gds views``
+     - access: FAIL
+   * - ``well_gap_edge``
+     - the generator of inv_1 pulls nwell back 0.2 um from the right edge
+     - ``make gds``
+     - wells: FAIL
+   * - ``lef_pin_shift``
+     - the committed LEF of inv_1 has pin A shifted 0.1 um along x
+     - none, because a rebuild must not mend the planted view
+     - lefgds: FAIL

@@ -1,0 +1,85 @@
+import json
+from pathlib import Path
+
+import klayout.db as db
+import klayout.rdb as rdb
+
+from .model import ERROR, FAIL, PASS
+
+
+def exit_code(verdicts):
+    statuses = {result.status for results in verdicts.values() for result in results.values()}
+    if ERROR in statuses:
+        return 2
+    if FAIL in statuses:
+        return 1
+    return 0
+
+
+def table(verdicts, checks):
+    """Verdict table, findings, errors and the summary line, as text with no times in it."""
+    cells = list(verdicts)
+    width = max([len("cell")] + [len(cell) for cell in cells])
+    columns = [max(len(check), 5) for check in checks]
+    lines = ["  ".join(["cell".ljust(width)] + [check.ljust(size) for check, size in zip(checks, columns)]).rstrip()]
+    for cell in cells:
+        row = [cell.ljust(width)] + [verdicts[cell][check].status.ljust(size) for check, size in zip(checks, columns)]
+        lines.append("  ".join(row).rstrip())
+
+    details = []
+    for cell in cells:
+        for check in checks:
+            result = verdicts[cell][check]
+            if result.status == ERROR:
+                details.append(f"{cell} {check} ERROR: {result.error}")
+            for item in result.findings:
+                details.append(f"{cell} {check} FAIL: {item.text()}")
+    if details:
+        lines += [""] + details
+
+    counts = {status: sum(verdicts[cell][check].status == status for cell in cells for check in checks)
+              for status in (PASS, FAIL, ERROR)}
+    lines += ["", f"{len(cells)} cells, {len(checks)} checks: {counts[PASS]} PASS, {counts[FAIL]} FAIL, "
+                  f"{counts[ERROR]} ERROR"]
+    return "\n".join(lines) + "\n"
+
+
+def write_json(path, verdicts, checks):
+    data = {
+        "checks": list(checks),
+        "cells": {
+            cell: {
+                check: {
+                    "status": result.status,
+                    "error": result.error,
+                    "findings": [{"rule": item.rule, "layer": item.layer, "x": item.x, "y": item.y,
+                                  "message": item.message, "value": item.value} for item in result.findings],
+                }
+                for check, result in results.items()
+            }
+            for cell, results in verdicts.items()
+        },
+        "exit": exit_code(verdicts),
+    }
+    Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+
+def write_markers(path, verdicts, checks):
+    """A KLayout marker database: one category a check, one item a finding or error, in the cell it names."""
+    database = rdb.ReportDatabase("bricklint")
+    database.description = "bricklint check"
+    categories = {check: database.create_category(check) for check in checks}
+    for cell_name, results in verdicts.items():
+        cell = database.create_cell(cell_name)
+        for check, result in results.items():
+            if result.status == ERROR:
+                item = database.create_item(cell.rdb_id(), categories[check].rdb_id())
+                item.add_value(f"ERROR: {result.error}")
+            for finding in result.findings:
+                item = database.create_item(cell.rdb_id(), categories[check].rdb_id())
+                item.add_value(f"{finding.rule} on {finding.layer}: {finding.message}")
+                if finding.box is not None:
+                    item.add_value(finding.box)
+                else:
+                    item.add_value(db.DBox(finding.x - 0.01, finding.y - 0.01, finding.x + 0.01, finding.y + 0.01))
+    database.save(str(path))

@@ -1,0 +1,138 @@
+import glob
+import json
+import types
+from pathlib import Path
+
+import klayout.rdb as rdb
+import pytest
+
+from bricklint import checks, cli, report
+from bricklint.generate import load_generator
+from bricklint.lef import write_lef
+from bricklint.model import ERROR, FAIL, PASS, Finding, Result
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+RULES = str(ROOT / "rules" / "brick7.toml")
+
+
+@pytest.fixture(scope="module")
+def inverter(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("inv")
+    layout = load_generator("brick7__inv_1").build()
+    return str(layout.write(folder / "brick7__inv_1.gds")), str(write_lef(layout, folder / "brick7__inv_1.lef"))
+
+
+@pytest.fixture
+def fake_checks(monkeypatch):
+    """Two stand-in checks, so the command line is tested apart from the real ones."""
+    modules = {}
+
+    def install(name, run):
+        modules[name] = types.SimpleNamespace(run=run)
+
+    monkeypatch.setattr(checks, "NAMES", ("first", "second"))
+    monkeypatch.setattr(checks, "module", lambda name: modules[name])
+    return install
+
+
+def run_cli(capsys, *argv):
+    code = cli.main(["check", "--rules", RULES, *argv, "--checks", "first", "second"])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def passing(library, cells):
+    return {cell: Result.of([]) for cell in cells}
+
+
+def failing(library, cells):
+    return {cell: Result.of([Finding("keepout.side.li1", "li1", 0.05, 1.0, "0.05 from the edge", 0.05)])
+            for cell in cells}
+
+
+def crashing(library, cells):
+    raise KeyError("li1")
+
+
+def test_all_pass(capsys, inverter, fake_checks):
+    fake_checks("first", passing)
+    fake_checks("second", passing)
+    code, out, _ = run_cli(capsys, "--gds", inverter[0], "--lef", inverter[1])
+    assert code == 0
+    assert "brick7__inv_1  PASS   PASS" in out
+    assert out.splitlines()[-1] == "1 cells, 2 checks: 2 PASS, 0 FAIL, 0 ERROR"
+
+
+def test_fail_exits_1(capsys, inverter, fake_checks):
+    fake_checks("first", passing)
+    fake_checks("second", failing)
+    code, out, _ = run_cli(capsys, "--gds", inverter[0], "--lef", inverter[1])
+    assert code == 1
+    assert "brick7__inv_1 second FAIL: keepout.side.li1 on li1 at (0.050, 1.000)" in out
+
+
+def test_crash_is_error(capsys, inverter, fake_checks):
+    fake_checks("first", crashing)
+    fake_checks("second", failing)
+    code, out, _ = run_cli(capsys, "--gds", inverter[0], "--lef", inverter[1])
+    assert code == 2
+    assert "first ERROR: first crashed: KeyError" in out
+
+
+def test_garbled_gds_is_error(capsys, inverter, fake_checks):
+    fake_checks("first", passing)
+    fake_checks("second", passing)
+    code, out, _ = run_cli(capsys, "--gds", str(CASES / "garbled.gds2"), "--lef", inverter[1])
+    assert code == 2
+    assert "garbled.gds2: cannot be read" in out
+
+
+@pytest.mark.parametrize("case, words", [
+    ("garbled.lef", "garbled.lef:5: garbled SIZE"),
+    ("unclosed.lef", "unclosed.lef:11: END LIBRARY inside MACRO brick7__inv_1"),
+])
+def test_garbled_lef_is_error_with_line(capsys, inverter, fake_checks, case, words):
+    fake_checks("first", passing)
+    fake_checks("second", passing)
+    code, out, _ = run_cli(capsys, "--gds", inverter[0], "--lef", str(CASES / case))
+    assert code == 2
+    assert words in out
+
+
+def test_missing_files(capsys, tmp_path, fake_checks):
+    fake_checks("first", passing)
+    fake_checks("second", passing)
+    code, _, err = run_cli(capsys, "--gds", str(tmp_path / "none.gds"), "--lef", str(tmp_path / "none.lef"))
+    assert code == 2
+    assert "none.gds: no such file" in err
+
+
+def test_missing_rules(capsys, inverter, tmp_path):
+    code = cli.main(["check", "--rules", str(tmp_path / "none.toml"), "--gds", inverter[0], "--lef", inverter[1]])
+    assert code == 2
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_json_and_markers(capsys, tmp_path, inverter, fake_checks):
+    fake_checks("first", passing)
+    fake_checks("second", failing)
+    markers = tmp_path / "lint.lyrdb"
+    summary = tmp_path / "lint.json"
+    code, _, _ = run_cli(capsys, "--gds", inverter[0], "--lef", inverter[1], "--json", str(summary),
+                         "--markers", str(markers))
+    data = json.loads(summary.read_text())
+    assert data["exit"] == code == 1
+    assert data["cells"]["brick7__inv_1"]["second"]["findings"][0]["value"] == 0.05
+    database = rdb.ReportDatabase("")
+    database.load(str(markers))
+    assert database.num_items() == 1
+    assert [category.name() for category in database.each_category()] == ["first", "second"]
+
+
+@pytest.mark.parametrize("statuses, code", [
+    ((PASS, PASS), 0), ((PASS, FAIL), 1), ((FAIL, PASS), 1), ((FAIL, ERROR), 2), ((ERROR, FAIL), 2), ((ERROR, PASS), 2),
+])
+def test_exit_code(statuses, code):
+    verdicts = {"a": {"first": Result(statuses[0])}, "b": {"first": Result(statuses[1])}}
+    assert report.exit_code(verdicts) == code
