@@ -88,8 +88,8 @@ Findings
      - medium
      - Exit 0 when all pass, 1 on findings and 2 when a check cannot run. CI accepts exit 1 on
        the kit only when the fresh findings equal the committed report.
-     - the survey of sky130_fd_sc_hd, with a test of the survey target against a changed report
-       and a missing kit file
+     - ``make survey`` in CI on every landing. ``tests/test_survey.py``: a changed report and a
+       missing kit file fail, and an ERROR is never accepted even when the report holds it.
    * - 8
      - Hashing edge strips leaves about 700 distinct strips in the kit and 490,000 pairs at about
        0.3 ms each, 2 to 4 minutes against a goal of one minute.
@@ -99,8 +99,12 @@ Findings
        profiles.
      - ``tests/test_check_abutment.py``: ``test_screening_drops_no_failing_placement`` compares
        the screened result with a klayout.db space check of every placement on generated
-       libraries, and ``test_stats_count_placements`` counts the placements. The time on the
-       whole kit comes with the survey of sky130_fd_sc_hd and its benchmark script.
+       libraries, ``test_screening_at_the_keepout_and_one_step_past`` does the same for an edge
+       exactly at its keep-out and one a grid step past, and ``test_stats_count_placements``
+       counts the placements. ``make benchmark`` runs every check on the whole kit on one core
+       in CI. On 2026-12-20 it took 8.7 s in all, of which abutment 1.5 s. The kit's rule
+       file has no npc keep-out (the kit runs npc as a band to its side edges), and with it no
+       edge of the kit intrudes, where the plan expected about 20.
    * - 9
      - Implants drawn past the top and bottom edges reach into the flipped row and cover its tap
        diffusion with the wrong implant.

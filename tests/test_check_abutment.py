@@ -390,3 +390,27 @@ def test_cell_outside_the_row_passes_and_unknown_cell_is_error(rules):
     results = check(library_of(rules, row_cell("a", 2), block), ["a", "macro", "absent"])
     assert results["macro"].status == PASS
     assert results["absent"].status == ERROR
+
+
+def test_screening_at_the_keepout_and_one_step_past(rules):
+    # one edge intrudes by exactly its keep-out, another by one grid step more
+    library = library_of(rules, row_cell("exact", 2, [at_right(2, 105)]), row_cell("past", 2, [at_left(100)]),
+                         row_cell("clean", 2))
+    expected = worst_by_cell(rules, library)
+    results = check(library)
+    found = {(name, item.rule): item.value for name, result in results.items() for item in result.findings}
+    assert found == expected
+    assert results["exact"].status == FAIL and results["past"].status == FAIL
+    assert results["clean"].status == PASS
+    assert abutment.last_stats["intruding"] == 1
+
+
+@pytest.mark.parametrize("depth, status", [(135, PASS), (55, FAIL)])
+def test_npc_of_a_gate_contact_near_the_edge(rules, depth, status):
+    # npc 0.1 around a poly licon whose poly keeps 0.105 ends 0.055 from the edge; mirrored
+    # against itself that is 0.11 of npc spacing where npc.2 needs 0.27
+    library = library_of(rules, row_cell("gate", 2, [at_left(depth, layer="npc")]))
+    result = check(library)["gate"]
+    assert result.status == status
+    if status == FAIL:
+        assert only(result, "abutment.side.npc").value == pytest.approx(2 * 0.055)

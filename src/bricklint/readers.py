@@ -47,9 +47,12 @@ def read_gds(rules, paths, names=None):
                 layer = by_number.get((info.layer, info.datatype))
                 if layer is None:
                     continue
+                # pins and labels are the top cell's own, never those of a cell placed inside it
+                if layer.endswith(("_pin", "_label")):
+                    raw = db.Region(cell.shapes(index)).transformed(scale)
                 if not raw.is_empty():
                     found.regions[layer] = raw.merged()
-                texts = db.Texts(cell.begin_shapes_rec(index)).transformed(scale)
+                texts = db.Texts(cell.shapes(index)).transformed(scale)
                 labels = [(text.string, text.x, text.y) for text in texts.each()]
                 if labels:
                     found.labels[layer] = labels

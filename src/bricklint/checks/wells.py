@@ -29,7 +29,7 @@ class Spec:
         """The rule and the wording for this layer at the edge outside its own bands."""
         for name, bands in self.others.items():
             if any(low <= bottom and top <= high for low, high in bands):
-                return f"wells.{self.layer} in {name} band", f"{self.layer} inside an {name} band"
+                return f"wells.{self.layer} in {name} band", f"{self.layer} inside a {name} band"
         if self.layer in RAILS:
             return f"wells.{self.layer} outside rails", f"{self.layer} off the rails"
         return f"wells.{self.layer} outside band", f"{self.layer} outside its bands"

@@ -1,0 +1,396 @@
+Survey of sky130_fd_sc_hd
+=========================
+
+The survey runs bricklint on the whole of the kit's standard-cell library sky130_fd_sc_hd, in
+place under ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd``. It reads the GDS
+``gds/sky130_fd_sc_hd.gds`` and the two LEF files ``lef/sky130_fd_sc_hd.lef`` and
+``lef/sky130_ef_sc_hd.lef``, and holds them to the rule file ``rules/sky130_fd_sc_hd.toml``. That
+rule file is the kit's template as bricklint reads it. Each of its values carries a comment that
+names where it was read, which is the kit's technology LEF, the track definition of the flow, or
+the GDS and LEF of sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__tapvpwrvgnd_1. The library is taken
+to be its 445 LEF macros. A GDS cell without a macro, or a macro without a GDS cell, is reported
+as a finding of its own. The checks are described in the bricklint manual, section Checks.
+
+``make survey`` runs ``python -m bricklint.survey`` on these inputs and passes only when the fresh
+findings equal the committed report ``reports/sky130_fd_sc_hd.txt``. That report was written by
+``make survey-report``, the same command with ``--write``, on 2026-12-20. It holds one line for
+each failing cell, check and rule, with the first finding and the number of further ones, and
+ends with the number of cells for each rule. For this document ``make survey`` was run again and
+exited with 0, so the findings discussed here are exactly those of the committed report.
+
+``make benchmark`` timed the whole survey on one core on 2026-12-20. Reading took 2.4 s and all
+checks 6.3 s, 8.7 s in all, at a peak memory of 149 MB. The abutment check placed 792,100 ordered
+side placements and 20,372,100 top and bottom placements. No edge intruded on its keep-out, so no
+pair was left to judge after screening. That run handed all 446 GDS cells to the checks,
+sky130_ef_sc_hd__fill_2 included. The benchmark now judges the same 445 cells as the survey.
+
+Below, cells of sky130_fd_sc_hd are named without their prefix ``sky130_fd_sc_hd__``, and cells of
+sky130_ef_sc_hd keep their full name.
+
+Verdicts by check
+-----------------
+
+No check gave an ERROR. The rule ``lefgds.obs`` found nothing, so every li1 and met1 drawing of
+the kit lies under an OBS or a pin of its LEF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Check
+     - Cells passing
+     - Cells failing
+   * - ``abutment``
+     - 445
+     - 0
+   * - ``wells``
+     - 350
+     - 95
+   * - ``access``
+     - 336
+     - 109
+   * - ``grid``
+     - 427
+     - 18
+   * - ``lefgds``
+     - 0
+     - 445
+
+Classes of finding
+------------------
+
+Each class is one rule of the report's cells by rule, and one more for the GDS cell without a LEF
+macro. A verdict is one of three kinds.
+
+* Kit defect. The kit's own views disagree with each other or with the process grid.
+* Template difference. The kit follows a convention that the rule file or the check does not
+  describe, and its geometry was found sound where it was measured.
+* bricklint fault. The check reports something that is not wrong in the kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 56
+
+   * - Rule
+     - Cells
+     - Verdict
+   * - ``lefgds.pin``
+     - 445
+     - Template difference. Kit defect in 6 cells (labels off their pin squares).
+   * - ``access.min_points``
+     - 109
+     - Template difference in 107 cells. bricklint fault in probe_p_8 and probec_p_8.
+   * - ``wells.psdm edge``
+     - 92
+     - Template difference
+   * - ``lefgds.size``
+     - 19
+     - Template difference
+   * - ``grid.pin vertical track``
+     - 14
+     - Template difference
+   * - ``grid.height``
+     - 7
+     - Template difference
+   * - ``wells.nsdm edge``
+     - 6
+     - Template difference
+   * - ``wells.psdm in nsdm band``
+     - 6
+     - Template difference
+   * - ``wells.psdm outside band``
+     - 6
+     - Template difference
+   * - ``wells.nsdm in psdm band``
+     - 4
+     - Template difference
+   * - ``wells.nsdm outside band``
+     - 4
+     - Template difference
+   * - ``grid.site``
+     - 4
+     - Template difference
+   * - ``wells.nwell overhang``
+     - 3
+     - Template difference
+   * - ``wells.met1 rail edge``
+     - 1
+     - Template difference
+   * - ``grid.vertex``
+     - 1
+     - Kit defect, on a pin-purpose layer only
+   * - ``library: in the GDS with no LEF macro``
+     - 1
+     - Kit defect
+
+Method
+------
+
+The report gives only the first finding of each line. Every finding was therefore collected
+again by running the five checks through bricklint's own ``run_checks`` on the same inputs, in
+scratch scripts outside the project. The kit's GDS and LEF were read with bricklint's reader
+(``read_library``) under the survey's rule file, and the GDS was also read directly with
+klayout.db to see its cell hierarchy. The measurements described in the sections below were made
+with klayout.db on the regions that reader gives. Process rules quoted below are those of the
+kit's main KLayout DRC deck, and layer names those of the kit's KLayout layer properties.
+
+lefgds.pin
+----------
+
+The kit marks each pin in its GDS with small pin-purpose squares on li1 (67/16) and met1 (68/16),
+0.17 um square in most cells, placed under the labels. In inv_1, pin A is marked by one square
+from (0.36, 1.105) to (0.53, 1.275), while its LEF pin is the whole li1 shape from (0.32, 1.075)
+to (0.65, 1.315). VGND is marked by a square from (0.145, -0.085) to (0.315, 0.085) under a LEF
+rail 1.38 um long. The check wants each LEF pin covered by the GDS pin of its name and reports the
+rest. The report gives 0.0503 um2 for pin A of inv_1, 0.4258 um2 for pin A1 of a2111o_1 and
+2.6207 um2 for the VGND rail of sky130_ef_sc_hd__decap_12.
+
+The 445 macros have 2,686 LEF pins on li1 or met1, counting a pin once for each of the two
+layers it uses. 2,629 of them reach past their GDS pin, and the other 57 have no pin square of
+their name on that layer at all, so no cell can pass. Most of the 57 are pins whose LEF port is
+on met1 while the GDS labels and marks them on the li1 below, such as RESET_B of dfrtp_1,
+SET_B of dfstp_1 and CLK of dlclkp_1. Such a pin is also reported as a GDS pin with no li1 shape
+in the LEF.
+
+To judge the class, the LEF pins were compared with the GDS drawing instead of the pin squares.
+Every one of the 2,686 LEF pins lies on drawn metal of its layer. Of the 4,611 li1 and met1
+labels read from the GDS, 4,568 lie on the LEF pin of their name. Another 14 lie on li1 that an
+mcon joins to the met1 LEF pin of their name (RESET_B of the dfrtp and dfrbp cells, CLK of the
+dlclkp cells, S0 of mux4_2 and mux4_4, VPB of tapvgnd_1, X of xor2_4 and LO of macro_sparecell).
+This was traced from the li1 under the label through its mcons to the met1 over them, without a
+full extraction. The LEF and the GDS agree, and the class as a whole is the kit's way of marking
+pins, which the check does not describe. The remaining labels point at three smaller matters.
+
+Six cells label a pin where no pin square lies, which is a minor kit defect. In and2b_2, five of
+its eight li1 labels (A_N at (0.23, 0.85) and (0.23, 1.19), B at (2.095, 1.87), X at (2.555, 0.51)
+and (2.555, 1.87)) have no square, and each of its pins has one square under another label. In
+dfbbp_1 the RESET_B label at (9.43, 1.19) lies 0.04 um left of its square, which spans x = 9.47 to
+9.64. fah_1, fahcin_1 and fahcon_1 have a met1 label B with no met1 square under it. In xor3_4
+the met1 labels VGND at (0.22, 0) and VPWR at (0.23, 2.72) lie 0.015 and 0.005 um left of their
+squares, which start at x = 0.235. All of these labels lie on the metal of their LEF pin, so the
+net they name is clear. Only a reader that takes pins from the pin-purpose layers misses them.
+
+macro_sparecell is the only cell of the GDS with child cells, seven instances of inv_2, nor2_2,
+nand2_2 and conb_1. It draws no li1 label or li1 pin square of its own. bricklint's GDS reader
+first collected labels and pin-purpose shapes through the hierarchy, so the 26 li1 labels and 34
+li1 pin squares of the children counted as pins of the macro, and five of its eight lefgds
+findings were false. The reader now takes labels and pin-purpose shapes from the cell's own
+shapes only, while the drawing layers stay flattened, and the committed report was written
+after that change. The cell still fails the rule on its met1 pins, so the count of the class
+does not change.
+
+The four labels left over are the li1 and met1 labels VGND and VPWR of probec_p_8, whose LEF pins
+lie on met3 to met5 only (see wells.met1 rail edge).
+
+lefgds.size
+-----------
+
+The rule file takes the cell outline from layer 236/0 (boundary), which inv_1 draws. Twelve cells
+draw no 236/0 at all. They are the fill cells fill_1, fill_2, fill_4 and fill_8, the cells
+sky130_ef_sc_hd__fill_4 and sky130_ef_sc_hd__fill_8, the tap cells tap_1, tap_2, tapvgnd_1,
+tapvgnd2_1 and tapvpwrvgnd_1, and probec_p_8. For fill_1 the report gives "no boundary shape
+(layer 236/0) in the GDS, so SIZE 0.46 x 2.72 cannot be confirmed". Note that tapvpwrvgnd_1 is
+the cell from which the rule file reads its tap profile. The seven double-height level shifters
+draw 236/0 over their lower row only, for example lpflow_lsbuf_lh_isowell_4 with "SIZE 7.36 x 5.44
+but the boundary spans (0.0, 0.0) to (7.36, 2.72)".
+
+Every one of the 446 GDS cells also draws the standard-cell area layer 81/4 (areaid.sc). In all
+445 cells with a macro that layer is exactly the rectangle of the LEF SIZE, the double-height
+cells included. The survey was run once more with a scratch copy of the rule file in which
+``boundary`` is 81/4. It reported no lefgds.size finding, and every other count stayed the same.
+The kit keeps its complete outline on 81/4, so this class is a template difference, and the rule
+file can take its outline from 81/4.
+
+grid.height and grid.site
+-------------------------
+
+The seven lpflow_lsbuf isowell level shifters are two rows tall, with a SIZE height of 5.44 um.
+The rule file knows only the one-row site unithd, so grid.height reports each of them ("SIZE
+height 5.44 um differs from the site height of 2.72 um"). Four of them,
+lpflow_lsbuf_lh_hl_isowell_tap_1 and _2 and lpflow_lsbuf_lh_isowell_tap_1 and _2, name the site
+unithddbl, which the kit's technology LEF defines as 0.46 by 5.44 with SYMMETRY Y and CLASS CORE.
+grid.site reports these four ("SITE unithddbl, the template's site is unithd"). Both classes are
+template differences, because the rule file has no site for double-height cells.
+
+The other three, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4 and
+lpflow_lsbuf_lh_isowell_tap_4, name SITE unithd with a height of 5.44. That disagrees with the
+kit's own site definitions and with the other four, and is an inconsistency of the kit's LEF.
+grid.site does not report it, because it compares only the name of the site and not its height.
+
+access.min_points and grid.pin vertical track
+---------------------------------------------
+
+The rule file puts the vertical tracks at x = 0.23 + 0.46 k, from the li1 pitch and offset of the
+technology LEF. The access check looks for an mcon centred where such a track crosses a free met1
+track (y = 0.51 to 2.21 in steps of 0.34). The kit does not place its pins on these tracks. Pin A
+of inv_1, the cell from which the rule file reads its rails and profiles, spans x = 0.32 to 0.65
+and lies between the tracks at 0.23 and 0.69 ("0.04 um from the nearest"), and its pin Y lies
+between the same tracks. grid.pin vertical track reports 27 pins in 14 cells that no track crosses
+at all, for example pin D of edfxbp_1 at 0.085 um from the nearest.
+
+access.min_points reports 181 of the 1,765 signal pins, in 109 cells. Each of them fails in all
+four placements N, FN, FS and S. No track crosses 27 of them, and these are the 27 pins of
+grid.pin vertical track. For 152 a track crosses the pin but the cut or landing lies off the pin
+at every crossing. No pin fails because another shape comes too close, and the last two are the
+probe pins described below. On li1 the 0.17 um cut does not fit inside the pin at the crossing.
+Pin B1 of a211o_2 spans x = 2.62 to 3.07, and a cut centred on the track at 2.99 ends 0.005 um
+past it. The 19 failing met1 pins are straps 0.14 um wide that widen to pads of 0.29 by 0.23 um
+at their ends. The landing of 0.23 by 0.29 um fits only on a pad, and the pads are not centred on
+a track (pin B1 of a211oi_4, "of 7 track crossings, 7 off the pin").
+
+To judge the class, the check's own pin test was repeated with the cut moved off the track. The
+cut was centred on every point of the 0.005 um grid along each free met1 track across the pin,
+with all other conditions as in the check. Then 179 of the 181 pins have an access point, 160 on
+li1 and 19 on met1. The shift from the nearest track needed is 0.005 um for 59 pins and 0.025 um
+at the median, and at most 0.17 um (pin D of sedfxtp_4). The kit's pins can be reached along the
+horizontal met1 tracks, though not at the x that the rule file prescribes, so both classes are
+template differences. Whether the router of the flow uses such off-track points was not looked
+at.
+
+The other two pins are the X pins of probe_p_8 (met3 to met5) and probec_p_8 (met2 to met5). They
+have no li1 or met1 shape, no mcon can reach them, and the check counts 0 access points. A pin on
+an upper metal is reached on that metal, so these two findings are false and are a bricklint
+fault. The check should leave such pins out, or report them as beyond its scope, instead of
+counting them as unreachable. Both cells fail the access check for these pins only.
+
+wells.psdm edge
+---------------
+
+The rule file reads the core edge profile from inv_1, with nsdm from -0.19 to 1.015 and psdm from
+1.355 to 2.91 and no implant between. The side edges of the 433 single-height cells outside the
+welltap class were measured in a strip 0.005 um wide at each edge. At all 866 edges nsdm spans
+exactly -0.19 to 1.015 and psdm ends at 2.91. The start of psdm varies, as the table shows, and
+the band without implant between nsdm and psdm varies with it. The five single-height tap cells
+show the tap profile and pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - psdm starts at y
+     - Edges
+     - Examples
+   * - 1.355
+     - 752
+     - inv_1 and most other cells
+   * - 1.36 to 1.485
+     - 48
+     - a222oi_1 (1.36), buf_1 (1.42), the decap cells and sky130_ef_sc_hd__fill_12 (1.485)
+   * - 1.57 to 1.725
+     - 60
+     - left edge of the latches and flip-flops such as dfxtp_1 (1.685), mux4_2 (1.715),
+       a21bo_1 (1.725)
+   * - 1.865 to 2.53
+     - 6
+     - a2bb2o_1 (1.865), and2_0 (1.91), conb_1 (2.53)
+
+87 single-height cells have an edge where psdm starts above 1.355, and with five of the
+double-height level shifters they make up the 92 cells of the class. The report gives "psdm stops
+0.945 um short of the left edge from y 1.355 to 1.725 um" for a21bo_1 and "no psdm at the left edge
+from y 1.355 to 1.485 um" for sky130_ef_sc_hd__decap_12.
+
+The abutment check holds no keep-out for nsdm, psdm or nwell, so whether the varying edges abut
+cleanly was measured separately. The 890 side edges of the library give 60 distinct strips,
+reaching 1.2 um into the cell and 0.4 um out of it, 54 of one row and 6 of two rows. Every pair
+of strips was placed edge to edge, which covers each cell in either orientation on either side of
+the seam (1,830 pairs). A double-height strip was placed against a column of two copies of one
+single-height strip, the upper copy flipped. The merged nsdm, psdm and nwell were checked near the
+seam for width, for space between polygons and for notches, at 0.38 um for nsdm and psdm
+(nsdm.1, psdm.1, n/psdm.1), 0.84 um for nwell width (nwell.1) and 1.27 um for nwell space
+(nwell.2a), and nsdm was checked for overlap with psdm. No pair gave an error at the seam. The
+same test reported a space of 0.1 um when a gap of 0.1 um was put into a seam. The class is a
+template difference. A core profile in which psdm may start anywhere above 1.355, at a width of
+at least 0.38 um, would describe the kit.
+
+Double-height level shifters
+----------------------------
+
+The classes wells.nsdm edge (6 cells), wells.psdm in nsdm band (6), wells.psdm outside band (6),
+wells.nsdm in psdm band (4), wells.nsdm outside band (4) and wells.nwell overhang (3) all come from
+the seven isowell level shifters, named here without their prefix ``lpflow_lsbuf_``. Six of them are
+of CLASS CORE WELLTAP, so the wells check expects the tap profile of tapvpwrvgnd_1 at both edges,
+in both rows, the upper row flipped. Their upper row shows that profile at both edges. Their lower
+row shows the p-tap band at its foot and then psdm from 1.355 to 2.91, where the tap profile wants
+nsdm from 1.395 to 2.53. This holds at both edges of the _1 cells and at the left edge of the _2
+and _4 cells. For lh_isowell_tap_1 the report gives "no nsdm at the left edge from y 1.395 to 2.53
+um" and "psdm inside a nsdm band reaches the left edge from y 1.395 to 2.53 um". In the _2 and _4
+cells the right edge of the lower row is wholly core, with nsdm from -0.19 to 1.015 ("nsdm inside
+an psdm band reaches the right edge from y 0.19 to 0.975 um"). The rule file has two edge profiles
+and picks one for each cell from its LEF class, while these cells mix core and tap row by row. The
+abutment measurement of the previous section includes their edges and found no error, so these
+classes are template differences. The seventh cell, lh_isowell_4, is of CLASS CORE and follows the
+core profile over both rows, except that psdm ends at 4.015 instead of 4.085 at its right edge
+("psdm stops 1.635 um short of the right edge from y 4.015 to 4.085 um"). It is one of the five
+double-height cells of wells.psdm edge.
+
+lh_hl_isowell_tap_4, lh_isowell_4 and lh_isowell_tap_4 end their nwell 0.045 um past the right edge,
+where the rule file wants 0.19 ("nwell overhang past the right edge is 0.045 um from y 1.305 to
+4.135 um, 0.19 um needed"). The wells check finds nwell exactly 0.19 um past every other side edge
+of the library, so the neighbour's nwell overlaps this one and the two merge. The abutment
+measurement found no nwell width or space error at these edges either, and the class is a template
+difference.
+
+wells.met1 rail edge
+--------------------
+
+probec_p_8 takes its VGND and VPWR rails up to pins on met3 to met5 at its right end. Its met1
+rails carry a tab 0.26 um tall (y = -0.13 to 0.13 and 2.59 to 2.85) that runs 0.32 um past the
+right edge, under a met2 patch from x = 5.135 to 5.905. The LEF draws the same tab as met1 OBS and
+lists VGND and VPWR on met3 to met5 only. The tab stays inside the 0.48 um rail band and meets
+only the neighbour's rail of the same net. LEF and GDS agree on it, so it is part of the probe
+cell's design and a template difference. The cell's met4 and met5 shapes reach further, up to 1.26
+um past its left edge and 1.155 um past its right edge. No bricklint check looks at layers above
+met1, and these shapes were not judged.
+
+grid.vertex
+-----------
+
+The GDS of a2111oi_1 draws a second pwell pin square (122/16, pwell.pin) under its VNB label at
+(2.06, 0.018). The square spans y = -0.067 to 0.103, so its four vertices lie 0.002 um off the
+0.005 um grid ("GDS vertex (1.975, -0.067) is off the 0.005 um grid (and 3 more)"). Every other
+vertex of the library lies on the grid. This is a kit defect, though a harmless one, because
+122/16 is a pin-purpose layer that the kit's main KLayout DRC deck does not read. The kit's
+separate KLayout script for pin and label purposes does read it, and was not run.
+
+GDS cell with no LEF macro
+--------------------------
+
+sky130_ef_sc_hd__fill_2 is a top cell of the GDS, 0.92 by 2.72 um by its 81/4 outline, but neither
+LEF file has a macro of that name. A listing of the kit's views finds the cell among the Magic
+layouts (mag) and the SPICE netlists, but not among the abstract views (maglef). The other fill
+and decap cells of sky130_ef_sc_hd have LEF macros. A placer cannot use this cell, which is a kit
+defect. fill_2 of sky130_fd_sc_hd has the same size and a macro.
+
+bricklint faults
+----------------
+
+The survey showed two faults of bricklint that give false findings, and one gap. The first has
+been mended since, and the other two stand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Where
+     - Fault
+     - Effect on the report
+   * - GDS reader (``read_gds``)
+     - Labels and pin-purpose shapes of child cells were read as the parent's own. Mended.
+     - macro_sparecell got five false lefgds.pin findings, among them "GDS pin A is not in the
+       LEF". The committed report no longer has them.
+   * - ``access``
+     - A signal pin with no li1 or met1 shape is counted as having 0 access points.
+     - probe_p_8 and probec_p_8 fail access on pin X alone.
+   * - ``grid``
+     - grid.site compares the name of the site but not its height with SIZE.
+     - Three double-height cells on the one-row site unithd are reported only by grid.height.
+
+Not looked at
+-------------
+
+No DRC or LVS was run on the kit's cells or on abutted rows, with the kit's KLayout deck or with
+Magic. The abutment measurement covers only the nsdm, psdm and nwell rules named above, and pairs
+a double-height cell only with a column of two copies of one single-height cell. The router's pin
+access was not run. Layers above met1 were not judged. The kit's Magic, SPICE and Liberty views
+were not opened, and the views were listed only for sky130_ef_sc_hd__fill_2. The geometry of
+sky130_ef_sc_hd__fill_2 was not compared with that of fill_2.

@@ -9,7 +9,7 @@ Both commands do all set-up on a fresh machine (a virtual environment in `.venv/
     make          # build the cells' GDS and LEF, extract them and run the sign-off
     make test     # run the tests
 
-Other targets: `make gds`, `make lef`, `make extract` and `make signoff`. `make views` copies the built LEF into the committed `lef/` and is run by hand after a change to a cell, never by CI.
+Other targets: `make gds`, `make lef`, `make extract`, `make lint` (bricklint on brick7), `make survey` (bricklint on the kit's sky130_fd_sc_hd, compared with `reports/sky130_fd_sc_hd.txt`), `make benchmark` and `make signoff`. `make views` copies the built LEF into the committed `lef/` and is run by hand after a change to a cell, never by CI.
 
 ## Tools the project needs
 
@@ -20,9 +20,10 @@ The project uses the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, Netgen and KL
 | Folder | Contents |
 |---|---|
 | `src/bricklint/` | rule file reader, PCells, cell template, LEF writer, command line |
-| `rules/` | `brick7.toml`, the template |
+| `rules/` | `brick7.toml`, the template, and `sky130_fd_sc_hd.toml`, the kit's template as bricklint reads it |
 | `cells/NAME/` | the layout generator `layout.py` and the schematic `NAME.spice` of each cell |
 | `lef/` | committed LEF views, written by `make views` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the template and the design review |
+| `doc/` | reference manual: the template, bricklint, the survey of the kit, the design review |
+| `reports/` | the last lint of brick7 and survey of the kit |
 | `tests/` | pytest, with inputs in `tests/cases/` |
