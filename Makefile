@@ -2,20 +2,20 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 VENV := .venv
-PY := PYTHONPATH=src $(VENV)/bin/python
+PY := PYTHONPATH=src:. $(VENV)/bin/python
 SIGNOFF ?= signoff
 CELLS := brick7__inv_1 brick7__tap_1 brick7__fill_1 brick7__fill_2 brick7__fill_4 brick7__fill_8
 SOURCES := rules/brick7.toml $(wildcard cells/*/layout.py src/bricklint/*.py src/bricklint/pcells/*.py)
 
 BRICKLINT := $(PY) -m bricklint.cli
 
-.PHONY: all setup gds lef views extract lint survey survey-report benchmark signoff test clean
+.PHONY: all setup gds lef views extract char verilog lint survey survey-report benchmark signoff test clean
 
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_INPUTS := --rules rules/sky130_fd_sc_hd.toml --gds $(HD)/gds/sky130_fd_sc_hd.gds \
 	--lef $(HD)/lef/sky130_fd_sc_hd.lef $(HD)/lef/sky130_ef_sc_hd.lef
 
-all: gds lef extract lint signoff
+all: gds lef extract char verilog lint signoff
 
 setup: $(VENV)/.installed
 
@@ -35,11 +35,20 @@ build/lef/.stamp: $(VENV)/.installed $(SOURCES)
 	touch $@
 
 # copies the built views into the committed ones; run by hand after a change, never by CI
-views: lef
+views: lef char verilog
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 extract: gds
 	$(SIGNOFF) extract signoff/brick7.toml
+
+# NLDM Liberty at every corner of the locked limits, from the extracted netlists and the committed LEF's area
+char: extract
+	$(PY) -m char.run $(CELLS)
+
+verilog: char
+	$(PY) -m char.verilog $(CELLS)
 
 # the built GDS against the committed LEF; exits 1 on a finding and 2 on a check that cannot run
 lint: gds

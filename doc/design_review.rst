@@ -61,7 +61,10 @@ Findings
      - Cells are sized for equal rise and fall at tt within 5 %, and the mismatch at every corner
        is bounded at 25 %. The single pfet finger of 1.09 planned here no longer fits (row 11),
        so inv_1 has two fingers of 0.6 (ratio 2.9, pre-layout at tt).
-     - characterisation and the balance bench, rows ``inv_1_balance_tt`` and ``inv_1_balance``
+     - ``benches/balance.sp`` in signoff's spec check: on 2026-12-20 (``signoff sim
+       signoff/brick7.toml balance``) inv_1 gave 77.2 ps rise, 77.9 ps fall and 0.87 % at tt,
+       and 95.0 ps, 117.5 ps and 21.2 % at ss, within the rows' 5 % and 25 %. The ss mismatch
+       is 3.8 points from its limit.
    * - 5
      - A gate contact between the diffusions needs 0.19 to the nfet (licon.14), 0.17 of licon and
        0.235 to the pfet (licon.9 with the psdm enclosure), 0.595 in all, where the plan allowed

@@ -1,0 +1,18 @@
+* balance: each brick7 cell with logic, driven by a 0.1 ns ramp and loaded by four brick7 inverters
+vdd vdd 0 {vdd}
+va a 0 pwl(0 0 1n 0 1.1n {vdd} 4n {vdd} 4.1n 0)
+
+* inv_1
+xinv a 0 0 vdd vdd inv_y brick7__inv_1
+xinv_l1 inv_y 0 0 vdd vdd inv_o1 brick7__inv_1
+xinv_l2 inv_y 0 0 vdd vdd inv_o2 brick7__inv_1
+xinv_l3 inv_y 0 0 vdd vdd inv_o3 brick7__inv_1
+xinv_l4 inv_y 0 0 vdd vdd inv_o4 brick7__inv_1
+
+.tran 1p 7n
+.meas tran inv_fall trig v(a) val={vdd/2} rise=1 targ v(inv_y) val={vdd/2} fall=1
+.meas tran inv_rise trig v(a) val={vdd/2} fall=1 targ v(inv_y) val={vdd/2} rise=1
+.meas tran inv_1_rise_ps param='inv_rise*1e12'
+.meas tran inv_1_fall_ps param='inv_fall*1e12'
+.meas tran inv_1_mismatch_pct param='200*abs(inv_rise-inv_fall)/(inv_rise+inv_fall)'
+.end

@@ -1,0 +1,2 @@
+module brick7__fill_4 ();
+endmodule

@@ -1,0 +1,2 @@
+module brick7__tap_1 ();
+endmodule

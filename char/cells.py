@@ -1,0 +1,58 @@
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SENSES = ("positive_unate", "negative_unate")
+
+
+@dataclass
+class Arc:
+    related: str
+    pin: str
+    sense: str
+    when: str | None = None
+    default: bool = False
+
+
+@dataclass
+class CellSpec:
+    name: str
+    kind: str
+    ports: list
+    inputs: list = field(default_factory=list)
+    outputs: list = field(default_factory=list)
+    function: dict = field(default_factory=dict)
+    arcs: list = field(default_factory=list)
+    drive: int = 1
+
+
+def subckt_ports(path, name):
+    """Port order of a .subckt line, continuation lines included."""
+    text = Path(path).read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\b(.*?)$((?:\n\+.*$)*)", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise ValueError(f"{path}: no .subckt {name}")
+    words = (match.group(1) + " " + match.group(2).replace("\n+", " ")).split()
+    return [word for word in words if "=" not in word]
+
+
+def load(name, netlist=None):
+    folder = ROOT / "cells" / name
+    path = folder / "cell.toml"
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"{path}: {error}") from None
+    ports = subckt_ports(netlist or folder / f"{name}.spice", name)
+    spec = CellSpec(name, data.get("kind", "logic"), ports, list(data.get("inputs", [])), list(data.get("outputs", [])),
+                    dict(data.get("function", {})), drive=int(re.search(r"_(\d+)$", name).group(1)) if re.search(r"_(\d+)$", name) else 1)
+    for entry in data.get("arc", []):
+        if entry.get("sense") not in SENSES:
+            raise ValueError(f"{path}: arc {entry.get('from')} to {entry.get('to')} needs a sense of {SENSES}")
+        spec.arcs.append(Arc(entry["from"], entry["to"], entry["sense"], entry.get("when"), bool(entry.get("default"))))
+    for pin in spec.inputs + spec.outputs:
+        if pin not in ports:
+            raise ValueError(f"{path}: pin {pin} is not a port of {name}")
+    return spec

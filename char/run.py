@@ -1,0 +1,188 @@
+import argparse
+import itertools
+import os
+import sys
+import time
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import cells, liberty, spice
+from .measure import MeasureError, monotonic_in_load
+
+ROOT = cells.ROOT
+LIMITS = ROOT / "signoff" / "brick7.limits.toml"
+
+# index_1 in ns (20 % to 80 %), index_2 in pF for a drive of 1
+SLEWS = [0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1.0]
+LOADS = [0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032]
+CAPACITANCE_POINT = (2, 3)
+GENERATOR = "char/run.py from the extracted netlists"
+
+
+def corners():
+    data = tomllib.loads(LIMITS.read_text())
+    return [spice.Corner(entry["name"], entry["process"], entry["vdd"], entry["temp"], entry["lib"][0])
+            for entry in data["corner"]]
+
+
+def loads_of(spec):
+    return [round(load * spec.drive, 6) for load in LOADS]
+
+
+def sides_of(spec, arc):
+    """Levels of the other inputs: those that arc.when names, and otherwise low."""
+    levels = {pin: 0 for pin in spec.inputs if pin != arc.related}
+    if arc.when:
+        for term in arc.when.replace(" ", "").split("&"):
+            pin = term.lstrip("!")
+            if pin not in levels:
+                raise ValueError(f"{spec.name}: when {arc.when} names {pin}, which is no other input")
+            levels[pin] = 0 if term.startswith("!") else 1
+    return levels
+
+
+def states_of(spec):
+    for levels in itertools.product((0, 1), repeat=len(spec.inputs)):
+        yield dict(zip(spec.inputs, levels))
+
+
+def when_of(state):
+    return "&".join(pin if level else f"!{pin}" for pin, level in state.items())
+
+
+def arc_job(name, corner, number, folder):
+    spec = cells.load(name, netlist(name))
+    arc = spec.arcs[number]
+    deck, names = spice.arc_deck(spec, corner, netlist(name), arc, sides_of(spec, arc), SLEWS, loads_of(spec))
+    return spice.run(deck, names, folder)
+
+
+def leakage_job(name, corner, folder):
+    spec = cells.load(name, netlist(name))
+    states = list(states_of(spec))
+    deck, names = spice.leakage_deck(spec, corner, netlist(name), states)
+    values = spice.run(deck, names, folder)
+    return [(when_of(state), values[f"leak_{number}"] * 1e9) for number, state in enumerate(states)]
+
+
+def netlist(name):
+    return ROOT / "build" / "extracted" / f"{name}.spice"
+
+
+def tables(spec, corner, arc, values):
+    """Delay, transition and energy tables of one arc, in ns, pF and pJ."""
+    vdd, loads = corner.vdd, loads_of(spec)
+
+    def grid(kind, edge, scale=1e9):
+        return [[values[f"{kind}{edge}_{row}_{column}"] * scale for column in range(len(loads))]
+                for row in range(len(SLEWS))]
+
+    def energy(edge):
+        rows = []
+        for row, slew in enumerate(SLEWS):
+            entries = []
+            for column, load in enumerate(loads):
+                key = f"{edge}_{row}_{column}"
+                span = spice.window(slew * 1e-9, load * 1e-12, spec.drive)
+                supplied = -vdd * (values[f"q{key}"] - values[f"l{key}"] * span)
+                # the supply charges the load on a rising output; that CV2 is the load's, not the cell's
+                if edge == "rise":
+                    supplied -= load * 1e-12 * vdd ** 2
+                entries.append(supplied * 1e12)
+            rows.append(entries)
+        return rows
+
+    label = f"{spec.name} {arc.related} to {arc.pin} at {corner.name}"
+    made = {}
+    for kind, edge in (("cell", "rise"), ("cell", "fall")):
+        made[f"cell_{edge}"] = monotonic_in_load(grid("d", edge), f"{label}: cell_{edge}")
+        made[f"{edge}_transition"] = monotonic_in_load(grid("t", edge), f"{label}: {edge}_transition")
+        made[f"{edge}_power"] = energy(edge)
+    return liberty.Timing(arc.related, arc.sense, **{key: liberty.Table(SLEWS, loads, value) for key, value in made.items()},
+                          when=arc.when)
+
+
+def capacitance(spec, corner, arc, values):
+    """Charge over swing into the related pin, for its rising and its falling edge, in pF."""
+    row, column = CAPACITANCE_POINT
+    first, second = ("fall", "rise") if arc.sense == "negative_unate" else ("rise", "fall")
+    rising = abs(values[f"c{first}_{row}_{column}"]) / corner.vdd * 1e12
+    falling = abs(values[f"c{second}_{row}_{column}"]) / corner.vdd * 1e12
+    return rising, falling
+
+
+def area_of(name):
+    size = ROOT / "lef" / f"{name}.lef"
+    for line in size.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["SIZE"]:
+            return round(float(words[1]) * float(words[3]), 6)
+    raise ValueError(f"{size}: no SIZE")
+
+
+def characterise(names, work, workers):
+    jobs = {}
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        for corner in corners():
+            for name in names:
+                spec = cells.load(name, netlist(name) if (netlist(name)).exists() else None)
+                if spec.kind != "logic":
+                    continue
+                if not netlist(name).exists():
+                    raise FileNotFoundError(f"{netlist(name)}: run signoff extract first")
+                for number in range(len(spec.arcs)):
+                    folder = work / corner.name / name / f"arc{number}"
+                    jobs[corner.name, name, number] = pool.submit(arc_job, name, corner, number, folder)
+                jobs[corner.name, name, "leakage"] = pool.submit(leakage_job, name, corner, work / corner.name / name / "leakage")
+        results = {key: job.result() for key, job in jobs.items()}
+
+    written = []
+    for corner in corners():
+        library = []
+        for name in names:
+            spec = cells.load(name, netlist(name) if netlist(name).exists() else None)
+            cell = liberty.Cell(name, area_of(name), physical=spec.kind != "logic")
+            if spec.kind == "logic":
+                cell.leakage = results[corner.name, name, "leakage"]
+                pins = {pin: liberty.Pin(pin, "input") for pin in spec.inputs}
+                pins |= {pin: liberty.Pin(pin, "output", function=spec.function.get(pin),
+                                          max_capacitance=loads_of(spec)[-1]) for pin in spec.outputs}
+                measured = {}
+                for number, arc in enumerate(spec.arcs):
+                    values = results[corner.name, name, number]
+                    pins[arc.pin].timing.append(tables(spec, corner, arc, values))
+                    measured.setdefault(arc.related, []).append(capacitance(spec, corner, arc, values))
+                for pin, pairs in measured.items():
+                    rising = max(pair[0] for pair in pairs)
+                    falling = max(pair[1] for pair in pairs)
+                    pins[pin].rise_capacitance, pins[pin].fall_capacitance = rising, falling
+                    pins[pin].capacitance = (rising + falling) / 2
+                cell.pins = list(pins.values())
+            library.append(cell)
+        written.append(liberty.write(ROOT / "build" / "lib" / Path(corner.lib).name, corner.library, corner, library,
+                                     GENERATOR))
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m char.run", description="NLDM Liberty of brick7 cells at every corner")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--work", type=Path, default=ROOT / "build" / "char")
+    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    args = parser.parse_args(argv)
+    start = time.perf_counter()
+    try:
+        written = characterise(args.cells, args.work, args.workers)
+    except (MeasureError, ValueError, FileNotFoundError) as error:
+        print(f"char: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"char: wrote {path.relative_to(ROOT)}")
+    print(f"char: {len(args.cells)} cells at {len(corners())} corners on {args.workers} workers, "
+          f"{time.perf_counter() - start:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

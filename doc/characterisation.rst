@@ -1,0 +1,98 @@
+Characterisation
+================
+
+The characteriser in ``char/`` writes NLDM Liberty for every brick7 cell at each corner of the
+locked limits, from the netlist that ``signoff extract`` writes for the cell
+(``build/extracted/NAME.spice``) and the kit's combined model file
+(``libs.tech/combined/sky130.lib.spice``) at that corner's section. signoff's ``arcs`` check
+simulates the same netlist again, so the tables and the sign-off see one circuit. ``make char``
+runs it and writes ``build/lib/``; ``make verilog`` writes the Verilog models to ``build/verilog/``.
+``make views`` copies both into the committed ``lib/`` and ``verilog/``.
+
+Method
+------
+
+Each cell is described in ``cells/NAME/cell.toml`` by its inputs, outputs, Liberty function and
+arcs (related pin, sense and, where the arc is conditional, ``when``). Every arc runs in one
+ngspice process over the whole grid, so the models load once an arc. The related pin is a
+straight ramp that rises and then falls at each point, the other inputs are held at the levels
+that ``when`` names (low otherwise), and the output carries a capacitor of the point's load. The
+deck is altered point by point (``alter @vrel[pwl]`` and ``alter cload``) rather than reparsed.
+Every ngspice run has its own folder under ``build/char/CORNER/CELL/``, runs on one thread
+(``set num_threads=1`` and ``OMP_NUM_THREADS=1``), and the runs share a pool of workers sized by
+the number of cores. A measure that ngspice does not give, or gives as no number, stops the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Figure
+     - Measurement
+   * - ``cell_rise``, ``cell_fall``
+     - 50 % of the input to 50 % of the output
+   * - ``rise_transition``, ``fall_transition``
+     - 20 % to 80 % of the output, with ``slew_derate_from_library`` 1, so the table holds the
+       measured time itself
+   * - input slew
+     - a straight ramp whose 20 % to 80 % time is the index, so the ramp is the index over 0.6
+   * - ``rise_power``, ``fall_power``
+     - energy from the supply over the edge's window, less the leakage measured at the end of the
+       window; on a rising output the load's C V\ :sup:`2` is taken out as well, so the sum of a
+       rise and a fall is the cell's own energy
+   * - ``rise_capacitance``, ``fall_capacitance``
+     - charge into the related pin over its edge, divided by the swing, at slew 0.06 ns and load
+       0.004 pF times the drive; ``capacitance`` is their mean
+   * - ``leakage_power``
+     - DC power from the supply in each input state, with ``when``; ``cell_leakage_power`` is the
+       mean of the states
+
+Every delay and transition table is checked to be monotonic in load before it is written, and a
+table that falls anywhere stops the run.
+
+Grid
+----
+
+Both tables are 7 by 7. ``index_1`` (input transition, ns) is 0.01, 0.03, 0.06, 0.12, 0.25, 0.5
+and 1.0 for every cell. ``index_2`` (load, pF) is 0.0005, 0.001, 0.002, 0.004, 0.008, 0.016 and
+0.032 for a drive of 1 and scales with the drive in the cell's name. ``max_capacitance`` of an
+output is the largest load of its grid.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 15 20 30
+
+   * - Corner
+     - Model section
+     - VDD
+     - Temperature
+     - Liberty
+   * - tt
+     - tt
+     - 1.80 V
+     - 25 C
+     - ``lib/brick7__tt_025C_1v80.lib``
+   * - ss
+     - ss
+     - 1.60 V
+     - 100 C
+     - ``lib/brick7__ss_100C_1v60.lib``
+
+Tap and fill cells are written with their area and power pins only, and with ``dont_use``.
+
+Verilog models
+--------------
+
+``char/verilog.py`` reads ``cells/NAME/function.v`` and the typical Liberty file and writes the
+model with a ``specify`` block. Each path delay is the table entry nearest an input transition of
+0.1 ns and a load of four inputs of ``brick7__inv_1`` (its ``capacitance`` from the same file), as
+a rise and a fall delay in ns. A conditional arc becomes an ``if`` path.
+
+Run time
+--------
+
+On 2026-12-20, ``python -m char.run`` characterised the six cells of the first issue at both
+corners on 8 workers in 8.3 s, as the command printed. CI prints the time of ``make char verilog``
+on every landing.

@@ -6,10 +6,10 @@ bricklint is a Python QA kit for standard-cell libraries, built on klayout.db. b
 
 Both commands do all set-up on a fresh machine (a virtual environment in `.venv/` with the Python packages the project imports):
 
-    make          # build the cells' GDS and LEF, extract them and run the sign-off
+    make          # build, extract and characterise the cells, lint them and run the sign-off
     make test     # run the tests
 
-Other targets: `make gds`, `make lef`, `make extract`, `make lint` (bricklint on brick7), `make survey` (bricklint on the kit's sky130_fd_sc_hd, compared with `reports/sky130_fd_sc_hd.txt`), `make benchmark` and `make signoff`. `make views` copies the built LEF into the committed `lef/` and is run by hand after a change to a cell, never by CI.
+Other targets: `make gds`, `make lef`, `make extract`, `make char` (Liberty at every corner), `make verilog`, `make lint` (bricklint on brick7), `make survey` (bricklint on the kit's sky130_fd_sc_hd, compared with `reports/sky130_fd_sc_hd.txt`), `make benchmark` and `make signoff`. `make views` copies the built LEF, Liberty and Verilog into the committed `lef/`, `lib/` and `verilog/` and is run by hand after a change to a cell, never by CI.
 
 ## Tools the project needs
 
@@ -21,8 +21,10 @@ The project uses the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, Netgen and KL
 |---|---|
 | `src/bricklint/` | rule file reader, PCells, cell template, LEF writer, command line |
 | `rules/` | `brick7.toml`, the template, and `sky130_fd_sc_hd.toml`, the kit's template as bricklint reads it |
-| `cells/NAME/` | the layout generator `layout.py` and the schematic `NAME.spice` of each cell |
-| `lef/` | committed LEF views, written by `make views` |
+| `cells/NAME/` | the layout generator `layout.py`, the schematic `NAME.spice`, the logic `cell.toml` and the model `function.v` of each cell |
+| `char/` | the characteriser and the Verilog model writer |
+| `benches/` | ngspice benches that signoff runs at every corner |
+| `lef/`, `lib/`, `verilog/` | committed views, written by `make views` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | reference manual: the template, bricklint, the survey of the kit, the design review |
 | `reports/` | the last lint of brick7 and survey of the kit |
