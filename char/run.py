@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import itertools
 import os
 import sys
@@ -151,7 +152,11 @@ def characterise(names, work, workers):
                 measured = {}
                 for number, arc in enumerate(spec.arcs):
                     values = results[corner.name, name, number]
-                    pins[arc.pin].timing.append(tables(spec, corner, arc, values))
+                    timing = tables(spec, corner, arc, values)
+                    pins[arc.pin].timing.append(timing)
+                    # the arc a tool takes when no state is known: the slowest code's tables again, without when
+                    if arc.default:
+                        pins[arc.pin].timing.append(dataclasses.replace(timing, when=None))
                     measured.setdefault(arc.related, []).append(capacitance(spec, corner, arc, values))
                 for pin, pairs in measured.items():
                     rising = max(pair[0] for pair in pairs)

@@ -185,20 +185,26 @@ Findings
        that starts with "tool:".
      - ``tests/test_implants.py``: a licon exactly 0.11 from psdm passes, one 0.105 away fails,
        and every built cell keeps licon.9.
+   * - 17
+     - The delay cell cannot meet the 12 um2 goal of its plan on this template. Its enable
+       transistors have complementary gates, so each needs a poly contact of its own in the band
+       from 0.845 to 1.015, and its base nfet is 2.0 um long because no nfet is narrower than
+       0.42. A layout plan worked out column by column, not drawn, came to 23 sites (about
+       25 um2) for dly2_1.
+     - medium
+     - Open. The sizes are chosen (``reports/brick7__dly2_1_sizing.txt``); the layout is not
+       drawn yet. ``doc/library.rst`` records the constraints.
+     - not covered
 
 Not covered yet
 ---------------
 
-The run of 2026-12-20 covers layout, connectivity and abutment of six cells, not function or
-timing. The following are not covered by any check yet:
+The signoff run of 2026-12-20 covers layout, connectivity, abutment, logic, Liberty and arcs of
+six cells (inv_1, tap_1 and the four fill cells), the balance of inv_1, and the three planted
+faults. The following are not covered by any check yet, and each stands in ``signoff/pending``:
 
-- bricklint's checks (abutment, wells, access, grid, lefgds) and the three planted faults. Until
-  they exist, ``bricklint check`` exits 2.
-- characterisation, Liberty and Verilog views, and every bench. The run reports logic, liberty and
-  arcs as errors, and every spec row except ``inv_1_area`` fails for want of its bench.
-- the buffer, tie, delay and C-element cells, and the routed block (the run reports routed as an
-  error).
-- the survey of sky130_fd_sc_hd with its benchmark (rows 7 and 8), and the kit comparison
-  (row 13).
-
-Each of these stands in ``signoff/pending`` with its reason.
+- the delay cells (schematic and sizing only), the C-element, the buffer and the tie cells, with
+  their bench rows (row 3 and row 17);
+- the routed block (rows 1 and 9 in a block);
+- the comparison with the kit's own cells in area, delay and energy (row 13);
+- licon.9, which signoff cannot check and ``tests/test_implants.py`` stands in for (row 16).

@@ -1,0 +1,6 @@
+module brick7__dly2_1 (Y, A, S0, S1);
+    output Y;
+    input A, S0, S1;
+
+    buf (Y, A);
+endmodule
