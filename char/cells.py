@@ -26,6 +26,7 @@ class CellSpec:
     function: dict = field(default_factory=dict)
     arcs: list = field(default_factory=list)
     drive: int = 1
+    settle: float = 1e-9
 
 
 def subckt_ports(path, name):
@@ -48,6 +49,7 @@ def load(name, netlist=None):
     ports = subckt_ports(netlist or folder / f"{name}.spice", name)
     spec = CellSpec(name, data.get("kind", "logic"), ports, list(data.get("inputs", [])), list(data.get("outputs", [])),
                     dict(data.get("function", {})), drive=int(re.search(r"_(\d+)$", name).group(1)) if re.search(r"_(\d+)$", name) else 1)
+    spec.settle = float(data.get("settle_ns", 1.0)) * 1e-9
     for entry in data.get("arc", []):
         if entry.get("sense") not in SENSES:
             raise ValueError(f"{path}: arc {entry.get('from')} to {entry.get('to')} needs a sense of {SENSES}")

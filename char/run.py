@@ -59,6 +59,14 @@ def arc_job(name, corner, number, folder):
     return spice.run(deck, names, folder)
 
 
+def capacitance_job(name, corner, pin, folder):
+    spec = cells.load(name, netlist(name))
+    row, column = CAPACITANCE_POINT
+    deck, names = spice.capacitance_deck(spec, corner, netlist(name), pin, SLEWS[row], loads_of(spec)[column])
+    values = spice.run(deck, names, folder)
+    return tuple(abs(values[f"charge_{edge}"]) / corner.vdd * 1e12 for edge in ("rise", "fall"))
+
+
 def leakage_job(name, corner, folder):
     spec = cells.load(name, netlist(name))
     states = list(states_of(spec))
@@ -85,7 +93,7 @@ def tables(spec, corner, arc, values):
             entries = []
             for column, load in enumerate(loads):
                 key = f"{edge}_{row}_{column}"
-                span = spice.window(slew * 1e-9, load * 1e-12, spec.drive)
+                span = spice.window(slew * 1e-9, load * 1e-12, spec.drive, spec.settle)
                 supplied = -vdd * (values[f"q{key}"] - values[f"l{key}"] * span)
                 # the supply charges the load on a rising output; that CV2 is the load's, not the cell's
                 if edge == "rise":
@@ -114,7 +122,7 @@ def capacitance(spec, corner, arc, values):
 
 
 def area_of(name):
-    size = ROOT / "lef" / f"{name}.lef"
+    size = ROOT / "build" / "lef" / f"{name}.lef"
     for line in size.read_text().splitlines():
         words = line.split()
         if words[:1] == ["SIZE"]:
@@ -136,6 +144,11 @@ def characterise(names, work, workers):
                     folder = work / corner.name / name / f"arc{number}"
                     jobs[corner.name, name, number] = pool.submit(arc_job, name, corner, number, folder)
                 jobs[corner.name, name, "leakage"] = pool.submit(leakage_job, name, corner, work / corner.name / name / "leakage")
+                related = {arc.related for arc in spec.arcs}
+                for pin in spec.inputs:
+                    if pin not in related:
+                        folder = work / corner.name / name / f"capacitance_{pin}"
+                        jobs[corner.name, name, pin] = pool.submit(capacitance_job, name, corner, pin, folder)
         results = {key: job.result() for key, job in jobs.items()}
 
     written = []
@@ -158,6 +171,9 @@ def characterise(names, work, workers):
                     if arc.default:
                         pins[arc.pin].timing.append(dataclasses.replace(timing, when=None))
                     measured.setdefault(arc.related, []).append(capacitance(spec, corner, arc, values))
+                for pin in spec.inputs:
+                    if pin not in measured:
+                        measured[pin] = [results[corner.name, name, pin]]
                 for pin, pairs in measured.items():
                     rising = max(pair[0] for pair in pairs)
                     falling = max(pair[1] for pair in pairs)

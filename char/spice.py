@@ -34,9 +34,9 @@ def full_ramp(slew):
     return slew / (SLEW_HIGH - SLEW_LOW)
 
 
-def window(slew, load, drive):
-    """Time for one edge to settle, generous for the slowest point of the grid."""
-    return 1e-9 + 3 * full_ramp(slew) + 150e-9 * load / drive
+def window(slew, load, drive, settle=1e-9):
+    """Time for one edge to settle, generous for the slowest point of the grid; settle is the cell's own part."""
+    return settle + 3 * full_ramp(slew) + 150e-9 * load / drive
 
 
 def header(title, corner, netlist):
@@ -68,33 +68,34 @@ def supplies(spec, corner):
 
 
 def arc_deck(spec, corner, netlist, arc, sides, slews, loads):
-    """One arc over the whole grid (slews in ns, loads in pF): the related pin rises, then falls, at each point."""
+    """One arc over the whole grid (slews in ns, loads in pF): the related pin rises, and falls, at each point."""
     nodes, lines = supplies(spec, corner)
     vdd = corner.vdd
     related, pin = nodes[arc.related], nodes[arc.pin]
     lines = header(f"{spec.name} {arc.related} to {arc.pin} at {corner.name}", corner, netlist) + lines
-    lines += [f"vrel {related} 0 pwl(0 0 1e-9 0 1.1e-9 {vdd:g} 3e-9 {vdd:g} 3.1e-9 0)"]
+    lines += [f"vrel {related} 0 pwl(0 0 1e-9 0 1.1e-9 {vdd:g} 3e-9 {vdd:g})"]
     for side, level in sides.items():
         lines.append(f"v{nodes[side]} {nodes[side]} 0 {vdd if level else 0:g}")
     lines += [instance(spec, nodes), f"cload {pin} 0 1f", ".control"]
 
-    rising_in, falling_in = ("rise", "fall")
-    out_first, out_second = ("fall", "rise") if arc.sense == "negative_unate" else ("rise", "fall")
+    out_rising_in, out_falling_in = ("fall", "rise") if arc.sense == "negative_unate" else ("rise", "fall")
     names = []
     for row, slew in enumerate(slews):
         for column, load in enumerate(loads):
             seconds, farads = slew * 1e-9, load * 1e-12
             sf = full_ramp(seconds)
-            tw = window(seconds, farads, spec.drive)
-            t1, t2, t3 = START, START + tw, START + 2 * tw
+            tw = window(seconds, farads, spec.drive, spec.settle)
+            begin, end = START, START + tw
             tag = f"{row}_{column}"
-            ramp = [0, 0, t1, 0, t1 + sf, vdd, t2, vdd, t2 + sf, 0]
-            lines += [f"alter @vrel[pwl] = [ {' '.join(f'{value:.6g}' for value in ramp)} ]", f"alter cload = {farads:.6g}",
-                      f"tran {sf / 50:.4g} {t3:.6g} 0 {tw / 400:.4g}"]
-            for edge_in, edge_out, begin, end in ((rising_in, out_first, t1, t2), (falling_in, out_second, t2, t3)):
+            # each edge starts from the DC state before it, so inner nodes hold what leakage leaves them
+            for edge_in, edge_out, low_high in (("rise", out_rising_in, (0, vdd)), ("fall", out_falling_in, (vdd, 0))):
+                before, after = low_high
+                ramp = [0, before, begin, before, begin + sf, after, end, after]
                 key = f"{edge_out}_{tag}"
                 low, high = (SLEW_LOW, SLEW_HIGH) if edge_out == "rise" else (SLEW_HIGH, SLEW_LOW)
                 lines += [
+                    f"alter @vrel[pwl] = [ {' '.join(f'{value:.6g}' for value in ramp)} ]", f"alter cload = {farads:.6g}",
+                    f"tran {sf / 50:.4g} {end:.6g} 0 {tw / 400:.4g}",
                     f"meas tran d{key} trig v({related}) val={DELAY * vdd:.6g} {edge_in}=1 targ v({pin}) val={DELAY * vdd:.6g} {edge_out}=1",
                     f"meas tran t{key} trig v({pin}) val={low * vdd:.6g} {edge_out}=1 targ v({pin}) val={high * vdd:.6g} {edge_out}=1",
                     f"meas tran q{key} integ i(vpwr) from={begin:.6g} to={end:.6g}",
@@ -102,6 +103,29 @@ def arc_deck(spec, corner, netlist, arc, sides, slews, loads):
                     f"meas tran c{key} integ i(vrel) from={begin:.6g} to={end:.6g}",
                 ]
                 names += [f"{kind}{key}" for kind in "dtqlc"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def capacitance_deck(spec, corner, netlist, pin, slew, load):
+    """Charge into an input with no arc, over a rise and a fall from DC, the other inputs low."""
+    nodes, lines = supplies(spec, corner)
+    vdd = corner.vdd
+    lines = header(f"{spec.name} capacitance of {pin} at {corner.name}", corner, netlist) + lines
+    lines += [f"vrel {nodes[pin]} 0 pwl(0 0 1e-9 0 1.1e-9 {vdd:g} 3e-9 {vdd:g})"]
+    lines += [f"v{nodes[other]} {nodes[other]} 0 0" for other in spec.inputs if other != pin]
+    lines += [instance(spec, nodes)] + [f"cload_{nodes[output]} {nodes[output]} 0 {load * 1e-12:.6g}" for output in spec.outputs]
+    lines.append(".control")
+    sf = full_ramp(slew * 1e-9)
+    tw = window(slew * 1e-9, load * 1e-12, spec.drive, spec.settle)
+    begin, end = START, START + tw
+    names = []
+    for edge, (before, after) in (("rise", (0, vdd)), ("fall", (vdd, 0))):
+        ramp = [0, before, begin, before, begin + sf, after, end, after]
+        lines += [f"alter @vrel[pwl] = [ {' '.join(f'{value:.6g}' for value in ramp)} ]",
+                  f"tran {sf / 50:.4g} {end:.6g} 0 {tw / 400:.4g}",
+                  f"meas tran charge_{edge} integ i(vrel) from={begin:.6g} to={end:.6g}"]
+        names.append(f"charge_{edge}")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", names
 

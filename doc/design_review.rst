@@ -51,8 +51,8 @@ Findings
      - Three inverting legs in parallel, each with its own input transistors. The base leg is a
        weak inverter with its p and n lengths sized separately (pre-layout ratio 4.5 to 5,
        mismatch within 8 % at tt and ss).
-     - the delay cell, with the ``dly2_1`` and ``dly2_2`` benches and their rows ``span`` and
-       ``step``
+     - ``benches/dly2_1.sp`` and ``benches/dly2_2.sp`` in the signoff run of 2026-12-20: span
+       4.71 and 7.51 at tt (at least 3), smallest step 20.8 % and 26.3 % (at least 15 %)
    * - 4
      - An inverter of nfet 0.42 and pfet 0.90 is 15 % unbalanced at tt. Balance needs a p/n ratio
        of about 2.7, and the balancing ratio drifts by about 20 points of mismatch between tt and
@@ -188,23 +188,30 @@ Findings
    * - 17
      - The delay cell cannot meet the 12 um2 goal of its plan on this template. Its enable
        transistors have complementary gates, so each needs a poly contact of its own in the band
-       from 0.845 to 1.015, and its base nfet is 2.0 um long because no nfet is narrower than
-       0.42. A layout plan worked out column by column, not drawn, came to 23 sites (about
-       25 um2) for dly2_1.
+       from 0.845 to 1.015, and its base nfet is 2.0 um long (3.0 um in dly2_2) because no nfet
+       is narrower than 0.42.
      - medium
-     - Open. The sizes are chosen (``reports/brick7__dly2_1_sizing.txt``); the layout is not
-       drawn yet. ``doc/library.rst`` records the constraints.
-     - not covered
+     - Drawn at 24 sites (26.275 um2) for dly2_1 and 28 sites (30.654 um2) for dly2_2, with every
+       locked row of both cells met. The goal stays unmet and is recorded in ``doc/library.rst``.
+     - signoff run of 2026-12-20: drc, lvs, pex, lef, original, abutment, logic, liberty, arcs
+       and spec rows ``dly2_*`` for both cells
+   * - 18
+     - The characteriser first measured each falling edge right after a rising one. With code 3
+       the legs that are off leave their inner nodes floating, so a delay depends on what came
+       before the edge. signoff's arcs check simulated the fall of dly2_2 at ss from the state
+       A = S0 = S1 = 1 and read 1675 ps, against 1517 ps in the table.
+     - high
+     - Each edge of every arc now starts from the DC state before it.
+     - signoff's arcs check, 130 of 130 items, in the run of 2026-12-20
 
 Not covered yet
 ---------------
 
 The signoff run of 2026-12-20 covers layout, connectivity, abutment, logic, Liberty and arcs of
-six cells (inv_1, tap_1 and the four fill cells), the balance of inv_1, and the three planted
-faults. The following are not covered by any check yet, and each stands in ``signoff/pending``:
+eight cells (inv_1, dly2_1, dly2_2, tap_1 and the four fill cells), the rows of inv_1, dly2_1
+and dly2_2, and the three planted faults. The following are not covered by any check yet, and each stands in ``signoff/pending``:
 
-- the delay cells (schematic and sizing only), the C-element, the buffer and the tie cells, with
-  their bench rows (row 3 and row 17);
+- the C-element, the buffer and the tie cells, with their bench rows;
 - the routed block (rows 1 and 9 in a block);
 - the comparison with the kit's own cells in area, delay and energy (row 13);
 - licon.9, which signoff cannot check and ``tests/test_implants.py`` stands in for (row 16).

@@ -73,54 +73,149 @@ Sizes
 widest span among the sizes whose four codes all kept their rise and fall within 3 %. Its reports
 are ``reports/brick7__dly2_1_sizing.txt`` and ``reports/brick7__dly2_2_sizing.txt`` (run of
 2026-12-20). Every nfet is 0.42 wide and every pfet of the first stage 0.895, the widest one finger
-that the template allows, so the legs are balanced by the nfet lengths.
+that the template allows, so the legs are balanced by their lengths.
+
+After extraction the inner node carries more wiring, and the bench on the extracted netlists
+(``signoff sim signoff/brick7.toml dly2_1``, 2026-12-20) gave 5.8 % at code 3 for dly2_1 and
+6.0 % to 13.2 % at codes 1 to 3 for dly2_2 with the schematic's sizes. The drawn sizes were then
+moved by hand, one step of the sweep's grid at a time and each checked with the same command,
+to those below. The schematics carry the drawn sizes.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 40 15 15 15 15
 
-   * - Device
-     - dly2_1
-     - dly2_2
-   * - leg nfets, length
+   * - Length (um)
+     - dly2_1 swept
+     - dly2_1 drawn
+     - dly2_2 swept
+     - dly2_2 drawn
+   * - leg nfets
+     - 0.3
      - 0.3
      - 0.35
-   * - leg pfets, length
+     - 0.3
+   * - leg pfets
      - 0.15
      - 0.15
-   * - base nfet, length
+     - 0.15
+     - 0.15
+   * - base nfet
+     - 2.0
      - 2.0
      - 3.0
-   * - base pfet, length
+     - 3.0
+   * - base pfet
      - 0.8
+     - 0.9
      - 1.0
-   * - schematic span (code 3 over code 0)
-     - 3.98
+     - 1.2
+
+Layout
+~~~~~~
+
+``cells/dly2.py`` places the cell column by column (``cells/columns.py``) on the ``run`` PCell.
+A poly licon can only lie from y = 0.845 to 1.015, 0.19 above the nfet diffusion (licon.14) and
+0.11 below psdm (licon.9), so every gate contact shares that band. The enable transistors of a
+leg are gated by S0 or S1 on the p side and by the complement on the n side, so they cannot share
+a poly column, and each takes its own place in the band. Gates of one net are joined by poly
+across the band, A runs on met1 at y = 0.85 across the S1 legs, the complements at y = 1.19, and
+the inner node at y = 1.87 down to the output gate. The pins (A, S0, S1, Y) are li1 over a
+vertical track. dly2_1 is 24 sites (26.275 um2) and dly2_2 28 sites (30.654 um2), far above the
+12 um2 goal of the plan: the base nfet alone is 2.0 um (3.0 um) long, because no nfet is narrower
+than 0.42, and the split enable columns take 0.48 um of the band each.
+
+Figures
+~~~~~~~
+
+From ``build/signoff/brick7/spec/table.md`` of ``signoff run signoff/brick7.toml --only spec``
+on 2026-12-20, on the extracted netlists, four brick7 inverter loads, a ramp of 0.1 ns.
+
+.. list-table:: dly2_1
+   :header-rows: 1
+   :widths: 10 15 15 15 15 15 15
+
+   * - Code
+     - Rise tt (ps)
+     - Fall tt (ps)
+     - Mismatch tt (%)
+     - Rise ss (ps)
+     - Fall ss (ps)
+     - Mismatch ss (%)
+   * - 0
+     - 154.4
+     - 159.0
+     - 2.94
+     - 234.9
+     - 238.3
+     - 1.44
+   * - 1
+     - 188.0
+     - 190.5
+     - 1.30
+     - 292.7
+     - 287.5
+     - 1.82
+   * - 2
+     - 270.2
+     - 269.6
+     - 0.20
+     - 435.3
+     - 410.4
      - 5.88
-   * - schematic smallest step (% of code 0)
-     - 20.4
-     - 27.0
-   * - schematic worst mismatch at tt (%)
-     - 2.8
-     - 2.0
+   * - 3
+     - 726.3
+     - 749.0
+     - 3.07
+     - 1244.9
+     - 1164.8
+     - 6.65
 
-These are schematic figures only. The cells have no layout yet, so they have no extracted
-figures, no Liberty and no sign-off, and their rows stand in ``signoff/pending``. The benches
-``benches/dly2_1.sp`` and ``benches/dly2_2.sp`` were run once by hand on the schematic of
-dly2_1 with the extracted inv_1 as load (tt, 1.8 V), which gave a span of 3.83 and a smallest step of
-19.3 %.
+dly2_1 spans 4.71 at tt and 5.09 at ss (code 3 over code 0), and its smallest step is 20.8 % of
+code 0 at tt.
 
-Layout constraints found
-~~~~~~~~~~~~~~~~~~~~~~~~
+.. list-table:: dly2_2
+   :header-rows: 1
+   :widths: 10 15 15 15 15 15 15
 
-A layout plan on the template, worked out column by column but not drawn, showed why the cell
-will be far above the 12 um2 goal of its plan:
+   * - Code
+     - Rise tt (ps)
+     - Fall tt (ps)
+     - Mismatch tt (%)
+     - Rise ss (ps)
+     - Fall ss (ps)
+     - Mismatch ss (%)
+   * - 0
+     - 151.9
+     - 157.2
+     - 3.45
+     - 238.7
+     - 232.1
+     - 2.83
+   * - 1
+     - 193.4
+     - 196.9
+     - 1.78
+     - 309.0
+     - 293.0
+     - 5.31
+   * - 2
+     - 301.2
+     - 303.3
+     - 0.68
+     - 491.3
+     - 454.9
+     - 7.70
+   * - 3
+     - 1153.5
+     - 1168.7
+     - 1.31
+     - 1892.2
+     - 1802.2
+     - 4.88
 
-- A poly licon can only lie from y = 0.845 to 1.015, 0.19 above the nfet diffusion (licon.14)
-  and 0.11 below psdm (licon.9). The enable transistors of a leg are gated by S0 on the p side and
-  by its complement on the n side, so their gates cannot share a poly column. Each such split
-  column needs its own place in that band, 0.48 um of pitch for two pads of other nets.
-- The base nfet alone is 2.0 um long (3.0 in dly2_2), because no nfet may be narrower than 0.42.
-- The plan placed 25 columns in 10.3 um, 23 sites or about 25 um2 for dly2_1, and left four
-  nets (A, the inner node, S1 and its complement) crossing the same stretch of the band, which
-  two met1 tracks there cannot carry without poly bridges.
+dly2_2 spans 7.51 at tt and 7.85 at ss, with a smallest step of 26.3 % at tt. Its code 0 is about
+as fast as dly2_1's into the same load (151.9 against 154.4 ps rise at tt).
+
+The Liberty files have one A to Y arc for each code, with ``when`` on S1 and S0, and a default
+arc equal to code 3, the slowest. S0 and S1 have a capacitance and no arc.

@@ -37,7 +37,7 @@ def test_missing_layer_fails():
         poly_licon_to_psdm(regions)
 
 
-@pytest.mark.parametrize("name", ["brick7__inv_1"])
+@pytest.mark.parametrize("name", ["brick7__inv_1", "brick7__dly2_1", "brick7__dly2_2"])
 def test_cells_keep_licon_9(tmp_path, rules, name):
     path = load_generator(name).build().write(tmp_path / f"{name}.gds")
     cell = read_gds(rules, [path])[name]

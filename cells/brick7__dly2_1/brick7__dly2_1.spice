@@ -8,7 +8,7 @@ XS1N S1B S1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XS1P S1B S1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.895 l=0.15
 * base leg, always on, long channels
 XBN N A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=2
-XBP N A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.895 l=0.8
+XBP N A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.895 l=0.9
 * S0 leg, on when S0 = 0
 XA0N N A M0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
 XE0N M0 S0B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.3

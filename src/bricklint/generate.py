@@ -10,6 +10,9 @@ from .template import DEFAULT_RULES, ROOT
 
 def load_generator(cell):
     path = ROOT / "cells" / cell / "layout.py"
+    # generators share modules of their own in cells/
+    if str(ROOT / "cells") not in sys.path:
+        sys.path.insert(0, str(ROOT / "cells"))
     if not path.exists():
         raise FileNotFoundError(f"{path}: no layout generator for {cell}")
     spec = importlib.util.spec_from_file_location(f"cells_{cell}", path)

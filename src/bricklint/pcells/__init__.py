@@ -1,6 +1,7 @@
 import klayout.db as db
 
 from .pin import Pin
+from .run import Run
 from .stack import Stack, stack_length
 from .tap import Tap
 
@@ -18,6 +19,7 @@ class PCellLibrary(db.Library):
         self.layout().register_pcell("stack", Stack(rules))
         self.layout().register_pcell("tap", Tap(rules))
         self.layout().register_pcell("pin", Pin(rules))
+        self.layout().register_pcell("run", Run(rules))
         self.register(LIBRARY_NAME)
 
 
@@ -31,4 +33,4 @@ def library(rules):
     return _library
 
 
-__all__ = ["LIBRARY_NAME", "PCellLibrary", "Pin", "Stack", "Tap", "library", "stack_length"]
+__all__ = ["LIBRARY_NAME", "PCellLibrary", "Pin", "Run", "Stack", "Tap", "library", "stack_length"]
