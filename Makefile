@@ -9,13 +9,13 @@ SOURCES := rules/brick7.toml $(wildcard cells/*/layout.py src/bricklint/*.py src
 
 BRICKLINT := $(PY) -m bricklint.cli
 
-.PHONY: all setup gds lef views extract char verilog lint survey survey-report benchmark signoff test clean
+.PHONY: all setup gds lef views extract char verilog lint platform block survey survey-report benchmark signoff test clean
 
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_INPUTS := --rules rules/sky130_fd_sc_hd.toml --gds $(HD)/gds/sky130_fd_sc_hd.gds \
 	--lef $(HD)/lef/sky130_fd_sc_hd.lef $(HD)/lef/sky130_ef_sc_hd.lef
 
-all: gds lef extract char verilog lint signoff
+all: gds lef extract char verilog lint block signoff
 
 setup: $(VENV)/.installed
 
@@ -55,6 +55,32 @@ lint: gds
 	mkdir -p build/lint reports
 	$(BRICKLINT) check --rules rules/brick7.toml --gds build/gds/*.gds --lef lef/brick7__*.lef \
 		--json build/lint/brick7.json --markers build/lint/brick7.lyrdb | tee reports/brick7.txt
+
+KIT_PLATFORM := $(FLOW_HOME)/platforms/sky130hd
+PLATFORM := build/platform
+NUM_CORES ?= $(shell nproc)
+
+# the flow's platform for brick7: the kit's technology LEF, RC and KLayout files, and brick7's committed views
+platform: gds
+	rm -rf $(PLATFORM)
+	mkdir -p $(PLATFORM)/lef $(PLATFORM)/lib $(PLATFORM)/gds
+	cp $(KIT_PLATFORM)/lef/sky130_fd_sc_hd.tlef $(PLATFORM)/lef/
+	cp $(KIT_PLATFORM)/setRC.tcl $(KIT_PLATFORM)/fastroute.tcl $(KIT_PLATFORM)/rcx_patterns.rules $(PLATFORM)/
+	cp $(KIT_PLATFORM)/sky130hd.lyt $(KIT_PLATFORM)/sky130hd.lyp $(PLATFORM)/
+	cp block/platform/*.tcl block/platform/config.mk $(PLATFORM)/
+	python3 block/merge_lef.py $(PLATFORM)/lef/brick7.lef lef/brick7_site.lef $(foreach cell,$(CELLS),lef/$(cell).lef)
+	cp lib/brick7__tt_025C_1v80.lib $(PLATFORM)/lib/
+	cp $(foreach cell,$(CELLS),build/gds/$(cell).gds) $(PLATFORM)/gds/
+
+# the routed block, from a fresh work folder each time; any step that fails stops the target
+block: platform
+	rm -rf build/block
+	mkdir -p build/block
+	$(MAKE) -C build/block -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+		BRICK7_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/build/block NUM_CORES=$(NUM_CORES)
+	cp build/block/results/brick7/brick7_block/base/6_final.odb build/block/results/brick7/brick7_block/base/6_final.gds build/block/
+	BLOCK_ODB=build/block/6_final.odb openroad -no_init -exit block/report.tcl | grep -E "^master|^Design area"
+	grep "^Total wire length = " build/block/logs/brick7/brick7_block/base/5_2_route.log
 
 # the kit's library in place; passes only when the fresh findings equal the committed report
 survey: $(VENV)/.installed

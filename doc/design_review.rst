@@ -30,8 +30,8 @@ Findings
        diff/tap.8 at the end of a row.
      - high
      - nwell runs 0.19 past both side edges in every cell and merges with its neighbours.
-     - signoff run of 2026-12-20, checks drc and abutment. Later bricklint's checks (wells, with a
-       case of nwell flush at an edge) and the routed block.
+     - signoff run of 2026-12-20, checks drc, abutment and routed (taps at both ends of every
+       row of the block). ``tests/test_check_wells.py`` fails an nwell overhang 0.005 short.
    * - 2
      - The build copied ``build/`` into the committed views, so ``[[rebuilt]]`` compared a file
        with its own copy and could not fail, and the ``lef_pin_shift`` fault was undone by its own
@@ -117,7 +117,7 @@ Findings
        corner. Every class now shows nsdm at VGND and psdm at
        VPWR and carries both bands 0.19 past the edge, so the flipped row always meets an implant
        of its own type and the failing case cannot occur.
-     - signoff run of 2026-12-20, checks drc and abutment. Later the routed block.
+     - signoff run of 2026-12-20, checks drc, abutment and routed (15 rows, flipped in turn).
    * - 10
      - A bisection of I0 over 14 steps resolves the filtered width to 84 ps when the decay
        constant is 70 ps.
@@ -132,7 +132,9 @@ Findings
      - Diffusion keeps 0.235 from the top and bottom edges, half of poly.2 plus the endcap. One
        pfet finger is then at most 0.895 and wider devices use more fingers.
      - signoff run of 2026-12-20, checks drc and abutment, for the cells built so far.
-       ``tests/test_pcells.py`` holds the 0.13 endcaps of the stack. Later the routed block.
+       ``tests/test_pcells.py`` holds the 0.13 endcaps of the stack, and
+       ``tests/test_check_abutment.py`` fails gate ends 0.005 from a shared rail. signoff's
+       routed check of the same run judged 15 rows that share rails.
    * - 12
      - A gate contact near a side edge has its npc 0.1 around the licon (licon.15). With every
        keep-out of the plan met, the npc shapes of two mirrored neighbours sit 0.11 apart against 0.27
@@ -158,9 +160,9 @@ Findings
        (psdm) of these bands inside the cell, narrower than the implant width of 0.38, so every class carries the bands
        0.19 past the top and bottom edges (``implants.end_overhang``). Core cells cross too,
        because a tap's band below a core neighbour's edge is otherwise a sliver 0.19 wide.
-     - signoff run of 2026-12-20, checks drc and abutment. ``tests/test_rules.py`` rejects
-       profile bands that reach further than ``implants.end_overhang``. Later bricklint's checks
-       (wells) and the routed block.
+     - signoff run of 2026-12-20, checks drc, abutment and routed. ``tests/test_rules.py``
+       rejects profile bands that reach further than ``implants.end_overhang``, and
+       ``tests/test_check_wells.py`` judges each class against its own profile.
    * - 15
      - In the signoff run of 2026-12-20, check spec, the row ``inv_1_area`` reads 5.0336 um2
        against at most 3.29, because signoff takes the area as the bounding box of every drawn
@@ -209,9 +211,9 @@ Not covered yet
 
 The signoff run of 2026-12-20 covers layout, connectivity, abutment, logic, Liberty and arcs of
 eight cells (inv_1, dly2_1, dly2_2, tap_1 and the four fill cells), the rows of inv_1, dly2_1
-and dly2_2, and the three planted faults. The following are not covered by any check yet, and each stands in ``signoff/pending``:
+and dly2_2, the routed block of every row cell, and the three planted faults. The following are not covered by any check yet, and each stands in ``signoff/pending``:
 
 - the C-element, the buffer and the tie cells, with their bench rows;
-- the routed block (rows 1 and 9 in a block);
+- the timing of the routed block, which is not repaired while brick7 has no buffer cell;
 - the comparison with the kit's own cells in area, delay and energy (row 13);
 - licon.9, which signoff cannot check and ``tests/test_implants.py`` stands in for (row 16).

@@ -1,0 +1,13 @@
+add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {VPWR} -power
+add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {VPB}
+add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {VGND} -ground
+add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {VNB}
+global_connect
+
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+
+# met1 rails along the rows, met4 straps across them
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {met4}
+add_pdn_stripe -grid {grid} -layer {met1} -width {0.48} -followpins
+add_pdn_stripe -grid {grid} -layer {met4} -width {1.6} -pitch {20.0} -offset {5.0}
+add_pdn_connect -grid {grid} -layers {met1 met4}

@@ -9,11 +9,11 @@ Both commands do all set-up on a fresh machine (a virtual environment in `.venv/
     make          # build, extract and characterise the cells, lint them and run the sign-off
     make test     # run the tests
 
-Other targets: `make gds`, `make lef`, `make extract`, `make char` (Liberty at every corner), `make verilog`, `make lint` (bricklint on brick7), `make survey` (bricklint on the kit's sky130_fd_sc_hd, compared with `reports/sky130_fd_sc_hd.txt`), `make benchmark` and `make signoff`. `make views` copies the built LEF, Liberty and Verilog into the committed `lef/`, `lib/` and `verilog/` and is run by hand after a change to a cell, never by CI.
+Other targets: `make gds`, `make lef`, `make extract`, `make char` (Liberty at every corner), `make verilog`, `make lint` (bricklint on brick7), `make block` (the routed block in OpenROAD-flow-scripts), `make survey` (bricklint on the kit's sky130_fd_sc_hd, compared with `reports/sky130_fd_sc_hd.txt`), `make benchmark` and `make signoff`. `make views` copies the built LEF, Liberty and Verilog into the committed `lef/`, `lib/` and `verilog/` and is run by hand after a change to a cell, never by CI.
 
 ## Tools the project needs
 
-The project uses the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, Netgen and KLayout, and the sign-off command `signoff`, which judges what the project has built. `signoff run signoff/brick7.toml` prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason.
+The project uses the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout and OpenROAD-flow-scripts under `$FLOW_HOME`, and the sign-off command `signoff`, which judges what the project has built. `signoff run signoff/brick7.toml` prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason.
 
 ## Layout of the repository
 
@@ -24,6 +24,7 @@ The project uses the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, Netgen and KL
 | `cells/NAME/` | the layout generator `layout.py`, the schematic `NAME.spice`, the logic `cell.toml` and the model `function.v` of each cell |
 | `char/` | the characteriser and the Verilog model writer |
 | `benches/` | ngspice benches that signoff runs at every corner |
+| `block/` | the routed block: netlist, constraints, flow configuration and platform files |
 | `lef/`, `lib/`, `verilog/` | committed views, written by `make views` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | reference manual: the template, bricklint, the survey of the kit, the design review |
