@@ -45,6 +45,17 @@ def missing_input(cell, gds=True, lef=True):
     return "; ".join(reasons) or None
 
 
+def judgeable(library, name):
+    """The cell and the reason it cannot be judged by a check that needs its GDS, LEF and SIZE, if any."""
+    cell = library.cells.get(name)
+    if cell is None:
+        return None, f"{name} is not in the library"
+    reason = missing_input(cell)
+    if reason is None and cell.macro.size is None:
+        reason = f"LEF macro {name} has no SIZE"
+    return cell, reason
+
+
 def size_dbu(library, cell):
     """Width and height of a cell in dbu, from its LEF SIZE."""
     width, height = cell.macro.size

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from ..model import Result
 from ..rules import RuleError
-from . import finding, missing_input
+from . import finding, judgeable
 
 METALS = ("li1", "met1")
 POWER_USES = ("POWER", "GROUND")
@@ -245,13 +245,7 @@ def run(library, cells):
     results = {}
     pins = 0
     for name in cells:
-        cell = library.cells.get(name)
-        if cell is None:
-            results[name] = Result.failed_to_run(f"{name} is not in the library")
-            continue
-        reason = missing_input(cell)
-        if reason is None and cell.macro.size is None:
-            reason = f"LEF macro {name} has no SIZE"
+        cell, reason = judgeable(library, name)
         if reason:
             results[name] = Result.failed_to_run(reason)
             continue

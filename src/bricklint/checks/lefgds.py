@@ -2,7 +2,7 @@ import klayout.db as db
 
 from ..model import Result
 from ..rules import RuleError
-from . import finding, missing_input, size_dbu
+from . import finding, judgeable, size_dbu
 
 METALS = ("li1", "met1")
 
@@ -135,13 +135,7 @@ def run(library, cells):
 
     results = {}
     for name in cells:
-        cell = library.cells.get(name)
-        if cell is None:
-            results[name] = Result.failed_to_run(f"{name} is not in the library")
-            continue
-        reason = missing_input(cell)
-        if reason is None and cell.macro.size is None:
-            reason = f"LEF macro {name} has no SIZE"
+        cell, reason = judgeable(library, name)
         if reason:
             results[name] = Result.failed_to_run(reason)
             continue
