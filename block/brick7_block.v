@@ -1,4 +1,5 @@
-// four filter channels, one for each delay code: an inverter, then a delay cell whose code comes from input pins
+// four filter channels, one for each delay code: an inverter drives the node X, which feeds a
+// C-element directly and through a delay cell whose code comes from input pins
 module brick7_block (x, s0, s1, y);
     input  [3:0] x;
     input  [3:0] s0;
@@ -6,16 +7,21 @@ module brick7_block (x, s0, s1, y);
     output [3:0] y;
 
     wire [3:0] node;
+    wire [3:0] delayed;
 
     brick7__inv_1  inv0 (.A(x[0]), .Y(node[0]));
-    brick7__dly2_1 dly0 (.A(node[0]), .S0(s0[0]), .S1(s1[0]), .Y(y[0]));
+    brick7__dly2_1 dly0 (.A(node[0]), .S0(s0[0]), .S1(s1[0]), .Y(delayed[0]));
+    brick7__cel2_1 cel0 (.A(node[0]), .B(delayed[0]), .Y(y[0]));
 
     brick7__inv_1  inv1 (.A(x[1]), .Y(node[1]));
-    brick7__dly2_1 dly1 (.A(node[1]), .S0(s0[1]), .S1(s1[1]), .Y(y[1]));
+    brick7__dly2_1 dly1 (.A(node[1]), .S0(s0[1]), .S1(s1[1]), .Y(delayed[1]));
+    brick7__cel2_1 cel1 (.A(node[1]), .B(delayed[1]), .Y(y[1]));
 
     brick7__inv_1  inv2 (.A(x[2]), .Y(node[2]));
-    brick7__dly2_2 dly2 (.A(node[2]), .S0(s0[2]), .S1(s1[2]), .Y(y[2]));
+    brick7__dly2_2 dly2 (.A(node[2]), .S0(s0[2]), .S1(s1[2]), .Y(delayed[2]));
+    brick7__cel2_1 cel2 (.A(node[2]), .B(delayed[2]), .Y(y[2]));
 
     brick7__inv_1  inv3 (.A(x[3]), .Y(node[3]));
-    brick7__dly2_2 dly3 (.A(node[3]), .S0(s0[3]), .S1(s1[3]), .Y(y[3]));
+    brick7__dly2_2 dly3 (.A(node[3]), .S0(s0[3]), .S1(s1[3]), .Y(delayed[3]));
+    brick7__cel2_1 cel3 (.A(node[3]), .B(delayed[3]), .Y(y[3]));
 endmodule

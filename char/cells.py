@@ -14,6 +14,7 @@ class Arc:
     sense: str
     when: str | None = None
     default: bool = False
+    edge: str | None = None     # "rise" or "fall": the one input edge of the arc, for a state-holding cell
 
 
 @dataclass
@@ -27,6 +28,7 @@ class CellSpec:
     arcs: list = field(default_factory=list)
     drive: int = 1
     settle: float = 1e-9
+    statetable: dict | None = None
 
 
 def subckt_ports(path, name):
@@ -53,7 +55,11 @@ def load(name, netlist=None):
     for entry in data.get("arc", []):
         if entry.get("sense") not in SENSES:
             raise ValueError(f"{path}: arc {entry.get('from')} to {entry.get('to')} needs a sense of {SENSES}")
-        spec.arcs.append(Arc(entry["from"], entry["to"], entry["sense"], entry.get("when"), bool(entry.get("default"))))
+        if entry.get("edge") not in (None, "rise", "fall"):
+            raise ValueError(f"{path}: arc {entry.get('from')} to {entry.get('to')} has an edge of rise or fall")
+        spec.arcs.append(Arc(entry["from"], entry["to"], entry["sense"], entry.get("when"), bool(entry.get("default")),
+                             entry.get("edge")))
+    spec.statetable = data.get("statetable")
     for pin in spec.inputs + spec.outputs:
         if pin not in ports:
             raise ValueError(f"{path}: pin {pin} is not a port of {name}")

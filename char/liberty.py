@@ -23,14 +23,16 @@ class Table:
 
 @dataclass
 class Timing:
+    """An arc's tables; an arc of one output edge leaves the other edge's tables as None."""
+
     related: str
     sense: str
-    cell_rise: Table
-    cell_fall: Table
-    rise_transition: Table
-    fall_transition: Table
-    rise_power: Table
-    fall_power: Table
+    cell_rise: Table | None = None
+    cell_fall: Table | None = None
+    rise_transition: Table | None = None
+    fall_transition: Table | None = None
+    rise_power: Table | None = None
+    fall_power: Table | None = None
     when: str | None = None
 
 
@@ -53,6 +55,7 @@ class Cell:
     pins: list = field(default_factory=list)
     leakage: list = field(default_factory=list)
     physical: bool = False
+    statetable: dict | None = None
 
     @property
     def cell_leakage(self):
@@ -99,6 +102,10 @@ def _cell(cell):
         for when, value in cell.leakage:
             lines += ["    leakage_power () {", f"      when : \"{when}\";", f"      value : {_number(value)};", "    }"]
     lines += _pg_pins()
+    if cell.statetable:
+        table = cell.statetable
+        lines += [f"    statetable (\"{table['inputs']}\", \"{table['internal']}\") {{",
+                  f"      table : \"{table['table']}\";", "    }"]
     for pin in cell.pins:
         lines += [f"    pin (\"{pin.name}\") {{", f"      direction : \"{pin.direction}\";",
                   "      related_power_pin : \"VPWR\";", "      related_ground_pin : \"VGND\";"]
@@ -106,7 +113,9 @@ def _cell(cell):
             lines += [f"      capacitance : {_number(pin.capacitance)};",
                       f"      rise_capacitance : {_number(pin.rise_capacitance)};",
                       f"      fall_capacitance : {_number(pin.fall_capacitance)};"]
-        if pin.function:
+        if pin.function and cell.statetable and pin.function == cell.statetable["internal"]:
+            lines += [f"      internal_node : \"{pin.function}\";", f"      state_function : \"{pin.function}\";"]
+        elif pin.function:
             lines.append(f"      function : \"{pin.function}\";")
         if pin.max_capacitance is not None:
             lines.append(f"      max_capacitance : {_number(pin.max_capacitance)};")
@@ -116,14 +125,16 @@ def _cell(cell):
             if timing.when:
                 lines += [f"        when : \"{timing.when}\";", f"        sdf_cond : \"{timing.when}\";"]
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                lines += _table(kind, DELAY_TEMPLATE, getattr(timing, kind), 8)
+                if getattr(timing, kind) is not None:
+                    lines += _table(kind, DELAY_TEMPLATE, getattr(timing, kind), 8)
             lines.append("      }")
         for timing in pin.timing:
             lines += ["      internal_power () {", f"        related_pin : \"{timing.related}\";"]
             if timing.when:
                 lines.append(f"        when : \"{timing.when}\";")
             for kind in ("rise_power", "fall_power"):
-                lines += _table(kind, POWER_TEMPLATE, getattr(timing, kind), 8)
+                if getattr(timing, kind) is not None:
+                    lines += _table(kind, POWER_TEMPLATE, getattr(timing, kind), 8)
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")

@@ -44,8 +44,21 @@ def sides_of(spec, arc):
 
 
 def states_of(spec):
+    """Input states; of a state-holding cell, only those whose output the inputs decide."""
     for levels in itertools.product((0, 1), repeat=len(spec.inputs)):
-        yield dict(zip(spec.inputs, levels))
+        state = dict(zip(spec.inputs, levels))
+        if spec.statetable is None or decided(spec.statetable, state):
+            yield state
+
+
+def decided(statetable, state):
+    """Whether a statetable row for these input levels gives L or H rather than holding (N)."""
+    names = statetable["inputs"].split()
+    for row in statetable["table"].split(","):
+        inputs, _, following = (part.split() for part in row.split(":"))
+        if all(level == "-" or (level == "H") == bool(state[name]) for name, level in zip(names, inputs)):
+            return following[0] in ("L", "H")
+    raise ValueError(f"statetable has no row for {state}")
 
 
 def when_of(state):
@@ -104,7 +117,7 @@ def tables(spec, corner, arc, values):
 
     label = f"{spec.name} {arc.related} to {arc.pin} at {corner.name}"
     made = {}
-    for kind, edge in (("cell", "rise"), ("cell", "fall")):
+    for edge in output_edges(arc):
         made[f"cell_{edge}"] = monotonic_in_load(grid("d", edge), f"{label}: cell_{edge}")
         made[f"{edge}_transition"] = monotonic_in_load(grid("t", edge), f"{label}: {edge}_transition")
         made[f"{edge}_power"] = energy(edge)
@@ -112,13 +125,23 @@ def tables(spec, corner, arc, values):
                           when=arc.when)
 
 
+def output_edges(arc):
+    """The output edges an arc is measured for: both, or the one its input edge makes."""
+    inputs = [arc.edge] if arc.edge else ["rise", "fall"]
+    flip = {"rise": "fall", "fall": "rise"}
+    return [flip[edge] if arc.sense == "negative_unate" else edge for edge in inputs]
+
+
 def capacitance(spec, corner, arc, values):
-    """Charge over swing into the related pin, for its rising and its falling edge, in pF."""
+    """Charge over swing into the related pin, for its rising and its falling edge, in pF; None for an
+    edge the arc does not measure."""
     row, column = CAPACITANCE_POINT
-    first, second = ("fall", "rise") if arc.sense == "negative_unate" else ("rise", "fall")
-    rising = abs(values[f"c{first}_{row}_{column}"]) / corner.vdd * 1e12
-    falling = abs(values[f"c{second}_{row}_{column}"]) / corner.vdd * 1e12
-    return rising, falling
+    found = []
+    for edge in ("rise", "fall"):
+        out = edge if arc.sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[edge]
+        key = f"c{out}_{row}_{column}"
+        found.append(abs(values[key]) / corner.vdd * 1e12 if key in values else None)
+    return tuple(found)
 
 
 def area_of(name):
@@ -162,6 +185,7 @@ def characterise(names, work, workers):
                 pins = {pin: liberty.Pin(pin, "input") for pin in spec.inputs}
                 pins |= {pin: liberty.Pin(pin, "output", function=spec.function.get(pin),
                                           max_capacitance=loads_of(spec)[-1]) for pin in spec.outputs}
+                cell.statetable = spec.statetable
                 measured = {}
                 for number, arc in enumerate(spec.arcs):
                     values = results[corner.name, name, number]
@@ -175,8 +199,8 @@ def characterise(names, work, workers):
                     if pin not in measured:
                         measured[pin] = [results[corner.name, name, pin]]
                 for pin, pairs in measured.items():
-                    rising = max(pair[0] for pair in pairs)
-                    falling = max(pair[1] for pair in pairs)
+                    rising = max(pair[0] for pair in pairs if pair[0] is not None)
+                    falling = max(pair[1] for pair in pairs if pair[1] is not None)
                     pins[pin].rise_capacitance, pins[pin].fall_capacitance = rising, falling
                     pins[pin].capacitance = (rising + falling) / 2
                 cell.pins = list(pins.values())

@@ -35,8 +35,9 @@ def full_ramp(slew):
 
 
 def window(slew, load, drive, settle=1e-9):
-    """Time for one edge to settle, generous for the slowest point of the grid; settle is the cell's own part."""
-    return settle + 3 * full_ramp(slew) + 150e-9 * load / drive
+    """Time for one edge to settle, in s from a slew in s and a load in F: the cell's own part, three
+    ramps, and 150 ns for each pF of load at a drive of 1, generous for the slowest point of the grid."""
+    return settle + 3 * full_ramp(slew) + 150e-9 * (load / 1e-12) / drive
 
 
 def header(title, corner, netlist):
@@ -74,9 +75,18 @@ def arc_deck(spec, corner, netlist, arc, sides, slews, loads):
     related, pin = nodes[arc.related], nodes[arc.pin]
     lines = header(f"{spec.name} {arc.related} to {arc.pin} at {corner.name}", corner, netlist) + lines
     lines += [f"vrel {related} 0 pwl(0 0 1e-9 0 1.1e-9 {vdd:g} 3e-9 {vdd:g})"]
+    state = spec.statetable is not None
     for side, level in sides.items():
-        lines.append(f"v{nodes[side]} {nodes[side]} 0 {vdd if level else 0:g}")
+        if state:
+            # a state-holding cell starts with every input at the related pin's first level, which sets
+            # its state, and only then moves the other inputs to the levels of the arc
+            first = vdd if arc.edge == "fall" else 0
+            lines.append(f"v{nodes[side]} {nodes[side]} 0 pwl(0 {first:g} {START:.6g} {first:g} "
+                         f"{START + 1e-10:.6g} {vdd if level else 0:g})")
+        else:
+            lines.append(f"v{nodes[side]} {nodes[side]} 0 {vdd if level else 0:g}")
     lines += [instance(spec, nodes), f"cload {pin} 0 1f", ".control"]
+    ready = START + (spec.settle if state else 0.0)
 
     out_rising_in, out_falling_in = ("fall", "rise") if arc.sense == "negative_unate" else ("rise", "fall")
     names = []
@@ -85,10 +95,12 @@ def arc_deck(spec, corner, netlist, arc, sides, slews, loads):
             seconds, farads = slew * 1e-9, load * 1e-12
             sf = full_ramp(seconds)
             tw = window(seconds, farads, spec.drive, spec.settle)
-            begin, end = START, START + tw
+            begin, end = ready, ready + tw
             tag = f"{row}_{column}"
             # each edge starts from the DC state before it, so inner nodes hold what leakage leaves them
             for edge_in, edge_out, low_high in (("rise", out_rising_in, (0, vdd)), ("fall", out_falling_in, (vdd, 0))):
+                if arc.edge is not None and edge_in != arc.edge:
+                    continue
                 before, after = low_high
                 ramp = [0, before, begin, before, begin + sf, after, end, after]
                 key = f"{edge_out}_{tag}"

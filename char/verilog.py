@@ -36,9 +36,11 @@ def _numbers(text, what):
         raise LibertyError(f"{what}: not a list of numbers") from None
 
 
-def _table(block, kind):
+def _table(block, kind, needed=True):
     match = re.search(rf"\b{kind}\s*\(", block)
     if not match:
+        if not needed:
+            return None
         raise LibertyError(f"no {kind} table")
     body = _block(block, match.start())
     indexes = [_numbers(found, f"{kind} index") for found in re.findall(r'index_\d\s*\(\s*"([^"]*)"', body)]
@@ -69,8 +71,10 @@ def read_cells(text):
                 if not related:
                     raise LibertyError(f"{match.group(1)} pin {pin_match.group(1)}: timing without related_pin")
                 when = re.search(r'\bwhen\s*:\s*"([^"]+)"', timing_body)
-                cell["arcs"].append((pin_match.group(1), related.group(1), when.group(1) if when else None,
-                                     _table(timing_body, "cell_rise"), _table(timing_body, "cell_fall")))
+                rise, fall = _table(timing_body, "cell_rise", False), _table(timing_body, "cell_fall", False)
+                if rise is None and fall is None:
+                    raise LibertyError(f"{match.group(1)} pin {pin_match.group(1)}: timing without cell_rise or cell_fall")
+                cell["arcs"].append((pin_match.group(1), related.group(1), when.group(1) if when else None, rise, fall))
         found[match.group(1)] = cell
     if not found:
         raise LibertyError("no cell")
@@ -92,6 +96,8 @@ def condition(when):
 def specify(cell, load):
     lines = []
     for pin, related, when, rise, fall in cell["arcs"]:
+        # an arc of one edge gives that edge's delay to both
+        rise, fall = rise or fall, fall or rise
         row, column = nearest(rise[0], TARGET_SLEW), nearest(rise[1], load)
         delays = f"({rise[2][row][column]:.4f}, {fall[2][row][column]:.4f})"
         path = f"({related} => {pin}) = {delays};"

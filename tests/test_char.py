@@ -98,3 +98,9 @@ def test_garbled_liberty_fails(tmp_path):
     text = liberty_text(tmp_path).replace('"10, 11"', '"10"', 1)
     with pytest.raises(verilog.LibertyError, match="5 values for a 3 by 2 table"):
         verilog.read_cells(text)
+
+
+def test_window_grows_with_the_load():
+    # 1 ns of settling, three ramps of 0.1 ns, and 150 ns/pF of 0.032 pF at drive 1: 5.9 ns
+    from char.spice import window
+    assert window(0.06e-9, 0.032e-12, 1) == pytest.approx(1e-9 + 3 * 0.1e-9 + 150e-9 * 0.032)
