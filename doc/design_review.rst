@@ -205,15 +205,34 @@ Findings
      - high
      - Each edge of every arc now starts from the DC state before it.
      - signoff's arcs check, 130 of 130 items, in the run of 2026-12-20
+   * - 19
+     - The characteriser's settling window took the load in pF where the formula had farads, so
+       every window lacked its load term. The C-element at ss and 32 fF was still charging its
+       load when the window closed, and its rise energy came out negative (-13.6 fJ against
+       32.4 fJ in ngspice).
+     - high
+     - The window takes the load in farads again. ``tests/test_char.py`` computes one window
+       by hand.
+     - signoff's arcs check, 158 of 158 items, in the run of 2026-12-20
+   * - 20
+     - The widest filtered SET glitch grows much more slowly than the delay cell's delay: about
+       twice the delay at code 0 and half of it at code 3, so the filter spans 1.59 and 1.76
+       where the plan expected at least 2, with ratios from 0.43 to 2.07.
+     - medium
+     - Open. The rows stand in ``signoff/pending`` with their values; ``doc/set_filter.rst``
+       gives the tables and the reasons seen.
+     - ``benches/setf_1.sp`` and ``benches/setf_2.sp`` in the signoff run of 2026-12-20
 
 Not covered yet
 ---------------
 
 The signoff run of 2026-12-20 covers layout, connectivity, abutment, logic, Liberty and arcs of
-eight cells (inv_1, dly2_1, dly2_2, tap_1 and the four fill cells), the rows of inv_1, dly2_1
-and dly2_2, the routed block of every row cell, and the three planted faults. The following are not covered by any check yet, and each stands in ``signoff/pending``:
+nine cells (inv_1, dly2_1, dly2_2, cel2_1, tap_1 and the four fill cells), the rows of inv_1,
+dly2_1, dly2_2 and cel2_1, the SET filter benches, the routed block of every row cell, and the
+three planted faults. The following are not covered by any check yet, and each stands in ``signoff/pending``:
 
-- the C-element, the buffer and the tie cells, with their bench rows;
+- the buffer and the tie cells, with their bench rows;
+- the SET filter's rows that are missed (row 20);
 - the timing of the routed block, which is not repaired while brick7 has no buffer cell;
 - the comparison with the kit's own cells in area, delay and energy (row 13);
 - licon.9, which signoff cannot check and ``tests/test_implants.py`` stands in for (row 16).

@@ -2,7 +2,7 @@ brick7 library
 ==============
 
 brick7 is a SKY130 standard-cell library on a row of 2.38 um and a site of 0.46 um (see
-``doc/template.rst``). Its typical Liberty file is ``lib/brick7__tt_025C_1v80.lib`` and its slow
+``doc/template.rst``). The C-element is described with the SET filter in ``doc/set_filter.rst``. Its typical Liberty file is ``lib/brick7__tt_025C_1v80.lib`` and its slow
 one ``lib/brick7__ss_100C_1v60.lib``. Every figure below names the run that produced it.
 
 Inverter
