@@ -9,6 +9,13 @@ xinv_l2 inv_y 0 0 vdd vdd inv_o2 brick7__inv_1
 xinv_l3 inv_y 0 0 vdd vdd inv_o3 brick7__inv_1
 xinv_l4 inv_y 0 0 vdd vdd inv_o4 brick7__inv_1
 
+* buf_1
+xbuf a 0 0 vdd vdd buf_x brick7__buf_1
+xbuf_l1 buf_x 0 0 vdd vdd buf_o1 brick7__inv_1
+xbuf_l2 buf_x 0 0 vdd vdd buf_o2 brick7__inv_1
+xbuf_l3 buf_x 0 0 vdd vdd buf_o3 brick7__inv_1
+xbuf_l4 buf_x 0 0 vdd vdd buf_o4 brick7__inv_1
+
 * cel2_1, both inputs on the ramp
 xcel a a 0 0 vdd vdd cel_y brick7__cel2_1
 xcel_l1 cel_y 0 0 vdd vdd cel_o1 brick7__inv_1
@@ -22,6 +29,11 @@ xcel_l4 cel_y 0 0 vdd vdd cel_o4 brick7__inv_1
 .meas tran inv_1_rise_ps param='inv_rise*1e12'
 .meas tran inv_1_fall_ps param='inv_fall*1e12'
 .meas tran inv_1_mismatch_pct param='200*abs(inv_rise-inv_fall)/(inv_rise+inv_fall)'
+.meas tran buf_rise trig v(a) val={vdd/2} rise=1 targ v(buf_x) val={vdd/2} rise=1
+.meas tran buf_fall trig v(a) val={vdd/2} fall=1 targ v(buf_x) val={vdd/2} fall=1
+.meas tran buf_1_rise_ps param='buf_rise*1e12'
+.meas tran buf_1_fall_ps param='buf_fall*1e12'
+.meas tran buf_1_mismatch_pct param='200*abs(buf_rise-buf_fall)/(buf_rise+buf_fall)'
 .meas tran cel_rise trig v(a) val={vdd/2} rise=1 targ v(cel_y) val={vdd/2} rise=1
 .meas tran cel_fall trig v(a) val={vdd/2} fall=1 targ v(cel_y) val={vdd/2} fall=1
 .meas tran cel2_1_rise_ps param='cel_rise*1e12'

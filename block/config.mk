@@ -13,12 +13,12 @@ export DIE_AREA = 0 0 60 48.08
 export CORE_AREA = 5.06 7.14 54.74 42.84
 
 export OR_SEED = 7
-export PLACE_DENSITY = 0.45
-export SKIP_REPAIR_TIE_FANOUT = 1
-export SKIP_CTS_REPAIR_TIMING = 1
-export SKIP_INCREMENTAL_REPAIR = 1
-export SKIP_LAST_GASP = 1
-export EQUIVALENCE_CHECK = 0
-export REMOVE_ABC_BUFFERS = 1
+
+# every instance of the netlist is kept as it is: no buffers on the ports, and none taken out,
+# neither by the repair steps nor by timing-driven placement, which starts by removing buffers
 export DONT_BUFFER_PORTS = 1
+export REMOVE_ABC_BUFFERS = 0
+export SKIP_BUFFER_REMOVAL = 1
 export GPL_TIMING_DRIVEN = 0
+export PLACE_DENSITY = 0.45
+export EQUIVALENCE_CHECK = 0

@@ -3,9 +3,10 @@ Routed block
 
 ``block/`` holds a small block that places and routes every brick7 row cell in
 OpenROAD-flow-scripts, so that signoff's ``routed`` check can judge the cells in a real layout.
-It has four channels, one for each delay code. Each channel is an inverter that drives a delay
-cell, whose code comes from input pins for now. Two channels use ``brick7__dly2_1`` and two use
-``brick7__dly2_2``.
+It has four temporal filter channels, one for each delay code. In each, ``brick7__inv_1`` drives
+the node X, which feeds ``brick7__cel2_1`` directly and through a delay cell; tie cells give the
+delay cell its code, and ``brick7__buf_1`` drives the output. Channels 0 and 1 use
+``brick7__dly2_1``, channels 2 and 3 ``brick7__dly2_2``.
 
 .. list-table::
    :header-rows: 1
@@ -16,13 +17,10 @@ cell, whose code comes from input pins for now. Two channels use ``brick7__dly2_
      - Use
    * - ``x[3:0]``
      - input
-     - the node of each channel, through ``brick7__inv_1``
-   * - ``s0[3:0]``, ``s1[3:0]``
-     - input
-     - the code of each channel's delay cell
+     - the input of each channel's inverter, which drives its node X
    * - ``y[3:0]``
      - output
-     - the delayed and inverted node
+     - the filtered node, through ``brick7__buf_1``
 
 Platform
 --------
@@ -49,24 +47,19 @@ built GDS, and the files of ``block/platform/``:
      - met1 rails along the rows and met4 straps 1.6 um wide every 20 um
    * - ``tapcell.tcl``
      - ``brick7__tap_1`` every 14 um in each row
-   * - ``no_buffers.tcl``
-     - see below
 
-brick7 has no buffer cell yet, so the resizer has nothing to insert or to size up with, and the
-flow's repair steps would stop on the missing buffer. ``no_buffers.tcl`` replaces the flow's
-``repair_design`` and ``repair_timing`` helpers with ones that print that they were skipped, and
-skips clock tree synthesis when no clock has a source (the block's SDC has only a virtual clock).
-Port buffering and timing-driven placement are switched off in ``block/config.mk`` for the same
-reason. The block's timing is therefore not repaired or signed off; signoff's ``routed`` check
-judges its cells, DRC and LVS. The netlist is structural already, so it is handed to the flow as
-its synthesis result (``SYNTH_NETLIST_FILES``), and every instance is kept.
+The netlist is structural already, so it is handed to the flow as its synthesis result
+(``SYNTH_NETLIST_FILES``). ``block/config.mk`` keeps every instance as it is: the flow buffers no
+port, the repair steps remove no buffer, and placement is not timing driven, because that starts
+by removing buffers. The block's SDC has only a virtual clock, so there is no clock tree. The
+block's timing is not signed off; signoff's ``routed`` check judges its cells, DRC and LVS.
 
 Floorplan and results
 ---------------------
 
 The die is 60 by 48.08 um, and the core 49.68 by 35.70 um (108 sites by 15 rows) from
 (5.06, 7.14). ``OR_SEED`` is 7, and ``NUM_CORES`` is the machine's number of cores.
-``make block`` ran on 2026-12-20 in 51 s of wall time on 8 cores and gave:
+``make block`` ran on 2026-12-20 in 66 s of wall time on 8 cores and gave:
 
 .. list-table::
    :header-rows: 1
@@ -76,22 +69,30 @@ The die is 60 by 48.08 um, and the core 49.68 by 35.70 um (108 sites by 15 rows)
      - Instances
    * - ``brick7__inv_1``
      - 4
+   * - ``brick7__buf_1``
+     - 4
+   * - ``brick7__tiehi``
+     - 4
+   * - ``brick7__tielo``
+     - 4
    * - ``brick7__dly2_1``
      - 2
    * - ``brick7__dly2_2``
      - 2
+   * - ``brick7__cel2_1``
+     - 4
    * - ``brick7__tap_1``
      - 25
    * - ``brick7__fill_1``
-     - 27
+     - 33
    * - ``brick7__fill_2``
-     - 24
+     - 27
    * - ``brick7__fill_4``
-     - 29
+     - 35
    * - ``brick7__fill_8``
-     - 161
+     - 141
 
-The design area is 154 um2, 9 % of the core, and the routed signal wire is 329 um (met1 127 um,
-met2 186 um, met3 15 um), from the flow's report and detailed routing log. signoff's ``routed``
-check in the run of 2026-12-20 found every row cell used as now drawn, 92 devices matched in
-LVS, and no violation in Magic's or KLayout's DRC.
+The design area is 290 um2, 16 % of the core, and the routed signal wire is 167 um, from the
+flow's report and detailed routing log. signoff's ``routed`` check in the run of 2026-12-20 found
+every row cell used as now drawn, 172 devices matched in LVS, and no violation in Magic's or
+KLayout's DRC.

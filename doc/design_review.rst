@@ -227,12 +227,11 @@ Not covered yet
 ---------------
 
 The signoff run of 2026-12-20 covers layout, connectivity, abutment, logic, Liberty and arcs of
-nine cells (inv_1, dly2_1, dly2_2, cel2_1, tap_1 and the four fill cells), the rows of inv_1,
-dly2_1, dly2_2 and cel2_1, the SET filter benches, the routed block of every row cell, and the
+twelve cells (inv_1, buf_1, tiehi, tielo, dly2_1, dly2_2, cel2_1, tap_1 and the four fill
+cells), the rows of inv_1, buf_1, dly2_1, dly2_2 and cel2_1, the SET filter benches, the routed block of every row cell, and the
 three planted faults. The following are not covered by any check yet, and each stands in ``signoff/pending``:
 
-- the buffer and the tie cells, with their bench rows;
 - the SET filter's rows that are missed (row 20);
-- the timing of the routed block, which is not repaired while brick7 has no buffer cell;
+- the timing of the routed block, which has only a virtual clock and is not signed off;
 - the comparison with the kit's own cells in area, delay and energy (row 13);
 - licon.9, which signoff cannot check and ``tests/test_implants.py`` stands in for (row 16).

@@ -30,6 +30,18 @@ fingers of 0.6/0.15 that share the drain, sized for equal rise and fall at tt. T
      - 117.5
      - 21.2
 
+Buffer and tie cells
+--------------------
+
+``brick7__buf_1`` (X = A) is two inverters of ``brick7__inv_1``, 8 sites (8.7584 um2). The balance
+bench gave 117.6 ps rise, 121.6 ps fall and 3.3 % at tt, and 168.5 ps, 179.4 ps and 6.3 % at ss
+(``signoff run signoff/brick7.toml``, 2026-12-20).
+
+``brick7__tiehi`` (HI = 1) and ``brick7__tielo`` (LO = 0) are 5 sites each (5.474 um2). Each
+output reaches its rail through a transistor, never by metal: in tiehi a pfet of 0.6/0.15 from
+VPWR drives HI, and an nfet of 0.42/0.15 gated by HI holds the pfet's gate low; tielo is the
+mirror image.
+
 Delay cell
 ----------
 

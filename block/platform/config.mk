@@ -10,8 +10,10 @@ export GDS_FILES = $(wildcard $(PLATFORM_DIR)/gds/*.gds)
 export DONT_USE_CELLS = brick7__dly2_1 brick7__dly2_2 brick7__cel2_1
 export FILL_CELLS = brick7__fill_1 brick7__fill_2 brick7__fill_4 brick7__fill_8
 
-export MIN_BUF_CELL_AND_PORTS = brick7__inv_1 A Y
-export ABC_DRIVER_CELL = brick7__inv_1
+export MIN_BUF_CELL_AND_PORTS = brick7__buf_1 A X
+export ABC_DRIVER_CELL = brick7__buf_1
+export TIEHI_CELL_AND_PORT = brick7__tiehi HI
+export TIELO_CELL_AND_PORT = brick7__tielo LO
 
 export PLACE_SITE = brick7_site
 export IO_PLACER_H = met3
@@ -31,4 +33,3 @@ export RCX_RULES = $(PLATFORM_DIR)/rcx_patterns.rules
 export PWR_NETS_VOLTAGES = VDD 1.8
 export GND_NETS_VOLTAGES = VSS 0.0
 export IR_DROP_LAYER = met1
-export PLATFORM_TCL = $(PLATFORM_DIR)/no_buffers.tcl
