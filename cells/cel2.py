@@ -1,8 +1,5 @@
-import math
-
 import drawing
-from bricklint.template import CellLayout
-from columns import N_CONTACT, P_CONTACT, PAD_LI, Column, place
+from columns import N_CONTACT, P_CONTACT, PAD_LI
 
 # main stacks of A and B, small keepers, and an output with narrower pfets than brick7__inv_1;
 # 0.43 rather than 0.42 so the pfet licon at y 1.78, shared with the 0.895 runs, keeps 0.06 of diffusion below it
@@ -14,48 +11,30 @@ DIFFUSION_ROOM = 0.075
 
 
 def columns_of():
-    named = {}
-
-    def add(name, *args, **kwargs):
-        named[name] = Column(*args, **kwargs)
-        return named[name]
-
-    plan = [
-        add("rail0", "c", "VGND", "VPWR"),
-        add("keep_a", "g", "A", "A", pad="both", li="up", align=True),
-        add("q0", "c", "Q", "R", space=LANDING_ROOM),
-        add("keep_y", "g", "Y", "Y", pad="both", li="mid"),
-        add("z", "c", "Z", "Z", space=LANDING_ROOM),
-        add("main_a", "g", "A", "A", ln=MAIN_N_LENGTH, pad="both"),
-        add("main_b", "g", "B", "B", ln=MAIN_N_LENGTH, pad="both"),
-        add("rail1", "c", "VGND", "VPWR"),
-        add("keep_b", "g", "B", "B", pad="both", space=DIFFUSION_ROOM, align=True),
-        add("q1", "c", "Q", "R", space=LANDING_ROOM),
-        Column("break"),
-        add("rail2", "c", "VGND", "VPWR"),
-        add("out0", "g", "Z", "Z", pad="both", li="up"),
-        add("y", "c", "Y", "Y", space=LANDING_ROOM, align=True),
-        add("out1", "g", None, "Z"),
-        add("rail3", "c", None, "VPWR"),
-    ]
-    return plan, named
+    plan = drawing.Plan()
+    plan.add("rail0", "c", "VGND", "VPWR")
+    plan.add("keep_a", "g", "A", "A", pad="both", li="up", align=True)
+    plan.add("q0", "c", "Q", "R", space=LANDING_ROOM)
+    plan.add("keep_y", "g", "Y", "Y", pad="both", li="mid")
+    plan.add("z", "c", "Z", "Z", space=LANDING_ROOM)
+    plan.add("main_a", "g", "A", "A", ln=MAIN_N_LENGTH, pad="both")
+    plan.add("main_b", "g", "B", "B", ln=MAIN_N_LENGTH, pad="both")
+    plan.add("rail1", "c", "VGND", "VPWR")
+    plan.add("keep_b", "g", "B", "B", pad="both", space=DIFFUSION_ROOM, align=True)
+    plan.add("q1", "c", "Q", "R", space=LANDING_ROOM)
+    plan.add(None, "break")
+    plan.add("rail2", "c", "VGND", "VPWR")
+    plan.add("out0", "g", "Z", "Z", pad="both", li="up")
+    plan.add("y", "c", "Y", "Y", space=LANDING_ROOM, align=True)
+    plan.add("out1", "g", None, "Z")
+    plan.add("rail3", "c", None, "VPWR")
+    return plan
 
 
 def build():
-    plan, named = columns_of()
-    cell = CellLayout("brick7__cel2_1", 1, pins={"A": "input", "B": "input", "Y": "output"})
-    rules = cell.rules
-    keepout = rules.keepout("diff")
-    pitch, offset = rules.get("tracks.vertical_pitch"), rules.get("tracks.vertical_offset")
-
-    def track(x):
-        return round(offset + math.ceil((x - offset) / pitch - 1e-6) * pitch, 6)
-
-    place(plan, keepout + 0.04 + 0.085, track)
-    right = max(column.x + column.width(row) / 2 + (0.04 if column.kind == "c" else 0.25)
-                for column in plan for row in ("n", "p") if column.has(row))
-    sites = math.ceil((right + keepout) / rules.site_width - 1e-6)
-    cell = CellLayout("brick7__cel2_1", sites, pins=cell.pins)
+    plan = columns_of()
+    named = plan.named
+    cell = drawing.placed("brick7__cel2_1", plan, {"A": "input", "B": "input", "Y": "output"})
 
     def p_width(column):
         return MAIN_P_WIDTH if column in (named["main_a"], named["main_b"]) else (

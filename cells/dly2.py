@@ -1,76 +1,60 @@
-import math
-
-from bricklint.template import CellLayout
 import drawing
-from columns import N_CONTACT, P_CONTACT, PAD_LI, Column, place
+from columns import N_CONTACT, P_CONTACT, PAD_LI
 from drawing import LANDING_Y, WIRE
 
-# sizes chosen by char/sizing.py (reports/brick7__dly2_N_sizing.txt)
+# sizes swept by char/sizing.py on the schematic (reports/brick7__dly2_N_sizing.txt), then moved by
+# one step of its grid to balance the extracted cell (doc/library.rst)
 SIZES = {1: {"ltn": 0.3, "lbn": 2, "lbp": 0.9}, 2: {"ltn": 0.3, "lbn": 3, "lbp": 1.2}}
 
 P_WIDTH, OUT_WIDTH = 0.895, 0.6
+
+
 def columns_of(drive):
     size = SIZES[drive]
     ltn, lbn, lbp = size["ltn"], size["lbn"], size["lbp"]
-    named = {}
-
-    def add(name, *args, **kwargs):
-        named[name] = Column(*args, **kwargs)
-        return named[name]
-
-    plan = [
-        add("s0b", "c", "S0B", "S0B"),
-        add("s0", "g", "S0", "S0", pad="both", align=True),
-        add("rail0", "c", "VGND", "VPWR"),
-        add("en0p", "g", None, "S0", pad="p"),
-        add("en0n", "g", "S0B", None, ln=ltn, pad="n", li="mid"),
-        add("a0", "g", "A", "A", ln=ltn, pad="both", align=True),
-        add("n0", "c", "N", "N"),
-        add("a1", "g", "A", "A", ln=ltn, pad="both"),
-        add("en1n", "g", "S1B", None, ln=ltn, pad="n", li="mid"),
-        add("en1p", "g", None, "S1", pad="p"),
-        add("rail1", "c", "VGND", "VPWR"),
-        add("s1", "g", "S1", "S1", pad="both", li="up", align=True),
-        # room between the S1B landing and S1's access point at y = 1.53
-        add("s1b", "c", "S1B", "S1B", space=0.05),
-        Column("break"),
-        add("rail2", "c", "VGND", "VPWR"),
-        add("en2p", "g", None, "S1", pad="p"),
-        add("en2n", "g", "S1B", None, ln=ltn, pad="n", li="mid"),
-        add("a2", "g", "A", "A", ln=ltn, pad="both"),
-        add("n1", "c", "N", "N"),
-        add("base", "g", "A", "A", ln=lbn, lp=lbp, pad="both"),
-        add("rail3", "c", "VGND", "VPWR"),
-        # the first stage's wider pfet diffusion ends at rail3, and the output's p gate keeps 0.075 from it
-        add("out0", "g", "N", "N", pad="both", space=0.075),
-        add("y0", "c", "Y", "Y", align=True),
-    ]
+    plan = drawing.Plan()
+    plan.add("s0b", "c", "S0B", "S0B")
+    plan.add("s0", "g", "S0", "S0", pad="both", align=True)
+    plan.add("rail0", "c", "VGND", "VPWR")
+    plan.add("en0p", "g", None, "S0", pad="p")
+    plan.add("en0n", "g", "S0B", None, ln=ltn, pad="n", li="mid")
+    plan.add("a0", "g", "A", "A", ln=ltn, pad="both", align=True)
+    plan.add("n0", "c", "N", "N")
+    plan.add("a1", "g", "A", "A", ln=ltn, pad="both")
+    plan.add("en1n", "g", "S1B", None, ln=ltn, pad="n", li="mid")
+    plan.add("en1p", "g", None, "S1", pad="p")
+    plan.add("rail1", "c", "VGND", "VPWR")
+    plan.add("s1", "g", "S1", "S1", pad="both", li="up", align=True)
+    # room between the S1B landing and S1's access point at y = 1.53
+    plan.add("s1b", "c", "S1B", "S1B", space=0.05)
+    plan.add(None, "break")
+    plan.add("rail2", "c", "VGND", "VPWR")
+    plan.add("en2p", "g", None, "S1", pad="p")
+    plan.add("en2n", "g", "S1B", None, ln=ltn, pad="n", li="mid")
+    plan.add("a2", "g", "A", "A", ln=ltn, pad="both")
+    plan.add("n1", "c", "N", "N")
+    plan.add("base", "g", "A", "A", ln=lbn, lp=lbp, pad="both")
+    plan.add("rail3", "c", "VGND", "VPWR")
+    # the first stage's wider pfet diffusion ends at rail3, and the output's p gate keeps 0.075 from it
+    plan.add("out0", "g", "N", "N", pad="both", space=0.075)
+    plan.add("y0", "c", "Y", "Y", align=True)
     if drive == 1:
-        plan += [add("out1", "g", None, "N"), add("rail4", "c", None, "VPWR")]
+        plan.add("out1", "g", None, "N")
+        plan.add("rail4", "c", None, "VPWR")
     else:
-        plan += [add("out1", "g", "N", "N"), add("rail4", "c", "VGND", "VPWR"),
-                 add("out2", "g", None, "N"), add("y1", "c", None, "Y"),
-                 add("out3", "g", None, "N"), add("rail5", "c", None, "VPWR")]
-    return plan, named
+        plan.add("out1", "g", "N", "N")
+        plan.add("rail4", "c", "VGND", "VPWR")
+        plan.add("out2", "g", None, "N")
+        plan.add("y1", "c", None, "Y")
+        plan.add("out3", "g", None, "N")
+        plan.add("rail5", "c", None, "VPWR")
+    return plan
 
 
 def build(drive):
-    name = f"brick7__dly2_{drive}"
-    plan, named = columns_of(drive)
-    cell = CellLayout(name, 1, pins={"A": "input", "S0": "input", "S1": "input", "Y": "output"})
-    rules = cell.rules
-    keepout = rules.keepout("diff")
-    pitch, offset = rules.get("tracks.vertical_pitch"), rules.get("tracks.vertical_offset")
-
-    def track(x):
-        return round(offset + math.ceil((x - offset) / pitch - 1e-6) * pitch, 6)
-
-    place(plan, keepout + 0.04 + 0.085, track)
-    right = max(column.x + column.width(row) / 2 + (0.04 if column.kind == "c" else 0.25)
-                for column in plan for row in ("n", "p") if column.has(row))
-    sites = math.ceil((right + keepout) / rules.site_width - 1e-6)
-    cell = CellLayout(name, sites, pins=cell.pins)
-    draw(cell, plan, named, drive)
+    plan = columns_of(drive)
+    cell = drawing.placed(f"brick7__dly2_{drive}", plan, {"A": "input", "S0": "input", "S1": "input", "Y": "output"})
+    draw(cell, plan, plan.named, drive)
     return cell.finish()
 
 

@@ -1,4 +1,7 @@
-from columns import N_CONTACT, P_CONTACT, PAD, PAD_LI
+import math
+
+from bricklint.template import CellLayout
+from columns import N_CONTACT, P_CONTACT, PAD, PAD_LI, Column, place
 
 N_BOTTOM, N_WIDTH = 0.235, 0.42
 P_TOP = 2.145
@@ -10,6 +13,37 @@ N_LICON_BOTTOM = 0.11           # keeps the n contacts' li1 0.17 below the pads'
 P_LICON = 1.78                  # every p contact has a licon here, so runs of two widths share it
 NPC_BAND = (0.745, 1.115)
 MCON, LANDING_X, LANDING_Y, WIRE = 0.17, 0.29, 0.23, 0.14
+
+
+class Plan(list):
+    """Columns in order, with those given a name kept by it as well."""
+
+    def __init__(self):
+        super().__init__()
+        self.named = {}
+
+    def add(self, name, *args, **kwargs):
+        column = Column(*args, **kwargs)
+        self.append(column)
+        if name:
+            self.named[name] = column
+        return column
+
+
+def placed(name, plan, pins):
+    """A CellLayout just wide enough for the plan, whose columns are placed on it, pins on vertical tracks."""
+    cell = CellLayout(name, 1, pins=pins)
+    rules = cell.rules
+    keepout = rules.keepout("diff")
+    pitch, offset = rules.get("tracks.vertical_pitch"), rules.get("tracks.vertical_offset")
+
+    def track(x):
+        return round(offset + math.ceil((x - offset) / pitch - 1e-6) * pitch, 6)
+
+    place(plan, keepout + 0.04 + 0.085, track)
+    right = max(column.x + column.width(row) / 2 + (0.04 if column.kind == "c" else 0.25)
+                for column in plan for row in ("n", "p") if column.has(row))
+    return CellLayout(name, math.ceil((right + keepout) / rules.site_width - 1e-6), pins=pins)
 
 
 def p_bottom(width):

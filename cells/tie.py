@@ -1,8 +1,5 @@
-import math
-
 import drawing
-from bricklint.template import CellLayout
-from columns import N_CONTACT, P_CONTACT, PAD_LI, Column, place
+from columns import N_CONTACT, P_CONTACT, PAD_LI, Column
 
 WIDTH = drawing.LICON
 BAND = PAD_LI["pad"]
@@ -25,17 +22,7 @@ def build(high):
     name = "brick7__tiehi" if high else "brick7__tielo"
     pin = "HI" if high else "LO"
     plan = columns_of(high)
-    cell = CellLayout(name, 1, pins={pin: "output"})
-    rules = cell.rules
-    keepout = rules.keepout("diff")
-    pitch, offset = rules.get("tracks.vertical_pitch"), rules.get("tracks.vertical_offset")
-
-    def track(x):
-        return round(offset + math.ceil((x - offset) / pitch - 1e-6) * pitch, 6)
-
-    place(plan, keepout + 0.04 + 0.085, track)
-    right = plan[-1].x + 0.085 + 0.04
-    cell = CellLayout(name, math.ceil((right + keepout) / rules.site_width - 1e-6), pins=cell.pins)
+    cell = drawing.placed(name, plan, {pin: "output"})
     drawing.draw(cell, plan, lambda column: 0.6, [], [], [])
 
     # each contact on the output's or the held node's side reaches into the band and over to its gate
