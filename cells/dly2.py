@@ -3,7 +3,7 @@ from columns import N_CONTACT, P_CONTACT, PAD_LI
 from drawing import LANDING_Y, WIRE
 
 # sizes swept by char/sizing.py on the schematic (reports/brick7__dly2_N_sizing.txt), then moved by
-# one step of its grid to balance the extracted cell (doc/library.rst)
+# hand to balance the extracted cell (doc/library.rst)
 SIZES = {1: {"ltn": 0.3, "lbn": 2, "lbp": 0.9}, 2: {"ltn": 0.3, "lbn": 3, "lbp": 1.2}}
 
 P_WIDTH, OUT_WIDTH = 0.895, 0.6

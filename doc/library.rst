@@ -90,8 +90,8 @@ that the template allows, so the legs are balanced by their lengths.
 After extraction the inner node carries more wiring, and the bench on the extracted netlists
 (``signoff sim signoff/brick7.toml dly2_1``, 2026-12-20) gave 5.8 % at code 3 for dly2_1 and
 6.0 % to 13.2 % at codes 1 to 3 for dly2_2 with the schematic's sizes. The drawn sizes were then
-moved by hand, one step of the sweep's grid at a time and each checked with the same command,
-to those below. The schematics carry the drawn sizes.
+moved by hand (base pfet of dly2_1 from 0.8 to 0.9; leg nfets of dly2_2 from 0.35 to 0.3 and its
+base pfet from 1.0 to 1.2), each step checked with the same command, to those below. The schematics carry the drawn sizes.
 
 .. list-table::
    :header-rows: 1
