@@ -46,6 +46,16 @@ the number of cores. A measure that ngspice does not give, or gives as no number
      - DC power from the supply in each input state, with ``when``; ``cell_leakage_power`` is the
        mean of the states
 
+Each edge starts from the DC state before it, so inner nodes that a disabled leg leaves floating
+hold what leakage gives them, as they do in signoff's own runs. An input without an arc (the code
+pins of the delay cell) gets its capacitance from a deck of its own. An arc marked ``default``
+is written a second time without ``when``, so the delay cell's default arc equals code 3. A
+state-holding cell (the C-element) has a ``statetable`` in ``cell.toml``: its arcs are of one
+edge each, every input starts at the related pin's first level, which sets the state, and the
+other inputs move to the levels of the arc 1 ns before the edge. Its leakage is written for the
+states whose output the inputs decide. The time for an edge to settle is the cell's own
+(``settle_ns``, 1 ns unless given) plus three ramps and 150 ns for each pF of load at drive 1.
+
 Every delay and transition table is checked to be monotonic in load before it is written, and a
 table that falls anywhere stops the run.
 
@@ -93,6 +103,6 @@ a rise and a fall delay in ns. A conditional arc becomes an ``if`` path.
 Run time
 --------
 
-On 2026-12-20, ``python -m char.run`` characterised the six cells of the first issue at both
-corners on 8 workers in 8.3 s, as the command printed. CI prints the time of ``make char verilog``
-on every landing.
+On 2026-12-20, ``python -m char.run`` characterised the twelve cells at both corners on 8
+workers in 133 s, as the command printed; its CPU time was about 12.5 minutes, so 2 cores need
+about 6 minutes. CI prints the time of ``make char verilog`` on every landing.
