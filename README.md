@@ -1,12 +1,12 @@
 # bricklint and brick7
 
-bricklint is a Python QA kit for standard-cell libraries, built on klayout.db. brick7 is the dense SKY130 library that proves it: a row of 2.38 um (seven met1 pitches of 0.34 um) on a site of 0.46 um, with cells drawn by the project's own generators from one rule file, `rules/brick7.toml`.
+bricklint is a Python QA kit for standard-cell libraries, built on klayout.db. brick7 is the dense SKY130 library that proves it: a row of 2.38 um (seven met1 pitches of 0.34 um) on a site of 0.46 um, with cells drawn by the project's own generators from one rule file, `rules/brick7.toml`: an inverter, a buffer, tie cells, a 2-bit delay cell in two drives, a Muller C-element, a tap and fill cells.
 
 ## Commands
 
 Both commands do all set-up on a fresh machine (a virtual environment in `.venv/` with the Python packages the project imports):
 
-    make          # build, extract and characterise the cells, lint them and run the sign-off
+    make          # build, extract and characterise the cells, lint them, route the block and run the sign-off
     make test     # run the tests
 
 Other targets: `make gds`, `make lef`, `make extract`, `make char` (Liberty at every corner), `make verilog`, `make lint` (bricklint on brick7), `make block` (the routed block in OpenROAD-flow-scripts), `make survey` (bricklint on the kit's sky130_fd_sc_hd, compared with `reports/sky130_fd_sc_hd.txt`), `make benchmark` and `make signoff`. `make views` copies the built LEF, Liberty and Verilog into the committed `lef/`, `lib/` and `verilog/` and is run by hand after a change to a cell, never by CI.
@@ -19,14 +19,14 @@ The project uses the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayo
 
 | Folder | Contents |
 |---|---|
-| `src/bricklint/` | rule file reader, PCells, cell template, LEF writer, command line |
+| `src/bricklint/` | rule file reader, PCells, cell template, LEF writer, GDS and LEF readers, the five checks, the survey, command line |
 | `rules/` | `brick7.toml`, the template, and `sky130_fd_sc_hd.toml`, the kit's template as bricklint reads it |
-| `cells/NAME/` | the layout generator `layout.py`, the schematic `NAME.spice`, the logic `cell.toml` and the model `function.v` of each cell |
-| `char/` | the characteriser and the Verilog model writer |
+| `cells/NAME/` | the layout generator `layout.py`, the schematic `NAME.spice`, the logic `cell.toml` and the model `function.v` of each cell; `cells/*.py` are the generators' shared modules |
+| `char/` | the characteriser, the Verilog model writer and the delay cell's sizing sweep |
 | `benches/` | ngspice benches that signoff runs at every corner |
 | `block/` | the routed block: netlist, constraints, flow configuration and platform files |
 | `lef/`, `lib/`, `verilog/` | committed views, written by `make views` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | reference manual: the template, bricklint, the survey of the kit, the design review |
-| `reports/` | the last lint of brick7 and survey of the kit |
+| `doc/` | reference manual: the template, the library, characterisation, the SET filter, the block, bricklint, the survey of the kit, the design review |
+| `reports/` | the last lint of brick7, the survey of the kit and the delay cell's sizing sweeps |
 | `tests/` | pytest, with inputs in `tests/cases/` |
