@@ -9,7 +9,7 @@ SOURCES := rules/brick7.toml $(wildcard cells/*/layout.py src/bricklint/*.py src
 
 BRICKLINT := $(PY) -m bricklint.cli
 
-.PHONY: all setup gds lef views extract char verilog lint platform block survey survey-report benchmark signoff test clean
+.PHONY: all setup gds lef views extract char verilog lint platform block survey survey-report compare compare-report benchmark signoff test clean
 
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_INPUTS := --rules rules/sky130_fd_sc_hd.toml --gds $(HD)/gds/sky130_fd_sc_hd.gds \
@@ -89,6 +89,16 @@ survey: $(VENV)/.installed
 # rewrites the committed report, by hand after a change to bricklint or the rule file
 survey-report: $(VENV)/.installed
 	$(PY) -m bricklint.survey $(HD_INPUTS) --report reports/sky130_fd_sc_hd.txt --write
+
+# brick7 beside the kit and the datasheet, read from the committed Liberty; passes only when both equal the committed reports
+compare: $(VENV)/.installed
+	$(PY) -m char.compare --hd-lib $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --hd-lef $(HD)/lef/sky130_fd_sc_hd.lef
+	$(PY) -m char.datasheet
+
+# rewrites reports/kit_comparison.txt and reports/datasheet.txt, by hand after `make views`
+compare-report: $(VENV)/.installed
+	$(PY) -m char.compare --hd-lib $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --hd-lef $(HD)/lef/sky130_fd_sc_hd.lef --write
+	$(PY) -m char.datasheet --write
 
 benchmark: $(VENV)/.installed
 	$(PY) -m bricklint.benchmark $(HD_INPUTS)

@@ -147,10 +147,13 @@ Findings
      - The plan has no comparison of brick7 cells with the kit's own cells in area, delay and
        energy, so the gain of the dense template is never measured.
      - medium
-     - A study of every brick7 cell beside its nearest sky130_fd_sc_hd equivalent at one slew,
-       load and corner set.
-     - not built. It stands in ``signoff/pending`` as ``plan:study:kit_comparison`` and comes
-       with the buffer and tie cells with the kit comparison.
+     - ``make compare`` writes ``reports/kit_comparison.txt``: every brick7 cell beside its nearest
+       sky130_fd_sc_hd equivalent in area, delay, energy and leakage, read from the two
+       libraries' typical Liberty files at 0.1 ns and four inv_1 inputs of each library. The
+       kit's cells are not simulated here; their figures are the kit's own tables. Only tt is
+       compared.
+     - ``tests/test_compare.py``: one delay and one area against a hand calculation, Liberty
+       delays against the benches, and the committed report against a fresh run
    * - 14
      - With the planned tap profile (psdm at the bottom edge of the tap), two taps placed
        diagonally across a shared rail touch corner to corner, which gives nsdm.1, nsdm.2, psdm.1
@@ -233,5 +236,4 @@ three planted faults. The following are not covered by any check yet, and each s
 
 - the SET filter's rows that are missed (row 20);
 - the timing of the routed block, which has only a virtual clock and is not signed off;
-- the comparison with the kit's own cells in area, delay and energy (row 13);
 - licon.9, which signoff cannot check and ``tests/test_implants.py`` stands in for (row 16).

@@ -231,3 +231,70 @@ as fast as dly2_1's into the same load (151.9 against 154.4 ps rise at tt).
 
 The Liberty files have one A to Y arc for each code, with ``when`` on S1 and S0, and a default
 arc equal to code 3, the slowest. S0 and S1 have a capacitance and no arc.
+
+Datasheet
+---------
+
+``make compare`` writes ``reports/datasheet.txt`` with ``char/datasheet.py`` from the committed
+Liberty files (``make views`` of 2026-12-20), and fails when a fresh run differs from the
+committed file; ``tests/test_compare.py`` runs the same comparison. For each cell it gives the
+area, the leakage, each pin's function and capacitance, and for each arc the delay, output
+transition and energy of each output edge at tt and ss, at 0.1 ns input transition and a load of
+four inputs of ``brick7__inv_1``. Energy leaves out the load's C*V^2. The energy of one edge also
+holds the charge that the input's driver pushes into VPWR through gate capacitance and takes back
+on the other edge, so an edge can read negative (inv_1 falling, -2.22 fJ); only the energy per
+cycle is the cell's own, and the datasheet gives it for each input.
+
+The reference point's 0.1 ns is a 20 % to 80 % transition, a full ramp of 0.167 ns, while the
+benches ramp from 0 to 100 % in 0.1 ns. The datasheet's delays are therefore longer than the
+benches': inv_1 rises in 96.0 ps in the datasheet and 77.2 ps on the balance bench. Read at
+0.06 ns, the benches' own transition, the tables give 79.7 ps rise and 86.8 ps fall against the
+bench's 77.2 and 77.9 ps; ``tests/test_compare.py`` holds seven such pairs of inv_1, buf_1 and
+dly2_1 within 15 %. The falls read 6 % to 13 % slower from the tables than on the benches,
+where the load is four gates and not a fixed capacitance.
+
+.. literalinclude:: ../reports/datasheet.txt
+   :language: none
+
+brick7 beside the kit
+---------------------
+
+``make compare`` also writes ``reports/kit_comparison.txt`` with ``char/compare.py``. It reads
+brick7's typical Liberty file and the kit's ``sky130_fd_sc_hd__tt_025C_1v80.lib`` and LEF;
+nothing of the kit is simulated here, so the kit's figures are its own tables, characterised
+with its own benches. The reference point is 0.1 ns input transition and four inputs of each
+library's own inv_1 (10.22 fF in brick7, 9.21 fF in the kit). Energy is per cycle: the rise and
+fall tables of the arc plus the energy tables of the input pins that switch with it. The kit
+splits the load's C*V^2 between its rise table (+1/2) and its fall table (-1/2), and brick7 leaves
+it out of both, so only the sum over a cycle compares. Only tt is compared.
+
+The equivalents are those of the plan: inv_1 and buf_1 of the kit; conb_1 for each tie cell,
+though conb_1 gives HI and LO in one cell; maj3_1 with X fed back to C for cel2_1, its C input
+added to the load; tapvpwrvgnd_1 and fill_1 to fill_8 for the physical cells, from LEF SIZE. For
+dly2_1 the kit's set is three delay cells in a chain and mux4_1: the input drives A0 and the
+first delay cell, delay cell k drives A(k) and the next one, and code k selects A(k). The delay
+cell is the kit's one whose own delay, driving one input like it, lies closest to dly2_1's mean
+step from code 0 to code 3 (201.5 ps): clkdlybuf4s18_1 at 207.1 ps. Every cell of the chain
+switches on every input edge, so its energy counts all four cells.
+
+.. literalinclude:: ../reports/kit_comparison.txt
+   :language: none
+
+What the comparison shows, from the report above (``make compare`` on 2026-12-20):
+
+- The row of 2.38 um against the kit's 2.72 um makes inv_1, the tap and the fill cells 12.5 %
+  smaller. inv_1 rises faster than the kit's (96.0 against 109.3 ps) and falls slower (101.7
+  against 77.5 ps): brick7 sizes inv_1 for equal edges, the kit's inv_1 falls first.
+- buf_1 is 2.3 times the kit's area (8.758 against 3.754 um2) and takes 21.75 against 15.97 fJ a
+  cycle: it is two full inv_1 stages where the kit's first stage is small. It is the cell of the
+  first release that loses most against the kit.
+- The two tie cells take 5.474 um2 each; the kit's conb_1 gives both levels in 3.754 um2.
+- cel2_1 is 42 % larger than maj3_1 (14.232 against 10.010 um2) and takes 40.40 against
+  28.61 fJ; it rises 10 % slower (253.3 against 230.0 ps) and falls 37 % faster (265.2 against
+  420.8 ps).
+- dly2_1 takes less than half the area of the kit's set (26.275 against 56.304 um2) and about a
+  quarter of its energy (39 to 51 against 196 to 211 fJ), and each code is faster. Its codes are
+  not evenly spaced (steps of 34, 81 and 456 ps in rise), where the kit's chain steps by 166 to
+  209 ps.
+- brick7 leaks much more: inv_1 0.160 against 0.005 nW. The kit's inv_1 has a high-threshold pfet
+  (``sky130_fd_pr__pfet_01v8_hvt``), brick7 uses ``sky130_fd_pr__pfet_01v8`` throughout.

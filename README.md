@@ -9,7 +9,7 @@ Both commands do all set-up on a fresh machine (a virtual environment in `.venv/
     make          # build, extract and characterise the cells, lint them, route the block and run the sign-off
     make test     # run the tests
 
-Other targets: `make gds`, `make lef`, `make extract`, `make char` (Liberty at every corner), `make verilog`, `make lint` (bricklint on brick7), `make block` (the routed block in OpenROAD-flow-scripts), `make survey` (bricklint on the kit's sky130_fd_sc_hd, compared with `reports/sky130_fd_sc_hd.txt`), `make benchmark` and `make signoff`. `make views` copies the built LEF, Liberty and Verilog into the committed `lef/`, `lib/` and `verilog/` and is run by hand after a change to a cell, never by CI.
+Other targets: `make gds`, `make lef`, `make extract`, `make char` (Liberty at every corner), `make verilog`, `make lint` (bricklint on brick7), `make block` (the routed block in OpenROAD-flow-scripts), `make survey` (bricklint on the kit's sky130_fd_sc_hd, compared with `reports/sky130_fd_sc_hd.txt`), `make compare` (each brick7 cell beside its nearest kit equivalent and the datasheet, read from the two libraries' typical Liberty files, compared with `reports/kit_comparison.txt` and `reports/datasheet.txt`; `make compare-report` rewrites them), `make benchmark` and `make signoff`. `make views` copies the built LEF, Liberty and Verilog into the committed `lef/`, `lib/` and `verilog/` and is run by hand after a change to a cell, never by CI.
 
 ## Tools the project needs
 
@@ -22,11 +22,11 @@ The project uses the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayo
 | `src/bricklint/` | rule file reader, PCells, cell template, LEF writer, GDS and LEF readers, the five checks, the survey, command line |
 | `rules/` | `brick7.toml`, the template, and `sky130_fd_sc_hd.toml`, the kit's template as bricklint reads it |
 | `cells/NAME/` | the layout generator `layout.py`, the schematic `NAME.spice`, the logic `cell.toml` and the model `function.v` of each cell; `cells/*.py` are the generators' shared modules |
-| `char/` | the characteriser, the Verilog model writer and the delay cell's sizing sweep |
+| `char/` | the characteriser, the Verilog model writer, the delay cell's sizing sweep, the Liberty reader, the comparison with the kit and the datasheet |
 | `benches/` | ngspice benches that signoff runs at every corner |
 | `block/` | the routed block: netlist, constraints, flow configuration and platform files |
 | `lef/`, `lib/`, `verilog/` | committed views, written by `make views` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | reference manual: the template, the library, characterisation, the SET filter, the block, bricklint, the survey of the kit, the design review |
-| `reports/` | the last lint of brick7, the survey of the kit and the delay cell's sizing sweeps |
+| `reports/` | the last lint of brick7, the survey of the kit, the comparison with the kit, the datasheet and the delay cell's sizing sweeps |
 | `tests/` | pytest, with inputs in `tests/cases/` |
