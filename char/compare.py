@@ -18,6 +18,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from bricklint.model import ReadError
 from bricklint.readers import read_lef_headers
 from char import libread
 
@@ -138,7 +139,7 @@ def chain(library, delay_cell, load, slew=SLEW):
 def sizes(path):
     try:
         return {name: macro.size[0] * macro.size[1] for name, macro in read_lef_headers(path).items() if macro.size}
-    except OSError as error:
+    except (OSError, ReadError) as error:
         raise CompareError(f"{path}: {error}") from None
 
 

@@ -76,7 +76,9 @@ def parse(text, path="<text>"):
         return kind, value, line
 
     def statement(parent):
-        _, name, line = take()
+        kind, name, line = take()
+        if kind == "mark":
+            raise LibertyError(f"{path}:{line}: unexpected {name!r} where a statement starts")
         kind, mark, _ = take()
         if kind != "mark":
             raise LibertyError(f"{path}:{line}: garbled statement after {name!r}")
@@ -108,10 +110,12 @@ def parse(text, path="<text>"):
         kind, mark, _ = take()
         if mark == "{":
             group = Group(name, args, line)
-            while not (tokens[position][0] == "mark" and tokens[position][1] == "}"):
-                statement(group)
+            while True:
                 if position >= len(tokens):
                     raise LibertyError(f"{path}:{line}: group {name} {args} is not closed")
+                if tokens[position][:2] == ("mark", "}"):
+                    break
+                statement(group)
             take("}")
             parent.groups.append(group)
         elif mark == ";":

@@ -181,3 +181,18 @@ def test_a_missing_report_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "REPORT", tmp_path / "datasheet.txt")
     monkeypatch.setattr(compare, "ROOT", tmp_path)
     assert datasheet.main([]) == 1
+
+
+@pytest.mark.parametrize("text", ['library ("x") {', 'library ("x") { cell ("y") {', 'library ("x") { } }'])
+def test_a_truncated_or_unbalanced_file_raises(tmp_path, text):
+    with pytest.raises(libread.LibertyError):
+        read_text(tmp_path, text)
+
+
+def test_a_garbled_lef_raises(tmp_path):
+    lef = tmp_path / "garbled.lef"
+    lef.write_text("MACRO brick7__inv_1\n  SIZE 1.38 BY ;\nEND brick7__inv_1\n")
+    with pytest.raises(compare.CompareError, match="garbled SIZE"):
+        compare.sizes(lef)
+    with pytest.raises(compare.CompareError):
+        compare.sizes(tmp_path / "none.lef")
