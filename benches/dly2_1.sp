@@ -28,7 +28,10 @@ foreach code 0 1 2 3
   print rise_ps_c$code fall_ps_c$code mismatch_pct_c$code
 end
 let span = mean[3] / mean[0]
-let step_min_pct = 100 * min(mean[1] - mean[0], min(mean[2] - mean[1], mean[3] - mean[2])) / mean[0]
-print span step_min_pct
+let step_least = min(mean[1] - mean[0], min(mean[2] - mean[1], mean[3] - mean[2]))
+let step_most = max(mean[1] - mean[0], max(mean[2] - mean[1], mean[3] - mean[2]))
+let step_min_pct = 100 * step_least / mean[0]
+let step_ratio = step_most / step_least
+print span step_min_pct step_ratio
 .endc
 .end
