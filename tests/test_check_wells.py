@@ -1,3 +1,4 @@
+import copy
 from pathlib import Path
 
 import klayout.db as db
@@ -7,9 +8,10 @@ from bricklint import checks
 from bricklint.generate import load_generator
 from bricklint.model import ERROR, FAIL, PASS, Cell, Library, Macro
 from bricklint.readers import read_library
+from bricklint.rules import validate
 
 ROOT = Path(__file__).resolve().parents[1]
-SIX = ["brick7__inv_1", "brick7__tap_1", "brick7__fill_1", "brick7__fill_2", "brick7__fill_4", "brick7__fill_8"]
+CELLS = sorted(path.parent.name for path in ROOT.glob("cells/*/layout.py"))
 
 
 def nm(value):
@@ -26,7 +28,7 @@ def frame(rules, sites=3, cls="core"):
     overhang = rules.get("nwell.side_overhang")
     regions = {"nwell": box(-overhang, rules.get("nwell.bottom"), width + overhang,
                             height + rules.get("nwell.top_overhang"))}
-    for implant in ("nsdm", "psdm"):
+    for implant in rules.profile_layers(cls):
         regions[implant] = db.Region()
         for bottom, top in rules.get(f"profile.{cls}.{implant}"):
             regions[implant] += box(0, bottom, width, top)
@@ -52,8 +54,8 @@ def rules_of(result):
 @pytest.fixture(scope="module")
 def brick7(rules, tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    paths = [load_generator(name).build().write(folder / f"{name}.gds") for name in SIX]
-    return read_library(rules, paths, [ROOT / "lef" / f"{name}.lef" for name in SIX])
+    paths = [load_generator(name).build().write(folder / f"{name}.gds") for name in CELLS]
+    return read_library(rules, paths, [ROOT / "lef" / f"{name}.lef" for name in CELLS])
 
 
 # passing cells
@@ -76,8 +78,8 @@ def test_double_height_cell(rules, flipped, status):
 
 
 def test_brick7_cells_pass(brick7):
-    results = checks.run("wells", brick7, SIX)
-    assert {name: result.status for name, result in results.items()} == dict.fromkeys(SIX, PASS)
+    results = checks.run("wells", brick7, CELLS)
+    assert {name: result.status for name, result in results.items()} == dict.fromkeys(CELLS, PASS)
 
 
 # nwell
@@ -229,6 +231,66 @@ def test_implant_outside_every_band(rules):
     regions["nsdm"] += box(0, -0.195, width, -0.19)
     result = judge(rules, regions, width)
     assert rules_of(result) == ["wells.nsdm outside band"] * 2
+
+
+# hvtp
+
+def test_hvtp_short_of_edge(rules):
+    width, regions = frame(rules)
+    regions["hvtp"] -= box(width - 0.005, 0, width + 1, 3)
+    [found] = judge(rules, regions, width).findings
+    assert (found.rule, found.layer) == ("wells.hvtp edge", "hvtp")
+    assert found.value == pytest.approx(-0.005)
+    assert "right edge from y 1.07 to 2.38 um" in found.message
+
+
+# notches from y 1.3 to 1.6 and from 1.6 to 1.9, each leaving hvtp the given depth inside the left edge
+@pytest.mark.parametrize("first, second, least", [
+    (0.19, 0.19, None), (0.185, 0.19, 0.185), (0.18, 0.185, 0.18), (0.185, 0.18, 0.18),
+])
+def test_hvtp_depth(rules, first, second, least):
+    width, regions = frame(rules)
+    regions["hvtp"] -= box(first, 1.3, 0.6, 1.6) + box(second, 1.6, 0.6, 1.9)
+    found = judge(rules, regions, width).findings
+    expected = [] if least is None else [least]
+    assert [finding.rule for finding in found] == ["wells.hvtp depth"] * len(expected)
+    assert [finding.value for finding in found] == pytest.approx(expected)
+
+
+def test_hvtp_gap_in_band(rules):
+    width, regions = frame(rules)
+    regions["hvtp"] -= box(-1, 1.5, width + 1, 1.8)
+    result = judge(rules, regions, width)
+    assert rules_of(result) == ["wells.hvtp edge"] * 2
+    assert all("no hvtp" in finding.message and "from y 1.5 to 1.8 um" in finding.message
+               for finding in result.findings)
+
+
+@pytest.mark.parametrize("inset, expected", [(0.19, []), (0.185, ["wells.hvtp outside band"])])
+def test_hvtp_below_its_band(rules, inset, expected):
+    width, regions = frame(rules)
+    regions["hvtp"] += box(inset, 0.9, 0.6, 1.07)
+    assert rules_of(judge(rules, regions, width)) == expected
+
+
+def test_missing_hvtp_is_error(rules):
+    width, regions = frame(rules)
+    del regions["hvtp"]
+    result = judge(rules, regions, width)
+    assert result.status == ERROR
+    assert "hvtp" in result.error
+
+
+def test_profile_without_hvtp_ignores_it(rules):
+    data = copy.deepcopy(rules.data)
+    for cls in ("core", "tap"):
+        del data["profile"][cls]["hvtp"]
+    plain = validate(data)
+    width, regions = frame(plain)
+    assert "hvtp" not in regions
+    assert judge(plain, regions, width).status == PASS
+    regions["hvtp"] = box(0, 0.5, 0.1, 0.9)
+    assert judge(plain, regions, width).status == PASS
 
 
 # rails

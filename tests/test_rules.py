@@ -80,6 +80,8 @@ def test_missing_key(committed, key):
     ("access.min_points", 1.0),
     ("tap.cell", ["brick7__tap_1"]),
     ("profile.core.nsdm", [-0.19, 1.125]),
+    ("profile.tap.hvtp", [1.07, 2.38]),
+    ("layers.hvtp", [78]),
 ])
 def test_wrong_type(committed, key, value):
     assert f"'{key}'" in rejection(committed, key, value)
@@ -92,6 +94,7 @@ def test_wrong_type(committed, key, value):
     ("keepout.end.poly", 0.1075, 0.11),
     ("tap.max_distance", 15.0025, 15.005),
     ("profile.core.nsdm", [[-0.19, 1.1275]], [[-0.19, 1.13]]),
+    ("profile.core.hvtp", [[1.0725, 2.38]], [[1.075, 2.38]]),
 ])
 def test_length_off_grid(committed, key, off_grid, on_grid):
     message = rejection(committed, key, off_grid)
@@ -119,6 +122,8 @@ def test_free_track_off_grid(committed):
     ("profile.core.psdm", [[1.125, 2.575]], [[1.125, 2.57]]),
     ("profile.tap.nsdm", [[-0.195, 0.19], [1.505, 2.165]], [[-0.19, 0.19], [1.505, 2.165]]),
     ("profile.tap.psdm", [[0.19, 1.505], [2.165, 2.575]], [[0.19, 1.505], [2.165, 2.57]]),
+    ("profile.core.hvtp", [[1.07, 2.575]], [[1.07, 2.57]]),
+    ("profile.tap.hvtp", [[-0.195, 2.38]], [[-0.19, 2.38]]),
     ("diffusion.n_top", 0.235, 0.24),
     ("diffusion.p_top", 1.25, 1.255),
     ("diffusion.p_top", 2.385, 2.38),
@@ -205,3 +210,20 @@ def test_unknown_keepout_layer(committed):
     data = copy.deepcopy(committed)
     data["keepout"]["side"]["met2"] = 0.07
     assert "'keepout.side'" in rejection(data, "keepout.side.met2", 0.07)
+
+
+def test_unknown_profile_layer(committed):
+    message = rejection(committed, "profile.core.lvtn", [[0.0, 1.0]])
+    assert "'profile.core'" in message and "lvtn" in message
+
+
+def test_hvtp_profile_needs_its_layer(committed):
+    assert "'layers.hvtp'" in rejection(committed, "layers.hvtp", MISSING)
+
+
+def test_hvtp_is_optional_without_its_profile(committed):
+    data = copy.deepcopy(committed)
+    del data["layers"]["hvtp"]
+    for cls in ("core", "tap"):
+        del data["profile"][cls]["hvtp"]
+    assert validate(data, "case.toml").profile_layers("core") == ("nsdm", "psdm")

@@ -1,6 +1,7 @@
 import klayout.db as db
 
 LICON_TO_PSDM = 0.11   # licon.9, which neither the KLayout deck nor Magic codes against psdm itself
+HVTP_GATE_ENCLOSURE = 0.18   # hvtp.3
 
 
 def poly_licon_to_psdm(regions, dbu=0.001, spacing=LICON_TO_PSDM):
@@ -18,4 +19,30 @@ def poly_licon_to_psdm(regions, dbu=0.001, spacing=LICON_TO_PSDM):
     for overlap in (poly_licons & regions["psdm"]).each():
         center = overlap.bbox().center()
         errors.append((center.x * dbu, center.y * dbu, 0.0))
+    return errors
+
+
+def hvtp_gate_enclosure(regions, dbu=0.001, enclosure=HVTP_GATE_ENCLOSURE):
+    """pfet gates that hvtp encloses by less than hvtp.3 allows, as (x, y, least enclosure) in um."""
+    for layer in ("poly", "diff", "psdm", "hvtp"):
+        if layer not in regions:
+            raise ValueError(f"no {layer} shapes to judge hvtp.3")
+
+    # a pfet gate is poly and diff inside psdm, as the kit's deck takes it
+    gates = regions["poly"] & regions["diff"] & regions["psdm"]
+    hvtp = regions["hvtp"]
+    limit = int(round(enclosure / dbu))
+
+    # the deck passes a gate clear of hvtp as a standard-threshold pfet, but here every pfet
+    # must be hvt, so a gate that hvtp leaves even partly uncovered is reported with no enclosure
+    errors = []
+    for gate in gates.each():
+        single = db.Region(gate)
+        if (single - hvtp).is_empty():
+            least = min((pair.distance() for pair in hvtp.enclosing_check(single, limit).each()), default=None)
+        else:
+            least = 0
+        if least is not None:
+            center = gate.bbox().center()
+            errors.append((center.x * dbu, center.y * dbu, least * dbu))
     return errors

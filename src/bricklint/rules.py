@@ -92,8 +92,12 @@ def _on_grid(value, grid):
 
 
 # a library whose npc runs as a band to its side edges merges it with every neighbour, so its
-# rule file has no npc keep-out
-OPTIONAL = {"keepout.side.npc": LENGTH, "keepout.end.npc": LENGTH}
+# rule file has no npc keep-out; one without high-threshold devices has no hvtp
+OPTIONAL = {"keepout.side.npc": LENGTH, "keepout.end.npc": LENGTH, "layers.hvtp": LAYER}
+
+# implant layers besides nsdm and psdm that an edge profile may name
+PROFILE_EXTRA = ("hvtp",)
+PROFILE_CLASSES = ("core", "tap")
 
 
 def _check(key, kind, value, grid):
@@ -168,8 +172,8 @@ def _check_template(rules):
             raise RuleError(f"key 'tracks.horizontal_free': {free} is not on the track pitch")
         if not clear - 1e-9 <= free <= height - clear + 1e-9:
             raise RuleError(f"key 'tracks.horizontal_free': {free} lies under a rail")
-    for cls in ("core", "tap"):
-        for layer in ("nsdm", "psdm"):
+    for cls in PROFILE_CLASSES:
+        for layer in rules.profile_layers(cls):
             reach = rules.get("implants.end_overhang")
             for bottom, top in rules.get(f"profile.{cls}.{layer}"):
                 if bottom < -reach - 1e-9 or top > height + reach + 1e-9:
@@ -202,6 +206,10 @@ class Rules:
 
     def layer(self, name):
         return tuple(self.get(f"layers.{name}"))
+
+    def profile_layers(self, cls):
+        """Layers whose bands the edge profile of a cell class names: nsdm, psdm and any of PROFILE_EXTRA."""
+        return ("nsdm", "psdm") + tuple(layer for layer in PROFILE_EXTRA if layer in self.get(f"profile.{cls}"))
 
     def keepout(self, name, where="side"):
         return self.get(f"keepout.{where}.{name}")
@@ -236,6 +244,18 @@ def validate(data, path="<rules>"):
             except RuleError:
                 continue
             _check(key, kind, value, grid)
+        for cls in PROFILE_CLASSES:
+            unknown = set(_lookup(data, f"profile.{cls}")) - {"nsdm", "psdm", *PROFILE_EXTRA}
+            if unknown:
+                raise RuleError(f"key 'profile.{cls}': no edge profile is known for {', '.join(sorted(unknown))}")
+            for layer in PROFILE_EXTRA:
+                if layer not in _lookup(data, f"profile.{cls}"):
+                    continue
+                _check(f"profile.{cls}.{layer}", BANDS, _lookup(data, f"profile.{cls}.{layer}"), grid)
+                try:
+                    _lookup(data, f"layers.{layer}")
+                except RuleError:
+                    raise RuleError(f"key 'profile.{cls}.{layer}': names {layer}, which has no key 'layers.{layer}'") from None
         for where, known in (("side", KEEPOUT_LAYERS), ("end", END_KEEPOUT_LAYERS)):
             unknown = set(_lookup(data, f"keepout.{where}")) - set(known)
             if unknown:

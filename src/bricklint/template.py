@@ -86,7 +86,7 @@ class CellLayout:
         self.box("pwell_pin", 0, 0, width, rules.get("nwell.bottom"))
         self.label("pwell_label", "VNB", offset, 0.0)
 
-        for implant in ("nsdm", "psdm"):
+        for implant in rules.profile_layers(self.profile):
             for bottom, band_top in rules.get(f"profile.{self.profile}.{implant}"):
                 self.box(implant, 0, bottom, width, band_top)
 

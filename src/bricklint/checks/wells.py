@@ -5,9 +5,9 @@ import klayout.db as db
 from . import finding, is_row_cell, missing_input, profile, size_dbu
 from ..model import Result
 
+# only nsdm and psdm exclude each other at an edge, because hvtp lies over psdm
 IMPLANTS = ("nsdm", "psdm")
 RAILS = ("met1", "li1")
-LAYERS = ("nwell",) + IMPLANTS + RAILS
 
 
 @dataclass
@@ -57,12 +57,13 @@ def specs(rules, cls, height):
     result = [Spec("nwell", nwell, overhang, overhang, -overhang, "wells.nwell overhang", {})]
 
     # an implant must hold its band for end_overhang into the cell, the half width that
-    # keeps two abutted edges clear of nsdm.1 and psdm.1
+    # keeps two abutted edges clear of nsdm.1, psdm.1 and hvtp.1
     depth = dbu(rules.get("implants.end_overhang"))
+    layers = rules.profile_layers(cls)
     bands = {name: stacked([(dbu(low), dbu(high)) for low, high in rules.get(f"profile.{cls}.{name}")], rows, row)
-             for name in IMPLANTS}
-    for name in IMPLANTS:
-        others = {other: bands[other] for other in IMPLANTS if other != name}
+             for name in layers}
+    for name in layers:
+        others = {other: bands[other] for other in IMPLANTS if other != name} if name in IMPLANTS else {}
         result.append(Spec(name, bands[name], 0, depth, -depth, f"wells.{name} edge", others))
 
     # rails run to the edge, and no other shape may touch it
@@ -205,13 +206,15 @@ def judge(library, cell):
         return Result.failed_to_run(f"{cell.name} is no row cell (CLASS {cell.macro.cls}), so it has no edge profile")
     if cell.macro.size is None:
         return Result.failed_to_run(f"{cell.name} has no SIZE in {cell.macro.path}")
-    absent = [layer for layer in LAYERS if cell.region(layer).is_empty()]
+    cls = profile(cell)
+    layers = ("nwell",) + library.rules.profile_layers(cls) + RAILS
+    absent = [layer for layer in layers if cell.region(layer).is_empty()]
     if absent:
         return Result.failed_to_run(f"{cell.name} has no {' or '.join(absent)} shapes in {cell.gds_path}")
 
     width, height = size_dbu(library, cell)
     findings = []
-    for spec in specs(library.rules, profile(cell), height):
+    for spec in specs(library.rules, cls, height):
         cuts = {y for band in spec.bands for y in band}
         for bands in spec.others.values():
             cuts |= {y for band in bands for y in band}
