@@ -5,7 +5,7 @@ VENV := .venv
 PY := PYTHONPATH=src:. $(VENV)/bin/python
 SIGNOFF ?= signoff
 CELLS := brick7__inv_1 brick7__buf_1 brick7__tiehi brick7__tielo brick7__dly2_1 brick7__dly2_2 brick7__cel2_1 brick7__tap_1 brick7__fill_1 brick7__fill_2 brick7__fill_4 brick7__fill_8
-SOURCES := rules/brick7.toml $(wildcard cells/*/layout.py src/bricklint/*.py src/bricklint/pcells/*.py)
+SOURCES := rules/brick7.toml $(wildcard cells/*.py cells/*/layout.py src/bricklint/*.py src/bricklint/pcells/*.py)
 
 BRICKLINT := $(PY) -m bricklint.cli
 

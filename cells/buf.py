@@ -1,8 +1,8 @@
 import drawing
 from columns import N_CONTACT, P_CONTACT, PAD_LI
 
-# two stages, each the inverter of brick7__inv_1: nfet 0.42/0.15, pfet two fingers of 0.6/0.15
-P_WIDTH = 0.6
+# two stages, each with an nfet of 0.42/0.15 and two hvt pfet fingers of 0.895/0.15
+P_WIDTH = 0.895
 # room between A's landing at y 0.85 and N's landings at y 1.19
 LANDING_ROOM = 0.165
 

@@ -3,7 +3,7 @@ from columns import N_CONTACT, P_CONTACT, PAD_LI
 
 # main stacks of A and B, small keepers, and an output with narrower pfets than brick7__inv_1;
 # 0.43 rather than 0.42 so the pfet licon at y 1.78, shared with the 0.895 runs, keeps 0.06 of diffusion below it
-MAIN_N_LENGTH = 0.25
+MAIN_N_LENGTH = 0.2
 MAIN_P_WIDTH, KEEPER_P_WIDTH, OUT_P_WIDTH = 0.895, 0.43, 0.43
 # room between landings on neighbouring tracks, and between a gate and a wider pfet diffusion's end
 LANDING_ROOM = 0.165

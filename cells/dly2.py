@@ -2,8 +2,9 @@ import drawing
 from columns import N_CONTACT, P_CONTACT, PAD_LI
 from drawing import LANDING_Y, WIRE
 
-# sizes swept by char/sizing.py on the schematic (reports/brick7__dly2_N_sizing.txt), then moved by
-# hand to balance the extracted cell (doc/library.rst)
+# sizes of the standard-pfet release, swept by char/sizing.py on the schematic and then moved by hand
+# to balance the extracted cell (doc/library.rst). The pfets are now hvt and the sizes were kept: the
+# hvt sweep in reports/brick7__dly2_N_sizing.txt is not followed, because the cell is to be redrawn.
 SIZES = {1: {"ltn": 0.3, "lbn": 2, "lbp": 0.9}, 2: {"ltn": 0.3, "lbn": 3, "lbp": 1.2}}
 
 P_WIDTH, OUT_WIDTH = 0.895, 0.6

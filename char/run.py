@@ -214,7 +214,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m char.run", description="NLDM Liberty of brick7 cells at every corner")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "char")
-    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
     start = time.perf_counter()
     try:

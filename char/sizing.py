@@ -16,28 +16,28 @@ CIRCUIT = """
 .subckt delay A S0 S1 Y VPWR VGND
 * complements of the code
 xs0n s0b S0 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xs0p s0b S0 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.895 l=0.15
+xs0p s0b S0 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.895 l=0.15
 xs1n s1b S1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xs1p s1b S1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.895 l=0.15
+xs1p s1b S1 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.895 l=0.15
 * base leg, always on
 xbn n A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l={lbn}
-xbp n A VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.895 l={lbp}
+xbp n A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.895 l={lbp}
 * S0 leg, on when S0 = 0, and the S1 leg, two copies of it, on when S1 = 0
 xan0 n A m0 VGND sky130_fd_pr__nfet_01v8 w=0.42 l={ltn}
 xen0 m0 s0b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l={ltn}
-xap0 n A k0 VPWR sky130_fd_pr__pfet_01v8 w=0.895 l={ltp}
-xep0 k0 S0 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.895 l={ltp}
+xap0 n A k0 VPWR sky130_fd_pr__pfet_01v8_hvt w=0.895 l={ltp}
+xep0 k0 S0 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.895 l={ltp}
 xan1 n A m1 VGND sky130_fd_pr__nfet_01v8 w=0.42 l={ltn} m=2
 xen1 m1 s1b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l={ltn} m=2
-xap1 n A k1 VPWR sky130_fd_pr__pfet_01v8 w=0.895 l={ltp} m=2
-xep1 k1 S1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.895 l={ltp} m=2
+xap1 n A k1 VPWR sky130_fd_pr__pfet_01v8_hvt w=0.895 l={ltp} m=2
+xep1 k1 S1 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.895 l={ltp} m=2
 * restoring output of the given drive
 xon Y n VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={drive}
-xop Y n VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 m={2 * drive}
+xop Y n VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.15 m={2 * drive}
 .ends
 .subckt load A Y VPWR VGND
-xn Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xp Y A VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 m=2
+xn Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.165
+xp Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.895 l=0.15 m=2
 .ends
 """
 
@@ -106,7 +106,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m char.sizing", description="size the delay cell's legs at tt")
     parser.add_argument("--drive", type=int, default=1)
     parser.add_argument("--report", type=Path, required=True)
-    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
     keys = list(SWEEP)
     jobs = [(dict(zip(keys, values)), args.drive) for values in itertools.product(*SWEEP.values())]

@@ -8,6 +8,8 @@ from .measure import read
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 OPTIONS = "noinit method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+# ngspice's default gmin of 1e-12 reads the off state of an hvt inverter about 60 times high
+LEAKAGE_GMIN = 1e-15
 
 # thresholds of the Liberty files, as shares of the swing
 DELAY = 0.5
@@ -146,6 +148,7 @@ def leakage_deck(spec, corner, netlist, states):
     """DC power from the supply in each input state."""
     nodes, lines = supplies(spec, corner)
     lines = header(f"{spec.name} leakage at {corner.name}", corner, netlist) + lines
+    lines.append(f".option gmin={LEAKAGE_GMIN:g}")
     lines += [f"v{nodes[pin]} {nodes[pin]} 0 0" for pin in spec.inputs]
     lines += [instance(spec, nodes), ".control"]
     names = []

@@ -95,7 +95,7 @@ def test_gds_pin_missing_from_lef(tmp_path, rules):
     assert pin.message == "GDS pin Y is not in the LEF"
     assert pin.layer == "li1"
     [shape] = found["lefgds.obs"]
-    assert shape.value == pytest.approx((0.775 - 0.605) * (2.010 - 0.280))
+    assert shape.value == pytest.approx((0.790 - 0.605) * (2.010 - 0.280))
 
 
 def test_gds_pin_on_another_layer_in_lef(tmp_path, rules):

@@ -114,13 +114,13 @@ def test_hd_inv_1_rise_delay_against_a_hand_calculation(hd):
 
 
 def test_hd_delay_set_area_against_a_hand_calculation(hd):
-    # LEF SIZE: mux4_1 9.66 x 2.72 and clkdlybuf4s18_1 3.68 x 2.72
+    # LEF SIZE: mux4_1 9.66 x 2.72 and dlymetal6s4s_1 4.6 x 2.72
     text, area = compare.report(libread.read(compare.BRICK7_LIB), hd, compare.sizes(HD_LEF), {
         f"brick7__{name}": size for name, size in
         (("tap_1", 1.0948), ("fill_1", 1.0948), ("fill_2", 2.1896), ("fill_4", 4.3792), ("fill_8", 8.7584))},
         "hd", "brick7")
-    assert "3 x clkdlybuf4s18_1 + mux4_1" in text
-    assert area["dly2_1 kit set"] == pytest.approx(9.66 * 2.72 + 3 * 3.68 * 2.72)
+    assert "3 x dlymetal6s4s_1 + mux4_1" in text
+    assert area["dly2_1 kit set"] == pytest.approx(9.66 * 2.72 + 3 * 4.6 * 2.72)
     assert area["brick7__inv_1"] == pytest.approx(1.38 * 2.38)
 
 
@@ -144,19 +144,29 @@ def test_one_edge_arcs_of_a_pin_make_one_cycle():
 
 
 # A second simulation: the benches drive each cell with a 0-to-100 % ramp of 0.1 ns, which is 0.06 ns
-# from 20 % to 80 %, and load it with four brick7 inverters. Their figures, from `signoff sim
-# signoff/brick7.toml balance` and `dly2_1` on 2026-12-20 (doc/library.rst), against the Liberty
-# tables read at 0.06 ns and four inv_1 input capacitances. The Liberty load is a fixed capacitance
-# where the bench's is four gates, so within 15 %: tight enough for a factor of 2, and for a swapped
-# edge at ss, where inv_1's rise and fall differ by 21 %.
+# from 20 % to 80 %, and load it with four brick7 inverters. Their figures, from `signoff run
+# signoff/brick7.toml` on 2026-12-20 with hvt pfets (doc/library.rst), against the Liberty tables read
+# at 0.06 ns and four inv_1 input capacitances. The Liberty load is a fixed capacitance where the
+# bench's is four gates, so within 15 %: tight enough for a factor of 2, and for a swapped edge at ss
+# and ff, where inv_1's rise and fall differ by about 20 % in opposite senses.
+# Listed misses: inv_1's Liberty fall delay at four pin capacitances is 18 to 21 % slower than the
+# bench's fall into four real inverters. A falling inverter input takes 63 % of its charge below VDD/2
+# (3.46 of 5.53 fC, extracted inv_1 at tt), after the delay's threshold, which one capacitance cannot
+# show. The 15 % bar is kept and each such case is expected to fail.
+FALL_MISS = pytest.mark.xfail(strict=True, reason="inv_1 fall: one pin capacitance loads 18 to 21 % slower "
+                                                   "than four real inverters (doc/characterisation.rst)")
+
 BENCH = [
-    ("tt", "inv_1", "Y", None, 0.0772, 0.0779),
-    ("ss", "inv_1", "Y", None, 0.0950, 0.1175),
-    ("tt", "buf_1", "X", None, 0.1176, 0.1216),
-    ("ss", "buf_1", "X", None, 0.1685, 0.1794),
-    ("tt", "dly2_1", "Y", "!S1&!S0", 0.1544, 0.1590),
-    ("tt", "dly2_1", "Y", "S1&S0", 0.7263, 0.7490),
-    ("ss", "dly2_1", "Y", "S1&S0", 1.2449, 1.1648),
+    pytest.param("tt", "inv_1", "Y", None, 0.0886, 0.0880, marks=FALL_MISS),
+    pytest.param("ss", "inv_1", "Y", None, 0.1119, 0.1372, marks=FALL_MISS),
+    pytest.param("ff", "inv_1", "Y", None, 0.0800, 0.0652, marks=FALL_MISS),
+    ("tt", "buf_1", "X", None, 0.1347, 0.1338),
+    ("ss", "buf_1", "X", None, 0.1990, 0.1999),
+    ("ff", "buf_1", "X", None, 0.1077, 0.1025),
+    ("tt", "dly2_1", "Y", "!S1&!S0", 0.1989, 0.1864),
+    ("tt", "dly2_1", "Y", "S1&S0", 0.8502, 0.8310),
+    ("ss", "dly2_1", "Y", "S1&S0", 1.4777, 1.3581),
+    ("ff", "dly2_1", "Y", "S1&S0", 0.5167, 0.5558),
 ]
 
 

@@ -82,11 +82,11 @@ def antenna(text, name, kind):
 
 
 def test_antenna_areas(lef_text):
-    # nfet gate plus both pfet fingers, 0.243
-    assert antenna(lef_text, "A", "GATE") == pytest.approx(0.42 * 0.15 + 2 * 0.6 * 0.15, abs=1e-6)
+    # nfet gate plus both pfet fingers, 0.3378
+    assert antenna(lef_text, "A", "GATE") == pytest.approx(0.42 * 0.165 + 2 * 0.895 * 0.15, abs=1e-6)
 
-    # nfet drain end plus the shared pfet drain column, 0.2793
-    assert antenna(lef_text, "Y", "DIFF") == pytest.approx(0.265 * 0.42 + 0.28 * 0.6, abs=1e-6)
+    # nfet drain end plus the shared pfet drain column, 0.3619
+    assert antenna(lef_text, "Y", "DIFF") == pytest.approx(0.265 * 0.42 + 0.28 * 0.895, abs=1e-6)
 
 
 def test_committed_lef_is_current(inverter, tmp_path):

@@ -8,6 +8,6 @@ module brick7__inv_1 (Y, A);
     not (Y, A);
 
     specify
-        (A => Y) = (0.0940, 0.0977);
+        (A => Y) = (0.1319, 0.1480);
     endspecify
 endmodule
