@@ -37,3 +37,19 @@ def monotonic_in_load(values, what):
                 raise MeasureError(f"{what}: falls from {entries[column - 1]:.6g} to {entries[column]:.6g} "
                                    f"between loads {column - 1} and {column} of slew {row}")
     return values
+
+
+# share of an arc's charge per cycle that the supply current over the window's last tenth, drawn for
+# the whole window, may reach
+SETTLED = 0.01
+
+
+def settled(charges, tail, span, what):
+    """An edge has settled when its supply current at the end of the window, over the whole window, is
+    at most SETTLED of the arc's charge per cycle (the sum of its edges' charges, taken unsigned). A
+    window that closes early leaves dynamic current in the tail, which would be taken for leakage."""
+    cycle = sum(abs(charge) for charge in charges)
+    if not abs(tail) * span <= SETTLED * cycle:
+        raise MeasureError(f"{what}: not settled, the supply current at the end of the window is "
+                           f"{abs(tail):.3g} A, {abs(tail) * span / cycle:.1%} of the cycle's charge "
+                           f"over the window")

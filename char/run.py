@@ -9,7 +9,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import cells, liberty, spice
-from .measure import MeasureError, monotonic_in_load
+from .measure import MeasureError, monotonic_in_load, settled
 
 ROOT = cells.ROOT
 LIMITS = ROOT / "signoff" / "brick7.limits.toml"
@@ -107,6 +107,8 @@ def tables(spec, corner, arc, values):
             for column, load in enumerate(loads):
                 key = f"{edge}_{row}_{column}"
                 span = spice.window(slew * 1e-9, load * 1e-12, spec.drive, spec.settle)
+                settled([values[f"q{other}_{row}_{column}"] for other in output_edges(arc)], values[f"l{key}"], span,
+                        f"{label}: {edge}_power at slew {row}, load {column}")
                 supplied = -vdd * (values[f"q{key}"] - values[f"l{key}"] * span)
                 # the supply charges the load on a rising output; that CV2 is the load's, not the cell's
                 if edge == "rise":

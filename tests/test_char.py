@@ -1,7 +1,7 @@
 import pytest
 
 from char import liberty, verilog
-from char.measure import MeasureError, monotonic_in_load, read
+from char.measure import MeasureError, monotonic_in_load, read, settled
 from char.spice import Corner, full_ramp
 
 OUTPUT = """
@@ -104,3 +104,20 @@ def test_window_grows_with_the_load():
     # 1 ns of settling, three ramps of 0.1 ns, and 150 ns/pF of 0.032 pF at drive 1: 5.9 ns
     from char.spice import window
     assert window(0.06e-9, 0.032e-12, 1) == pytest.approx(1e-9 + 3 * 0.1e-9 + 150e-9 * 0.032)
+
+
+# a cycle of 50 fC; over a window of 5 ns the limit of 1 % is a tail current of 0.1 uA
+@pytest.mark.parametrize("charges", [(-40e-15, 10e-15), (10e-15, -40e-15)])
+def test_tail_at_the_limit_has_settled(charges):
+    settled(charges, 0.1e-6, 5e-9, "cell_fall")
+
+
+@pytest.mark.parametrize("charges", [(-40e-15, 10e-15), (10e-15, -40e-15)])
+def test_tail_just_past_the_limit_fails(charges):
+    with pytest.raises(MeasureError, match="not settled"):
+        settled(charges, -0.1001e-6, 5e-9, "cell_fall")
+
+
+def test_garbled_tail_fails():
+    with pytest.raises(MeasureError, match="not settled"):
+        settled((-40e-15, 10e-15), float("nan"), 5e-9, "cell_fall")
