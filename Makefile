@@ -96,6 +96,8 @@ compare: $(VENV)/.installed
 	$(PY) -m char.datasheet
 
 # rewrites reports/kit_comparison.txt and reports/datasheet.txt, by hand after `make views`
+# reports/leakage_standard_pfet.txt is not rewritten here: it holds the standard-pfet release's leakage,
+# written once by `python -m char.datasheet --before-from DIR --write` from that release's Liberty
 compare-report: $(VENV)/.installed
 	$(PY) -m char.compare --hd-lib $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --hd-lef $(HD)/lef/sky130_fd_sc_hd.lef --write
 	$(PY) -m char.datasheet --write

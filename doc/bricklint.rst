@@ -76,13 +76,14 @@ origin at the lower left corner of the cell's LEF SIZE.
    * - ``wells``
      - Each side edge shows the edge profile of its class (``tap`` for CLASS CORE WELLTAP,
        else ``core``): nwell from ``nwell.bottom`` to the height plus ``nwell.top_overhang``,
-       exactly ``nwell.side_overhang`` past the edge; each nsdm and psdm band ending exactly
-       at the edge and held for ``implants.end_overhang`` into the cell; met1 and li1 only as
-       rails at the edge.
-     - ``wells.nwell overhang``, ``wells.nsdm edge``, ``wells.psdm edge``, ``wells.LAYER in
-       BAND band``, ``wells.LAYER outside band``, ``wells.met1 rail edge``, ``wells.li1 rail
-       edge``
-     - no LEF or GDS, a missing nwell, implant or rail layer, a cell that is not CLASS CORE
+       exactly ``nwell.side_overhang`` past the edge; each band of the profile (nsdm, psdm, and
+       hvtp where the profile names it) ending exactly at the edge and held for
+       ``implants.end_overhang`` into the cell; met1 and li1 only as rails at the edge.
+     - ``wells.nwell overhang``, ``wells.nsdm edge``, ``wells.psdm edge``, ``wells.hvtp edge``,
+       ``wells.LAYER in BAND band``, ``wells.LAYER outside band``, ``wells.met1 rail edge``,
+       ``wells.li1 rail edge``
+     - no LEF or GDS, a missing nwell, implant, profile or rail layer, a cell that is not CLASS
+       CORE
    * - ``access``
      - Each signal pin has ``access.min_points`` access points in every placement that its
        SYMMETRY allows (N, FN, FS, S): an mcon of ``access.cut`` centred on a crossing of a

@@ -38,13 +38,15 @@ the number of cores. A measure that ngspice does not give, or gives as no number
    * - ``rise_power``, ``fall_power``
      - energy from the supply over the edge's window, less the leakage measured at the end of the
        window; on a rising output the load's C V\ :sup:`2` is taken out as well, so the sum of a
-       rise and a fall is the cell's own energy
+       rise and a fall is the cell's own energy. An edge whose supply current over the last tenth
+       of the window, drawn for the whole window, exceeds 1 % of the arc's charge per cycle has
+       not settled, and stops the run
    * - ``rise_capacitance``, ``fall_capacitance``
      - charge into the related pin over its edge, divided by the swing, at slew 0.06 ns and load
        0.004 pF times the drive; ``capacitance`` is their mean
    * - ``leakage_power``
-     - DC power from the supply in each input state, with ``when``; ``cell_leakage_power`` is the
-       mean of the states
+     - DC power from the supply in each input state, with ``when``, at ``gmin`` 1e-15;
+       ``cell_leakage_power`` is the mean of the states
 
 Each edge starts from the DC state before it, so inner nodes that a disabled leg leaves floating
 hold what leakage gives them, as they do in signoff's own runs. An input without an arc (the code
@@ -55,6 +57,15 @@ edge each, every input starts at the related pin's first level, which sets the s
 other inputs move to the levels of the arc 1 ns before the edge. Its leakage is written for the
 states whose output the inputs decide. The time for an edge to settle is the cell's own
 (``settle_ns``, 1 ns unless given) plus three ramps and 150 ns for each pF of load at drive 1.
+The delay cells settle for 10 ns, because at ss the starved inner node of code 3 still draws
+supply current 8 ns after the edge. With 4 ns, dly2_2's code 3 at ss lost 10 fJ of a cycle to
+the leakage term and read 43.4 fJ, below code 2; the settling check above now stops such a run.
+
+The leakage deck sets ``gmin`` to 1e-15. ngspice's default of 1e-12 alone puts VDD\ :sup:`2` x
+gmin = 3.24 pW on an output held at 1.8 V, while the hvt inverter's A-low state leaks 0.020 pW.
+``tests/test_leakage.py`` holds that state of inv_1 in the committed typical Liberty within a
+factor of 3 of VDD times the off current of its one off nfet (one ngspice operating point of a
+lone 0.42/0.165 nfet at tt).
 
 Every delay and transition table is checked to be monotonic in load before it is written, and a
 table that falls anywhere stops the run.
@@ -89,6 +100,11 @@ Corners
      - 1.60 V
      - 100 C
      - ``lib/brick7__ss_100C_1v60.lib``
+   * - ff
+     - ff
+     - 1.95 V
+     - -40 C
+     - ``lib/brick7__ff_n40C_1v95.lib``
 
 Tap and fill cells are written with their area and power pins only, and with ``dont_use``.
 
@@ -100,9 +116,23 @@ model with a ``specify`` block. Each path delay is the table entry nearest an in
 0.1 ns and a load of four inputs of ``brick7__inv_1`` (its ``capacitance`` from the same file), as
 a rise and a fall delay in ns. A conditional arc becomes an ``if`` path.
 
+Tables against the benches
+--------------------------
+
+``tests/test_compare.py`` reads each Liberty table at 0.06 ns, the 20 % to 80 % time of the
+benches' 0.1 ns ramp, and at four ``brick7__inv_1`` pin capacitances, and holds the delay within
+15 % of the bench's, where the load is four real inverters. buf_1 and dly2_1 meet it at tt, ss and
+ff. inv_1's falls do not: its tables read 18 % to 21 % slower than the bench. A falling inverter
+input takes 63 % of its charge below VDD/2, after the delay's threshold, which one pin
+capacitance cannot show. The figure is 3.46 of 5.53 fC, from an ngspice run of the extracted
+inv_1 at tt with its input ramped from 1.8 V to 0 in 0.2 ns and its output unloaded (2026-12-20;
+the deck is not committed). A rising input splits its charge evenly (2.74 and 2.82 fC). The three inv_1 cases stay in the
+test as expected failures, and the tables are pessimistic for such a fall.
+
 Run time
 --------
 
-On 2026-12-20, ``python -m char.run`` characterised the twelve cells at both corners on 8
-workers in 133 s, as the command printed; its CPU time was about 12.5 minutes, so 2 cores need
-about 6 minutes. CI prints the time of ``make char verilog`` on every landing.
+On 2026-12-20, ``python -m char.run`` characterised the twelve cells at the three corners on 6
+workers in 101 s, as the command printed (commit 01b9a22). In ``.ci/run`` on two cores at commit
+8b1ef29, with the delay cells still settling for 4 ns, ``make char verilog`` took 251 s. CI
+prints the time of ``make char verilog`` on every landing.

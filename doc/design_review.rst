@@ -3,8 +3,10 @@ Design review
 
 This table holds every finding against the brick7 template, its cells and its sign-off flow, with
 the fix and the check that covers it. Rows 1 to 10 come from the review of the plan ("Design
-review of the first plan"), rows 11 to 13 from the second review of the plan, and rows 14 to 16
-were found while the first six cells were drawn and signed off.
+review of the first plan"), rows 11 to 13 from the second review of the plan, rows 14 to 20 were
+found while the cells of the first release were drawn and signed off, rows 21 to 24 are rows 14 to
+17 of the review of the second plan ("Design review of the second plan"), and rows 25 and 26 were
+found while every pfet was moved to the hvt device.
 
 A signoff check named in the last column passed in the run ``signoff run signoff/brick7.toml`` of
 2026-12-20 (signoff 1.6c), repeated on the same day after the fix of row 16. That run covered the six cells built so far (``brick7__inv_1``,
@@ -197,7 +199,9 @@ Findings
        is narrower than 0.42.
      - medium
      - Drawn at 24 sites (26.275 um2) for dly2_1 and 28 sites (30.654 um2) for dly2_2, with every
-       locked row of both cells met. The goal stays unmet and is recorded in ``doc/library.rst``.
+       locked row of both cells met with standard pfets. With hvt pfets in the same sizes dly2_1
+       misses its 5 % balance at tt at codes 0 and 1, and the locked step ratio is missed by both
+       cells (``signoff/pending``). The goal stays unmet and is recorded in ``doc/library.rst``.
      - signoff run of 2026-12-20: drc, lvs, pex, lef, original, abutment, logic, liberty, arcs
        and spec rows ``dly2_*`` for both cells
    * - 18
@@ -220,20 +224,89 @@ Findings
    * - 20
      - The widest filtered SET glitch grows much more slowly than the delay cell's delay: about
        twice the delay at code 0 and half of it at code 3, so the filter spans 1.59 and 1.76
-       where the plan expected at least 2, with ratios from 0.43 to 2.07.
+       where the plan expected at least 2, with ratios from 0.43 to 2.07. With hvt pfets the
+       spans are 1.46 to 2.01 and the ratios 0.41 to 1.96 over tt, ss and ff (``.ci/run`` of
+       commit 8b1ef29).
      - medium
      - Open. The rows stand in ``signoff/pending`` with their values; ``doc/set_filter.rst``
        gives the tables and the reasons seen.
      - ``benches/setf_1.sp`` and ``benches/setf_2.sp`` in the signoff run of 2026-12-20
+   * - 21
+     - An inverter with hvt pfets balances at tt only at a p/n ratio of about 4.7. Two fingers of
+       0.895 over a 0.42/0.15 nfet give 4.26, 5.9 % at tt and 25.8 % at ff on the extracted cell,
+       and a third finger needs a fourth site.
+     - high
+     - The nfet of inv_1 is lengthened to 0.42/0.165 and its pfet is two 0.895/0.15 fingers.
+       Cells are sized to within about 3 % at tt, because ss and ff then sit only about 5 points
+       inside their limit of 25 %: buf_1 has 0.895 fingers in both stages, and cel2_1's main
+       nfets are 0.2 long instead of 0.25.
+     - ``balance`` rows at tt, ss and ff in ``.ci/run`` of commit 8b1ef29 on two cores: inv_1
+       0.68, 20.30 and 20.41 %, buf_1 0.66, 0.44 and 5.03 %, cel2_1 0.81, 5.75 and 4.38 %
+   * - 22
+     - The plan quoted a leakage gain of about four orders of magnitude from hvt pfets. Like for
+       like, both libraries extracted and averaged over the input states, the gain on inv_1 is
+       far smaller and depends on the corner.
+     - medium
+     - The gain is quoted per corner from characterised Liberty: inv_1 leaks 57.8 times less at
+       tt, 496 times at ss and 2.97 times at ff. cel2_1 leaks 1.6 times more at ff than before,
+       because its main nfets were shortened at the same time.
+     - ``reports/leakage_standard_pfet.txt`` (make char at commit 13bb734, standard pfets, gmin
+       1e-15) beside ``reports/datasheet.txt``, which ``make compare`` checks against a fresh
+       run; ``tests/test_datasheet.py`` computes one ratio by hand
+   * - 23
+     - The leakage deck ran at ngspice's default gmin of 1e-12, which alone puts VDD\ :sup:`2`
+       x gmin = 3.24 pW on an inverter output held at 1.8 V. The hvt inverter's real A-low
+       figure is 0.020 pW, so the default reads its off state more than 100 times high, and
+       signoff's arcs check accepts Liberty at the gmin that its own runs use.
+     - medium
+     - The leakage deck sets ``.option gmin=1e-15``.
+     - ``tests/test_leakage.py``: the deck carries the option, and inv_1's A-low leakage lies
+       within a factor of 3 of VDD times its off nfet's current and under a tenth of the gmin
+       floor
+   * - 24
+     - Neither of signoff's DRC decks judges hvtp.3, the 0.18 enclosure of a pfet gate by hvtp:
+       in a copy of the project whose bands were moved up to start at 1.12, 0.13 below the pfet
+       diffusion, every cell passed drc and lvs in ``signoff run signoff/brick7.toml --only
+       drc,lvs`` on 2026-12-20.
+     - medium
+     - hvtp is a layer of both edge profiles in ``rules/brick7.toml``, drawn by the template from
+       1.07 to the top edge. The row ``own:drc:hvtp.3`` in ``signoff/pending`` records what
+       signoff does not judge, with a reason that starts with "tool:".
+     - ``tests/test_implants.py`` holds every pfet gate of every built cell to 0.18 and fails a
+       gate 0.005 short below or beside it; ``tests/test_check_wells.py`` fails an hvtp band
+       short of an edge or too shallow
+   * - 25
+     - At ss the starved inner node of dly2_2's code 3 still drew about 1.45 uA from the supply
+       when the characteriser's window closed, 4 ns after the edge. That current was taken for
+       leakage, and 10 fJ was subtracted from a cycle, so code 3 read 43.4 fJ, below code 2.
+     - medium
+     - The characteriser fails any edge whose supply current over the last tenth of its window,
+       drawn for the whole window, exceeds 1 % of the arc's charge per cycle. The delay cells
+       settle for 10 ns, and code 3 of dly2_2 at ss now reads 52.1 fJ.
+     - ``tests/test_char.py``: a tail at the limit passes and one just past it fails, with the
+       edges in both orders; ``make char`` at commit 01b9a22 passed the check at every point
+   * - 26
+     - ``make gds`` did not list the generators' shared modules (``cells/*.py``) among its
+       inputs, so a change to ``cells/buf.py`` left the old GDS in place, and the extraction
+       compared it with the new schematic.
+     - low
+     - The Makefile's sources include ``cells/*.py``.
+     - none beyond the build itself; a stale GDS still fails lvs in ``signoff extract``
 
 Not covered yet
 ---------------
 
-The signoff run of 2026-12-20 covers layout, connectivity, abutment, logic, Liberty and arcs of
-twelve cells (inv_1, buf_1, tiehi, tielo, dly2_1, dly2_2, cel2_1, tap_1 and the four fill
-cells), the rows of inv_1, buf_1, dly2_1, dly2_2 and cel2_1, the SET filter benches, the routed block of every row cell, and the
-three planted faults. The following are not covered by any check yet, and each stands in ``signoff/pending``:
+The signoff run of ``.ci/run`` at commit 8b1ef29 (2026-12-20) covers layout, connectivity,
+abutment, logic, Liberty and arcs of twelve cells (inv_1, buf_1, tiehi, tielo, dly2_1, dly2_2,
+cel2_1, tap_1 and the four fill cells) at tt, ss and ff, the rows of inv_1, buf_1, dly2_1, dly2_2
+and cel2_1, the SET filter benches, the routed block of every row cell, and the three planted
+faults. The following stand in ``signoff/pending``:
 
 - the SET filter's rows that are missed (row 20);
-- the timing of the routed block, which has only a virtual clock and is not signed off;
-- licon.9, which signoff cannot check and ``tests/test_implants.py`` stands in for (row 16).
+- dly2_1's balance at tt at codes 0 and 1, and both delay cells' step ratio (row 17);
+- licon.9 and hvtp.3, which signoff cannot check and ``tests/test_implants.py`` stands in for
+  (rows 16 and 24);
+- the cells, benches and rows of the second release (NAND2, flip-flop, DCO ring and TDC).
+
+The timing of the routed block is not signed off either: it has only a virtual clock, and no
+check of the cells kind judges it.

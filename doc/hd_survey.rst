@@ -261,7 +261,10 @@ The rule file reads the core edge profile from inv_1, with nsdm from -0.19 to 1.
 welltap class were measured in a strip 0.005 um wide at each edge. At all 866 edges nsdm spans
 exactly -0.19 to 1.015 and psdm ends at 2.91. The start of psdm varies, as the table shows, and
 the band without implant between nsdm and psdm varies with it. The five single-height tap cells
-show the tap profile and pass.
+show the tap profile and pass. Both profiles also name the kit's hvtp band, from 1.25 to the top
+edge. Every one of the 445 cells carries it as one band across its whole width (1.25 to 4.19 in
+the seven double-height cells), so it adds no finding, and the report did not change when it was
+added on 2026-12-20.
 
 .. list-table::
    :header-rows: 1

@@ -100,6 +100,11 @@ own type across the shared rail.
    * - Tap profile
      - nsdm from -0.19 to 0.19 and 1.505 to 2.165, psdm from 0.19 to 1.505 and 2.165 to 2.57
      - The tap cell has bands of its own around its two taps (see `Tap cell`_).
+   * - hvtp, both profiles
+     - 1.07 to 2.38, the top edge
+     - Every pfet is ``sky130_fd_pr__pfet_01v8_hvt``. The band starts 0.18 below the lowest pfet
+       diffusion (hvtp.3) and merges with the flipped row's band at the top edge and with every
+       side neighbour, so no gap under 0.38 (hvtp.2) is left. The tap and fill cells carry it too.
    * - Overhang at the top and bottom edges
      - 0.19 (``implants.end_overhang``)
      - The tap's edge bands lie only 0.19 (nsdm) and 0.215 (psdm) inside the cell, less than
@@ -108,6 +113,13 @@ own type across the shared rail.
 
 Implant rule names follow the kit's KLayout deck, in which nsdm.1 and psdm.1 are the spacing and
 nsdm.2 and psdm.2 the width, each 0.38.
+
+bricklint's ``wells`` check holds each side edge to every band of its profile, hvtp included:
+each band must run exactly to the edge and hold for 0.19 inside it. Neither of signoff's DRC decks
+reports hvtp.3: in a copy of the project whose band was moved up to start at 1.12, 0.13 below the
+pfet diffusion, every cell passed ``signoff run signoff/brick7.toml --only drc,lvs`` on 2026-12-20. ``tests/test_implants.py``
+therefore holds every pfet gate of every built cell to an hvtp enclosure of 0.18, and fails a
+gate 0.005 short below or beside it.
 
 Diffusion regions
 -----------------
@@ -269,15 +281,16 @@ licon.9 against psdm itself. A contact that drifts upwards in a cell with a narr
 therefore not caught by signoff's drc, and ``tests/test_implants.py`` checks licon.9 on every
 built cell.
 
-One pfet finger can be at most 0.895, a p/n ratio of 2.1 over the 0.42 nfet. A pre-layout ngspice
-simulation at tt, with four inverter loads and an input ramp of 0.1 ns, balanced rise and fall at
-about 0.6 per finger with two fingers, a ratio of 2.9. The same sweep on the netlist that
-``signoff extract`` wrote for the drawn cell (tt, 27 C, four loads of the extracted inv_1) gave a
-rise delay of 77.0 ps and a fall delay of 78.1 ps at 0.6 per finger, a mismatch of 1.3 %, against
-5.8 % at 0.55 and 7.5 % at 0.65. The sweep was run by hand on 2026-12-20 and is not committed,
-because the balance bench that signs this figure off is not built yet. ``brick7__inv_1`` therefore has a 0.42/0.15
-nfet and a pfet of two 0.6/0.15 fingers sharing the drain. The pfet diffusion is 1.11 long, exactly
-the 1.38 - 2 x 0.135 that three sites allow. A cell that needs more drive uses more fingers.
+One pfet finger can be at most 0.895, a p/n ratio of 2.1 over the 0.42 nfet. The first release
+drew standard pfets and balanced inv_1 at tt with two fingers of 0.6. The hvt pfet is weaker, so
+an inverter balances at tt with a p/n ratio of about 4.7, and two fingers of 0.895 give only 4.26
+over a 0.42/0.15 nfet. ``brick7__inv_1`` therefore has two 0.895/0.15 fingers sharing the drain
+and an nfet lengthened to 0.42/0.165. The balance bench on the extracted cell gave a mismatch of
+0.68 % at tt, 20.30 % at ss and 20.41 % at ff (``.ci/run`` of commit 8b1ef29 on 2026-12-20), so
+the slow and fast corners sit about 5 points inside their limit of 25 %, and cells are sized to
+within about 3 % at tt. The pfet diffusion is 1.11 long, exactly the 1.38 - 2 x 0.135 that three
+sites allow, and the longer nfet moves its drain contact 0.015 to the right, under the wider Y
+pin. A cell that needs more drive uses more fingers.
 
 Tap budget
 ~~~~~~~~~~

@@ -273,14 +273,6 @@ def test_hvtp_below_its_band(rules, inset, expected):
     assert rules_of(judge(rules, regions, width)) == expected
 
 
-def test_missing_hvtp_is_error(rules):
-    width, regions = frame(rules)
-    del regions["hvtp"]
-    result = judge(rules, regions, width)
-    assert result.status == ERROR
-    assert "hvtp" in result.error
-
-
 def test_profile_without_hvtp_ignores_it(rules):
     data = copy.deepcopy(rules.data)
     for cls in ("core", "tap"):
@@ -342,12 +334,13 @@ def test_inverter_with_well_gap_fails(brick7):
 
 # inputs it cannot judge
 
-def test_missing_layer_is_error(rules):
+@pytest.mark.parametrize("layer", ["psdm", "hvtp"])
+def test_missing_layer_is_error(rules, layer):
     width, regions = frame(rules)
-    del regions["psdm"]
+    del regions[layer]
     result = judge(rules, regions, width)
     assert result.status == ERROR
-    assert "psdm" in result.error
+    assert layer in result.error
 
 
 def test_missing_lef_is_error(rules, tmp_path):

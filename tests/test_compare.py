@@ -150,9 +150,9 @@ def test_one_edge_arcs_of_a_pin_make_one_cycle():
 # bench's is four gates, so within 15 %: tight enough for a factor of 2, and for a swapped edge at ss
 # and ff, where inv_1's rise and fall differ by about 20 % in opposite senses.
 # Listed misses: inv_1's Liberty fall delay at four pin capacitances is 18 to 21 % slower than the
-# bench's fall into four real inverters. A falling inverter input takes 63 % of its charge below VDD/2
-# (3.46 of 5.53 fC, extracted inv_1 at tt), after the delay's threshold, which one capacitance cannot
-# show. The 15 % bar is kept and each such case is expected to fail.
+# bench's fall into four real inverters. A falling inverter input takes 63 % of its charge below VDD/2,
+# after the delay's threshold, which one capacitance cannot show (doc/characterisation.rst). The
+# 15 % bar is kept and each such case is expected to fail.
 FALL_MISS = pytest.mark.xfail(strict=True, reason="inv_1 fall: one pin capacitance loads 18 to 21 % slower "
                                                    "than four real inverters (doc/characterisation.rst)")
 

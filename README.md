@@ -1,6 +1,6 @@
 # bricklint and brick7
 
-bricklint is a Python QA kit for standard-cell libraries, built on klayout.db. brick7 is the dense SKY130 library that proves it: a row of 2.38 um (seven met1 pitches of 0.34 um) on a site of 0.46 um, with cells drawn by the project's own generators from one rule file, `rules/brick7.toml`: an inverter, a buffer, tie cells, a 2-bit delay cell in two drives, a Muller C-element, a tap and fill cells.
+bricklint is a Python QA kit for standard-cell libraries, built on klayout.db. brick7 is the dense SKY130 library that proves it: a row of 2.38 um (seven met1 pitches of 0.34 um) on a site of 0.46 um, with cells drawn by the project's own generators from one rule file, `rules/brick7.toml`: an inverter, a buffer, tie cells, a 2-bit delay cell in two drives, a Muller C-element, a tap and fill cells. Every pfet is the kit's high-threshold device, `sky130_fd_pr__pfet_01v8_hvt`. The library is characterised at three corners: tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C).
 
 ## Commands
 
@@ -9,7 +9,7 @@ Both commands do all set-up on a fresh machine (a virtual environment in `.venv/
     make          # build, extract and characterise the cells, lint them, route the block and run the sign-off
     make test     # run the tests
 
-Other targets: `make gds`, `make lef`, `make extract`, `make char` (Liberty at every corner), `make verilog`, `make lint` (bricklint on brick7), `make block` (the routed block in OpenROAD-flow-scripts), `make survey` (bricklint on the kit's sky130_fd_sc_hd, compared with `reports/sky130_fd_sc_hd.txt`), `make compare` (each brick7 cell beside its nearest kit equivalent and the datasheet, read from the two libraries' typical Liberty files, compared with `reports/kit_comparison.txt` and `reports/datasheet.txt`; `make compare-report` rewrites them), `make benchmark` and `make signoff`. `make views` copies the built LEF, Liberty and Verilog into the committed `lef/`, `lib/` and `verilog/` and is run by hand after a change to a cell, never by CI.
+Other targets: `make gds`, `make lef`, `make extract`, `make char` (Liberty at tt, ss and ff), `make verilog`, `make lint` (bricklint on brick7), `make block` (the routed block in OpenROAD-flow-scripts), `make survey` (bricklint on the kit's sky130_fd_sc_hd, compared with `reports/sky130_fd_sc_hd.txt`), `make compare` (each brick7 cell beside its nearest kit equivalent, read from the two libraries' typical Liberty files, and the datasheet, read from brick7's three Liberty files, compared with `reports/kit_comparison.txt` and `reports/datasheet.txt`; `make compare-report` rewrites them), `make benchmark` and `make signoff`. `make views` copies the built LEF, Liberty and Verilog into the committed `lef/`, `lib/` and `verilog/` and is run by hand after a change to a cell, never by CI.
 
 ## Tools the project needs
 
@@ -28,5 +28,5 @@ The project uses the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayo
 | `lef/`, `lib/`, `verilog/` | committed views, written by `make views` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | reference manual: the template, the library, characterisation, the SET filter, the block, bricklint, the survey of the kit, the design review |
-| `reports/` | the last lint of brick7, the survey of the kit, the comparison with the kit, the datasheet and the delay cell's sizing sweeps |
+| `reports/` | the last lint of brick7, the survey of the kit, the comparison with the kit, the datasheet, the delay cell's sizing sweeps and `leakage_standard_pfet.txt`, the leakage of the standard-pfet release at the three corners, which the datasheet prints beside brick7's |
 | `tests/` | pytest, with inputs in `tests/cases/` |
