@@ -29,7 +29,8 @@ foreach code 0 1 2 3
   alter vs0 dc = $&s0
   alter vs1 dc = $&s1
 
-  * the delay cell's own delay, from a clean edge on X
+  * the delay cell's own delay, from a clean edge on X; at the widest filtered glitch below, its
+  * delay from the glitch's edge on X, or -1 where B stays on the near side of VDD/2
   alter @iset[exp] = [ 0 0 1n 10p 1n 150p ]
   alter @vxin[pwl] = [ 0 0 1n 0 1.1n $&supply 5n $&supply 5.1n 0 10n 0 ]
   tran 5p 10n 0 5p
@@ -70,6 +71,15 @@ foreach code 0 1 2 3
   alter @iset[exp] = [ 0 $&amplitude 1n 10p 1n 150p ]
   tran 5p 4n 0 5p
   meas tran width trig v(x) val=$&half rise=1 targ v(x) val=$&half fall=1
+  meas tran peak max v(x) from=1n to=4n
+  meas tran reach max v(b) from=1n to=4n
+  let glitch_delay_ps_up_c$code = -1
+  if reach gt half
+    meas tran glitch_delay trig v(x) val=$&half rise=1 targ v(b) val=$&half rise=1
+    let glitch_delay_ps_up_c$code = glitch_delay * 1e12
+  end
+  let peak_v_up_c$code = peak
+  print glitch_delay_ps_up_c$code peak_v_up_c$code
   let lo_upset_up_c$code = flags[0]
   let hi_upset_up_c$code = flags[1]
   let width_ps_up_c$code = width * 1e12
@@ -108,6 +118,15 @@ foreach code 0 1 2 3
   alter @iset[exp] = [ 0 $&amplitude 1n 10p 1n 150p ]
   tran 5p 4n 0 5p
   meas tran width trig v(x) val=$&half fall=1 targ v(x) val=$&half rise=1
+  meas tran peak min v(x) from=1n to=4n
+  meas tran reach min v(b) from=1n to=4n
+  let glitch_delay_ps_down_c$code = -1
+  if reach lt half
+    meas tran glitch_delay trig v(x) val=$&half fall=1 targ v(b) val=$&half fall=1
+    let glitch_delay_ps_down_c$code = glitch_delay * 1e12
+  end
+  let peak_v_down_c$code = peak
+  print glitch_delay_ps_down_c$code peak_v_down_c$code
   let lo_upset_down_c$code = flags[0]
   let hi_upset_down_c$code = flags[1]
   let width_ps_down_c$code = width * 1e12
