@@ -32,8 +32,8 @@ foreach code 0 1 2 3
   * the delay cell's own delay, from a clean edge on X; at the widest filtered glitch below, its
   * delay from the glitch's edge on X, or -1 where B stays on the near side of VDD/2
   alter @iset[exp] = [ 0 0 1n 10p 1n 150p ]
-  alter @vxin[pwl] = [ 0 0 1n 0 1.1n $&supply 5n $&supply 5.1n 0 10n 0 ]
-  tran 5p 10n 0 5p
+  alter @vxin[pwl] = [ 0 0 1n 0 1.1n $&supply 9n $&supply 9.1n 0 18n 0 ]
+  tran 5p 18n 0 5p
   meas tran dly_fall trig v(x) val=$&half fall=1 targ v(b) val=$&half fall=1
   meas tran dly_rise trig v(x) val=$&half rise=1 targ v(b) val=$&half rise=1
   let delay_ps_c$code = (dly_fall + dly_rise) / 2 * 1e12
@@ -45,21 +45,21 @@ foreach code 0 1 2 3
   let search[1] = -1.5
   let amplitude = exp(search[0] * ln(10))
   alter @iset[exp] = [ 0 $&amplitude 1n 10p 1n 150p ]
-  tran 5p 4n 0 5p
-  meas tran extreme max v(y) from=1n to=4n
+  tran 5p 10n 0 5p
+  meas tran extreme max v(y) from=1n to=10n
   let flags[0] = extreme gt low_limit
   let amplitude = exp(search[1] * ln(10))
   alter @iset[exp] = [ 0 $&amplitude 1n 10p 1n 150p ]
-  tran 5p 4n 0 5p
-  meas tran extreme max v(y) from=1n to=4n
+  tran 5p 10n 0 5p
+  meas tran extreme max v(y) from=1n to=10n
   let flags[1] = extreme gt low_limit
   let step[0] = 0
   while step[0] < 14
     let search[2] = (search[0] + search[1]) / 2
     let amplitude = exp(search[2] * ln(10))
     alter @iset[exp] = [ 0 $&amplitude 1n 10p 1n 150p ]
-    tran 5p 4n 0 5p
-    meas tran extreme max v(y) from=1n to=4n
+    tran 5p 10n 0 5p
+    meas tran extreme max v(y) from=1n to=10n
     if extreme gt low_limit
       let search[1] = search[2]
     else
@@ -69,10 +69,10 @@ foreach code 0 1 2 3
   end
   let amplitude = exp(search[0] * ln(10))
   alter @iset[exp] = [ 0 $&amplitude 1n 10p 1n 150p ]
-  tran 5p 4n 0 5p
+  tran 5p 10n 0 5p
   meas tran width trig v(x) val=$&half rise=1 targ v(x) val=$&half fall=1
-  meas tran peak max v(x) from=1n to=4n
-  meas tran reach max v(b) from=1n to=4n
+  meas tran peak max v(x) from=1n to=10n
+  meas tran reach max v(b) from=1n to=10n
   let glitch_delay_ps_up_c$code = -1
   if reach gt half
     meas tran glitch_delay trig v(x) val=$&half rise=1 targ v(b) val=$&half rise=1
@@ -92,21 +92,21 @@ foreach code 0 1 2 3
   let search[1] = -1.5
   let amplitude = -exp(search[0] * ln(10))
   alter @iset[exp] = [ 0 $&amplitude 1n 10p 1n 150p ]
-  tran 5p 4n 0 5p
-  meas tran extreme min v(y) from=1n to=4n
+  tran 5p 10n 0 5p
+  meas tran extreme min v(y) from=1n to=10n
   let flags[0] = extreme lt high_limit
   let amplitude = -exp(search[1] * ln(10))
   alter @iset[exp] = [ 0 $&amplitude 1n 10p 1n 150p ]
-  tran 5p 4n 0 5p
-  meas tran extreme min v(y) from=1n to=4n
+  tran 5p 10n 0 5p
+  meas tran extreme min v(y) from=1n to=10n
   let flags[1] = extreme lt high_limit
   let step[0] = 0
   while step[0] < 14
     let search[2] = (search[0] + search[1]) / 2
     let amplitude = -exp(search[2] * ln(10))
     alter @iset[exp] = [ 0 $&amplitude 1n 10p 1n 150p ]
-    tran 5p 4n 0 5p
-    meas tran extreme min v(y) from=1n to=4n
+    tran 5p 10n 0 5p
+    meas tran extreme min v(y) from=1n to=10n
     if extreme lt high_limit
       let search[1] = search[2]
     else
@@ -116,10 +116,10 @@ foreach code 0 1 2 3
   end
   let amplitude = -exp(search[0] * ln(10))
   alter @iset[exp] = [ 0 $&amplitude 1n 10p 1n 150p ]
-  tran 5p 4n 0 5p
+  tran 5p 10n 0 5p
   meas tran width trig v(x) val=$&half fall=1 targ v(x) val=$&half rise=1
-  meas tran peak min v(x) from=1n to=4n
-  meas tran reach min v(b) from=1n to=4n
+  meas tran peak min v(x) from=1n to=10n
+  meas tran reach min v(b) from=1n to=10n
   let glitch_delay_ps_down_c$code = -1
   if reach lt half
     meas tran glitch_delay trig v(x) val=$&half fall=1 targ v(b) val=$&half fall=1

@@ -1,89 +1,130 @@
 import drawing
-from columns import N_CONTACT, P_CONTACT, PAD_LI
-from drawing import LANDING_Y, WIRE
+from columns import LICON_GATE, N_CONTACT, P_CONTACT, PAD_LI
+from drawing import LICON
 
-# sizes of the standard-pfet release, swept by char/sizing.py on the schematic and then moved by hand
-# to balance the extracted cell (doc/library.rst). The pfets are now hvt and the sizes were kept: the
-# hvt sweep in reports/brick7__dly2_N_sizing.txt is not followed, because the cell is to be redrawn.
-SIZES = {1: {"ltn": 0.3, "lbn": 2, "lbp": 0.9}, 2: {"ltn": 0.3, "lbn": 3, "lbp": 1.2}}
+# limiter lengths (n, p) of each leg, from char/sizing.py on the extracted cell
+SIZES = {
+    1: {"base": (3.47, 0.97), "leg1": (0.38, 0.15), "leg2": (1.49, 0.4), "leg3": (2.71, 0.73)},
+    2: {"base": (3.42, 0.91), "leg1": (0.43, 0.15), "leg2": (1.54, 0.39), "leg3": (2.79, 0.74)},
+}
+WIDTH = 0.895
+# centres of two landings on neighbouring tracks, 0.29 long and 0.11 apart in y, keep 0.14 between them
+LANDINGS = 0.38
 
-P_WIDTH, OUT_WIDTH = 0.895, 0.6
+# S0B and S0 run on the tracks at y 0.51 and 1.53 left of leg 1, S1B and S1 on 1.19 and 1.53 right
+# of it, A on 0.85 and N on 1.87; the base leg's limiters take H on 1.53 and L on 0.51 from the tie
+# at the right end
+TRACK = {"S0B": 0.51, "L": 0.51, "A": 0.85, "S1B": 1.19, "S0": 1.53, "S1": 1.53, "H": 1.53, "N": 1.87, "Y": 1.87}
 
 
-def columns_of(drive):
-    size = SIZES[drive]
-    ltn, lbn, lbp = size["ltn"], size["lbn"], size["lbp"]
+def room(length):
+    """Room to add beside an N contact so that its landing on 1.87 clears a p limiter's landing on 1.53."""
+    return max(0.0, round(LANDINGS - (length / 2 + LICON_GATE + LICON / 2), 3))
+
+
+def columns_of(size, drive):
+    lbn, lbp = size["base"]
+    l1n, l1p = size["leg1"]
+    l2n, l2p = size["leg2"]
+    l3n, l3p = size["leg3"]
     plan = drawing.Plan()
+
+    # S0 and its complement
     plan.add("s0b", "c", "S0B", "S0B")
-    plan.add("s0", "g", "S0", "S0", pad="both", align=True)
+    plan.add("s0", "g", "S0", "S0", pad="both", li="up", align=True)
     plan.add("rail0", "c", "VGND", "VPWR")
-    plan.add("en0p", "g", None, "S0", pad="p")
-    plan.add("en0n", "g", "S0B", None, ln=ltn, pad="n", li="mid")
-    plan.add("a0", "g", "A", "A", ln=ltn, pad="both", align=True)
-    plan.add("n0", "c", "N", "N")
-    plan.add("a1", "g", "A", "A", ln=ltn, pad="both")
-    plan.add("en1n", "g", "S1B", None, ln=ltn, pad="n", li="mid")
-    plan.add("en1p", "g", None, "S1", pad="p")
+
+    # leg 3a, on while S0 is 0
+    plan.add("a3a", "g", "A", "A", pad="both")
+    plan.add("n3a", "g", "S0B", None, ln=l3n, pad="n", li="down")
+    plan.add("p3a", "g", None, "S0", lp=l3p, pad="p", li="up")
+    plan.add("node0", "c", "N", "N", space=room(l3p))
+
+    # leg 1, on at code 0 only: two limiters in series on each side
+    plan.add("p1s0", "g", None, "S0", lp=l1p)
+    plan.add("n1s0", "g", "S0B", None, ln=l1n, pad="n", li="down")
+    plan.add("p1s1", "g", None, "S1", lp=l1p, pad="p", li="up")
+    plan.add("n1s1", "g", "S1B", None, ln=l1n, pad="n", li="mid")
+    plan.add("a1", "g", "A", "A", pad="both")
     plan.add("rail1", "c", "VGND", "VPWR")
-    plan.add("s1", "g", "S1", "S1", pad="both", li="up", align=True)
-    # room between the S1B landing and S1's access point at y = 1.53
+
+    # leg 2, on while S1 is 0
+    plan.add("a2", "g", "A", "A")
+    plan.add("n2", "g", "S1B", None, ln=l2n, pad="n", li="mid")
+    plan.add("p2", "g", None, "S1", lp=l2p, pad="p", li="up")
+    plan.add("node1", "c", "N", "N", space=room(l2p))
+
+    # leg 3b, on while S1 is 0, and S1's complement
+    plan.add("p3b", "g", None, "S1", lp=l3p)
+    plan.add("n3b", "g", "S1B", None, ln=l3n, pad="n", li="mid")
+    plan.add("a3b", "g", "A", "A", pad="both")
+    plan.add("rail2", "c", "VGND", "VPWR")
+    plan.add("s1", "g", "S1", "S1", pad="both", li="full", align=True)
+    # room between the landings of S1 on 1.53 and S1B on 1.19
     plan.add("s1b", "c", "S1B", "S1B", space=0.05)
     plan.add(None, "break")
-    plan.add("rail2", "c", "VGND", "VPWR")
-    plan.add("en2p", "g", None, "S1", pad="p")
-    plan.add("en2n", "g", "S1B", None, ln=ltn, pad="n", li="mid")
-    plan.add("a2", "g", "A", "A", ln=ltn, pad="both")
-    plan.add("n1", "c", "N", "N")
-    plan.add("base", "g", "A", "A", ln=lbn, lp=lbp, pad="both")
+
+    # base leg, always on, its limiters held at the rails by the tie
     plan.add("rail3", "c", "VGND", "VPWR")
-    # the first stage's wider pfet diffusion ends at rail3, and the output's p gate keeps 0.075 from it
-    plan.add("out0", "g", "N", "N", pad="both", space=0.075)
+    plan.add("a4", "g", "A", "A", pad="both", li="up", align=True)
+    plan.add("n4", "g", "H", None, ln=lbn, pad="n", li="up")
+    plan.add("p4", "g", None, "L", lp=lbp, pad="p", li="down")
+    plan.add("node2", "c", "N", "N")
+    plan.add(None, "break")
+
+    # restoring output
+    plan.add("rail4", "c", "VGND", "VPWR")
+    plan.add("out0", "g", "N", "N", pad="both")
     plan.add("y0", "c", "Y", "Y", align=True)
     if drive == 1:
         plan.add("out1", "g", None, "N")
-        plan.add("rail4", "c", None, "VPWR")
+        plan.add("rail5", "c", None, "VPWR")
     else:
         plan.add("out1", "g", "N", "N")
-        plan.add("rail4", "c", "VGND", "VPWR")
+        plan.add("rail5", "c", "VGND", "VPWR")
         plan.add("out2", "g", None, "N")
         plan.add("y1", "c", None, "Y")
         plan.add("out3", "g", None, "N")
-        plan.add("rail5", "c", None, "VPWR")
+        plan.add("rail6", "c", None, "VPWR")
+    plan.add(None, "break")
+
+    # H and L, each held at its rail through the other, as in the tie cells
+    plan.add("tie", "c", "L", "H")
+    plan.add("tie_n", "g", "H", None, pad="n", li="up")
+    plan.add("tie_p", "g", None, "L", pad="p", li="down")
+    plan.add("rail7", "c", "VGND", "VPWR")
     return plan
 
 
-def build(drive):
-    plan = columns_of(drive)
+def build(drive, size=None):
+    plan = columns_of(size or SIZES[drive], drive)
     cell = drawing.placed(f"brick7__dly2_{drive}", plan, {"A": "input", "S0": "input", "S1": "input", "Y": "output"})
     draw(cell, plan, plan.named, drive)
     return cell.finish()
 
 
 def draw(cell, plan, named, drive):
-    output = plan.index(named["rail3"])
-
-    def p_width(column):
-        return OUT_WIDTH if plan.index(column) > output else P_WIDTH
-
-    bridges = [("s0", "en0p"), ("a0", "a1"), ("en1p", "s1"), ("s1", "en2p"), ("a2", "base"), ("out0", "out1")]
+    bridges = [("p3a", "p1s0"), ("a1", "a2"), ("p2", "p3b"), ("out0", "out1")]
     if drive == 2:
         bridges += [("out1", "out2"), ("out2", "out3")]
 
-    # met1: the code's complements, A across the S1 legs, the inner node to the output gate
-    routes = [(1.19, [named["s0b"].x, named["en0n"].x], None),
-              (1.19, [named["en1n"].x, named["s1b"].x, named["en2n"].x], None),
-              (0.85, [named["a1"].x, named["a2"].x], None),
-              (1.87, [named["n0"].x, named["n1"].x], named["rail3"].x),
-              (0.85, [named["out0"].x], None)]
+    stops = {
+        "S0B": ["s0b", "n3a", "n1s0"], "S0": ["s0", "p3a"], "A": ["a3a", "a1", "a3b", "a4"],
+        "S1B": ["n1s1", "n2", "n3b", "s1b"], "S1": ["p1s1", "p2", "s1"], "N": ["node0", "node1", "node2"],
+        "H": ["n4", "tie"], "L": ["p4", "tie", "tie_p"],
+    }
     if drive == 2:
-        routes.append((1.87, [named["y0"].x, named["y1"].x], None))
+        stops["Y"] = ["y0", "y1"]
+    routes = [(TRACK[net], [named[name].x for name in names], None) for net, names in stops.items()]
 
-    pins = [("S0", named["s0"], *PAD_LI["pad"]), ("A", named["a0"], *PAD_LI["pad"]),
-            ("S1", named["s1"], *PAD_LI["up"]), ("Y", named["y0"], N_CONTACT[0], P_CONTACT[1])]
-    drawing.draw(cell, plan, p_width, [(named[left], named[right]) for left, right in bridges], routes, pins,
-                 stripped=("Y",))
+    pins = [("S0", named["s0"], *PAD_LI["up"]), ("S1", named["s1"], *PAD_LI["full"]),
+            ("A", named["a4"], *PAD_LI["up"]), ("Y", named["y0"], N_CONTACT[0], P_CONTACT[1])]
+    drawing.draw(cell, plan, lambda column: WIDTH, [(named[left], named[right]) for left, right in bridges],
+                 routes, pins, stripped=("Y",))
 
-    # down at rail3 and across to the output gate at the landing's height, so no notch is left
-    jog = named["rail3"].x
-    cell.box("met1", jog - WIRE / 2, 0.85 - LANDING_Y / 2, jog + WIRE / 2, 1.87 + WIRE / 2)
-    cell.box("met1", jog - WIRE / 2, 0.85 - LANDING_Y / 2, named["out0"].x, 0.85 + LANDING_Y / 2)
+    # the tie's H contact and gate pad are too close to stand apart on li1, so they are joined
+    tie, tie_n = named["tie"], named["tie_n"]
+    cell.box("li1", tie.x - LICON / 2, P_CONTACT[0], tie_n.x + LICON / 2, PAD_LI["up"][1])
+
+    # N reaches the output gate on li1 through the band, across the output's rail contact
+    cell.box("li1", named["node2"].x - LICON / 2, PAD_LI["pad"][0], named["out0"].x + LICON / 2, PAD_LI["pad"][1])

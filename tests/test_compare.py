@@ -114,13 +114,13 @@ def test_hd_inv_1_rise_delay_against_a_hand_calculation(hd):
 
 
 def test_hd_delay_set_area_against_a_hand_calculation(hd):
-    # LEF SIZE: mux4_1 9.66 x 2.72 and dlymetal6s4s_1 4.6 x 2.72
+    # LEF SIZE: mux4_1 9.66 x 2.72 and clkdlybuf4s50_1 3.68 x 2.72
     text, area = compare.report(libread.read(compare.BRICK7_LIB), hd, compare.sizes(HD_LEF), {
         f"brick7__{name}": size for name, size in
         (("tap_1", 1.0948), ("fill_1", 1.0948), ("fill_2", 2.1896), ("fill_4", 4.3792), ("fill_8", 8.7584))},
         "hd", "brick7")
-    assert "3 x dlymetal6s4s_1 + mux4_1" in text
-    assert area["dly2_1 kit set"] == pytest.approx(9.66 * 2.72 + 3 * 4.6 * 2.72)
+    assert "3 x clkdlybuf4s50_1 + mux4_1" in text
+    assert area["dly2_1 kit set"] == pytest.approx(9.66 * 2.72 + 3 * 3.68 * 2.72)
     assert area["brick7__inv_1"] == pytest.approx(1.38 * 2.38)
 
 
@@ -145,7 +145,8 @@ def test_one_edge_arcs_of_a_pin_make_one_cycle():
 
 # A second simulation: the benches drive each cell with a 0-to-100 % ramp of 0.1 ns, which is 0.06 ns
 # from 20 % to 80 %, and load it with four brick7 inverters. Their figures, from `signoff run
-# signoff/brick7.toml` on 2026-12-20 with hvt pfets (doc/library.rst), against the Liberty tables read
+# signoff/brick7.toml` on 2026-12-20 with hvt pfets (inv_1 and buf_1) and on 2026-12-21 with the
+# redrawn delay cell (dly2_1) (doc/library.rst), against the Liberty tables read
 # at 0.06 ns and four inv_1 input capacitances. The Liberty load is a fixed capacitance where the
 # bench's is four gates, so within 15 %: tight enough for a factor of 2, and for a swapped edge at ss
 # and ff, where inv_1's rise and fall differ by about 20 % in opposite senses.
@@ -163,10 +164,10 @@ BENCH = [
     ("tt", "buf_1", "X", None, 0.1347, 0.1338),
     ("ss", "buf_1", "X", None, 0.1990, 0.1999),
     ("ff", "buf_1", "X", None, 0.1077, 0.1025),
-    ("tt", "dly2_1", "Y", "!S1&!S0", 0.1989, 0.1864),
-    ("tt", "dly2_1", "Y", "S1&S0", 0.8502, 0.8310),
-    ("ss", "dly2_1", "Y", "S1&S0", 1.4777, 1.3581),
-    ("ff", "dly2_1", "Y", "S1&S0", 0.5167, 0.5558),
+    ("tt", "dly2_1", "Y", "!S1&!S0", 0.6133, 0.6220),
+    ("tt", "dly2_1", "Y", "S1&S0", 2.0128, 2.0543),
+    ("ss", "dly2_1", "Y", "S1&S0", 3.5327, 3.2139),
+    ("ff", "dly2_1", "Y", "S1&S0", 1.1923, 1.3795),
 ]
 
 
