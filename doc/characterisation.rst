@@ -57,9 +57,12 @@ edge each, every input starts at the related pin's first level, which sets the s
 other inputs move to the levels of the arc 1 ns before the edge. Its leakage is written for the
 states whose output the inputs decide. The time for an edge to settle is the cell's own
 (``settle_ns``, 1 ns unless given) plus three ramps and 150 ns for each pF of load at drive 1.
-The delay cells settle for 10 ns, because at ss the starved inner node of code 3 still draws
-supply current 8 ns after the edge. With 4 ns, dly2_2's code 3 at ss lost 10 fJ of a cycle to
-the leakage term and read 43.4 fJ, below code 2; the settling check above now stops such a run.
+The delay cells settle for 16 ns (``settle_ns`` in their ``cell.toml``). The redrawn cells take
+about 3.5 ns at code 3 at ss, and with 10 ns the settling check stopped ``make char`` there. The
+starved inner node of code 3 still drew 6.9e-8 A at the end of the window, 1.0 % of a cycle's
+charge. The first release's cells settled for 10 ns. With 4 ns, dly2_2's code 3 at ss had lost
+10 fJ of a cycle to the leakage term and read 43.4 fJ, below code 2, which the settling check now
+stops.
 
 The leakage deck sets ``gmin`` to 1e-15. ngspice's default of 1e-12 alone puts VDD\ :sup:`2` x
 gmin = 3.24 pW on an output held at 1.8 V, while the hvt inverter's A-low state leaks 0.020 pW.
@@ -129,10 +132,24 @@ inv_1 at tt with its input ramped from 1.8 V to 0 in 0.2 ns and its output unloa
 the deck is not committed). A rising input splits its charge evenly (2.74 and 2.82 fC). The three inv_1 cases stay in the
 test as expected failures, and the tables are pessimistic for such a fall.
 
+Delay cell sizing
+-----------------
+
+``char/sizing.py`` sizes the limiters of the delay cell on its extracted layout, with the same
+model file as the characteriser. Each trial size is drawn by ``cells/dly2.py``, extracted by
+``signoff extract`` in a folder of its own under ``build/sizing/``, and run at tt with four
+extracted inv_1 loads (``build/extracted/brick7__inv_1.spice``, so ``make extract`` must have run)
+and a ramp of 0.1 ns on A. The drives run in parallel, one process each, and every ngspice run
+uses one thread. The script writes ``reports/brick7__dly2_N_sizing.txt`` with every trial, the
+chosen lengths and their delays at tt, ss and ff. It exits with 1 when a leg misses its target or
+a code is out of balance at tt by more than 3 %, 2 points inside the limit of 5 %, and with 2 when
+a run fails. The method, the targets and the runs are in Library, section Delay cell. The first
+release's sizing swept the schematic instead, and its sizes were moved by hand after extraction.
+
 Run time
 --------
 
-On 2026-12-20, ``python -m char.run`` characterised the twelve cells at the three corners on 6
-workers in 101 s, as the command printed (commit 01b9a22). In ``.ci/run`` on two cores at commit
-8b1ef29, with the delay cells still settling for 4 ns, ``make char verilog`` took 251 s. CI
-prints the time of ``make char verilog`` on every landing.
+With the redrawn delay cells, which settle for 16 ns, ``make char verilog`` took 413 s in
+``.ci/run`` on two cores at commit 86f9120 (2026-12-21), and the whole of ``.ci/run`` 848 s. On 8
+workers ``python -m char.run`` printed 119 s for the same cells. CI prints the time of every step
+on every landing.

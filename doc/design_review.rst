@@ -5,14 +5,17 @@ This table holds every finding against the brick7 template, its cells and its si
 the fix and the check that covers it. Rows 1 to 10 come from the review of the plan ("Design
 review of the first plan"), rows 11 to 13 from the second review of the plan, rows 14 to 20 were
 found while the cells of the first release were drawn and signed off, rows 21 to 24 are rows 14 to
-17 of the review of the second plan ("Design review of the second plan"), and rows 25 and 26 were
-found while every pfet was moved to the hvt device.
+17 of the review of the second plan ("Design review of the second plan"), rows 25 and 26 were
+found while every pfet was moved to the hvt device, rows 27 and 28 are rows 11 and 12 of the review
+of the second plan, and rows 29 to 31 were found while the delay cell was redrawn.
 
 A signoff check named in the last column passed in the run ``signoff run signoff/brick7.toml`` of
 2026-12-20 (signoff 1.6c), repeated on the same day after the fix of row 16. That run covered the six cells built so far (``brick7__inv_1``,
 ``brick7__tap_1`` and ``brick7__fill_1``, ``_2``, ``_4``, ``_8``) and passed drc (the kit's KLayout
 deck and Magic's full rules, each cell placed between taps), lvs, pex, lef, original, abutment and
-rebuilt. Where the check does not exist yet, the column names the later work that adds it.
+rebuilt. Rows 27 to 31 name the signoff run of ``.ci/run`` at commit 86f9120 on two cores (2026-12-21)
+(``signoff run signoff/brick7.toml``) instead. Where the check does not exist yet, the column names
+the later work that adds it.
 
 Findings
 --------
@@ -202,6 +205,8 @@ Findings
        locked row of both cells met with standard pfets. With hvt pfets in the same sizes dly2_1
        misses its 5 % balance at tt at codes 0 and 1, and the locked step ratio is missed by both
        cells (``signoff/pending``). The goal stays unmet and is recorded in ``doc/library.rst``.
+       The redrawn cell of rows 27 to 29 is 56 sites (61.31 um2) and 59 sites (64.59 um2) and
+       meets every dly2 row.
      - signoff run of 2026-12-20: drc, lvs, pex, lef, original, abutment, logic, liberty, arcs
        and spec rows ``dly2_*`` for both cells
    * - 18
@@ -229,7 +234,8 @@ Findings
        commit 8b1ef29).
      - medium
      - Open. The rows stand in ``signoff/pending`` with their values; ``doc/set_filter.rst``
-       gives the tables and the reasons seen.
+       gives the tables and the reasons seen. With the redrawn delay cell the measured ratios lie
+       between 0.98 and 1.18, and the slower codes cannot be measured (row 29).
      - ``benches/setf_1.sp`` and ``benches/setf_2.sp`` in the signoff run of 2026-12-20
    * - 21
      - An inverter with hvt pfets balances at tt only at a p/n ratio of about 4.7. Two fingers of
@@ -239,7 +245,7 @@ Findings
      - The nfet of inv_1 is lengthened to 0.42/0.165 and its pfet is two 0.895/0.15 fingers.
        Cells are sized to within about 3 % at tt, because ss and ff then sit only about 5 points
        inside their limit of 25 %: buf_1 has 0.895 fingers in both stages, and cel2_1's main
-       nfets are 0.2 long instead of 0.25.
+       nfets are 0.2 long instead of 0.25 (0.15 since cel2_1 was resized for speed).
      - ``balance`` rows at tt, ss and ff in ``.ci/run`` of commit 8b1ef29 on two cores: inv_1
        0.68, 20.30 and 20.41 %, buf_1 0.66, 0.44 and 5.03 %, cel2_1 0.81, 5.75 and 4.38 %
    * - 22
@@ -282,7 +288,8 @@ Findings
      - medium
      - The characteriser fails any edge whose supply current over the last tenth of its window,
        drawn for the whole window, exceeds 1 % of the arc's charge per cycle. The delay cells
-       settle for 10 ns, and code 3 of dly2_2 at ss now reads 52.1 fJ.
+       settle for 10 ns, and code 3 of dly2_2 at ss now reads 52.1 fJ. The redrawn cells settle
+       for 16 ns (Characterisation, section Method).
      - ``tests/test_char.py``: a tail at the limit passes and one just past it fails, with the
        edges in both orders; ``make char`` at commit 01b9a22 passed the check at every point
    * - 26
@@ -292,6 +299,48 @@ Findings
      - low
      - The Makefile's sources include ``cells/*.py``.
      - none beyond the build itself; a stale GDS still fails lvs in ``signoff extract``
+   * - 27
+     - With binary-weighted legs the S0 leg is the increment of both the code 0 to 1 and the code
+       2 to 3 steps, so the largest step over the smallest exceeds the span. It was 13.96 for
+       dly2_1 and 20.13 for dly2_2 at tt in the signoff run of commit c45a995, against at most 3.
+     - high
+     - Thermometer legs, each the increment of one step of the code (``doc/library.rst``,
+       section Delay cell).
+     - dly2 rows span, step and step_ratio in the run of ``.ci/run`` at commit 86f9120: step ratio 2.52 to
+       2.78, smallest step 33.7 % to 39.3 %, span 3.04 to 3.35
+   * - 28
+     - A limiter gated at a rail and placed next to the rail holds about half its channel's charge
+       on the inner node between it and the switch, and dumps it onto N when the switch turns on.
+     - high
+     - Every leg runs from the rail through the A-gated switch and the limiter to N.
+     - ``tests/test_delay_hand.py`` holds the code 3 rise within a factor of 1.5 of a hand
+       calculation from the base leg's current (1771 against 1996 ps for dly2_1, 1991 against
+       2027 ps for dly2_2). In the SET benches of the run of ``.ci/run`` at commit 86f9120 the delay from a
+       glitch's edge is 0.82 to 1.10 times the clean delay (``doc/set_filter.rst``)
+   * - 29
+     - Leg 1 has two limiters in series on each side and cannot be made stronger than its
+       shortest limiters. It sets code 0 at about 610 ps at tt (526/610 ps for dly2_1 and 505/600
+       ps for dly2_2 at the shortest limiters, ``reports/brick7__dly2_*_sizing.txt``), so the cell
+       is about three times slower than the first release, and the slower codes are out of reach
+       of the SET bench's glitch source.
+     - medium
+     - Open. The SET rows that cannot be measured stand in ``signoff/pending``.
+     - ``benches/setf_1.sp`` and ``benches/setf_2.sp`` in the run of ``.ci/run`` at commit 86f9120: codes 2
+       and 3 at tt, 1 to 3 at ss and 3 at ff cannot be measured
+   * - 30
+     - The SET benches' windows of 4 ns ended before Y's upset or X's return for the slower
+       redrawn delay cell, so the bench could miss either of them.
+     - high
+     - The glitch runs last 10 ns and the clean edge holds X high for 8 ns. The source, its
+       interval and the 10 % criterion are unchanged.
+     - ``benches/setf_1.sp`` and ``benches/setf_2.sp`` in the run of ``.ci/run`` at commit 86f9120
+   * - 31
+     - signoff's drc found met1 spacing of 0.11 between N's landing on the track at 1.87 and S1's
+       on 1.53 in adjacent columns of the delay cell.
+     - high
+     - Room beside each N contact (``room()`` in ``cells/dly2.py``) keeps 0.38 between the
+       centres of landings on neighbouring tracks.
+     - drc of both delay cells in the run of ``.ci/run`` at commit 86f9120
 
 Not covered yet
 ---------------
@@ -300,13 +349,23 @@ The signoff run of ``.ci/run`` at commit 8b1ef29 (2026-12-20) covers layout, con
 abutment, logic, Liberty and arcs of twelve cells (inv_1, buf_1, tiehi, tielo, dly2_1, dly2_2,
 cel2_1, tap_1 and the four fill cells) at tt, ss and ff, the rows of inv_1, buf_1, dly2_1, dly2_2
 and cel2_1, the SET filter benches, the routed block of every row cell, and the three planted
-faults. The following stand in ``signoff/pending``:
+faults. The signoff run of ``.ci/run`` at commit 86f9120 on two cores (2026-12-21) judged the redrawn delay
+cells and the resized C-element, with drc on both delay cells (row 31) and the rows of every
+bench. Every dly2 row is met there. The stretch span of 4.5 is missed by both delay cells (3.04 to
+3.35), which does not fail a run. The following stand in ``signoff/pending``:
 
-- the SET filter's rows that are missed (row 20);
-- dly2_1's balance at tt at codes 0 and 1, and both delay cells' step ratio (row 17);
+- the SET filter's rows that cannot be measured with the bench's glitch source: ``ratio_c1`` at
+  ss, ``ratio_c2`` at tt and ss, and ``ratio_c3`` and ``span`` at every corner, for both benches
+  (rows 20 and 29);
+- inv_1's area row, because signoff takes the bounding box of every drawn layer (row 15);
 - licon.9 and hvtp.3, which signoff cannot check and ``tests/test_implants.py`` stands in for
   (rows 16 and 24);
 - the cells, benches and rows of the second release (NAND2, flip-flop, DCO ring and TDC).
+
+An earlier signoff run of the same cells on 2026-12-21, with ``benches/setf.py`` as it was before
+commit 86f9120, printed no SET figures at all, because the post step stopped at the first code it
+could not measure. The run of ``.ci/run`` at commit 86f9120 records ``ratio_c0`` of both benches at
+every corner, and its other figures equal those of the earlier run.
 
 The timing of the routed block is not signed off either: it has only a virtual clock, and no
 check of the cells kind judges it.

@@ -5,8 +5,8 @@ brick7 is a SKY130 standard-cell library on a row of 2.38 um and a site of 0.46 
 section Row and site). Every pfet is the kit's high-threshold device
 ``sky130_fd_pr__pfet_01v8_hvt``. Every cell carries an hvtp band (GDS 78/44) across its whole width
 from y = 1.07 to the top edge, 0.18 below the lowest pfet diffusion at 1.25 as hvtp.3 requires
-(Template, section Wells and implants). The C-element is described in SET filter, section
-C-element.
+(Template, section Wells and implants). The C-element ``brick7__cel2_1`` is 15 sites
+(16.42 um2) and is described in SET filter, section C-element.
 
 The Liberty files are ``lib/brick7__tt_025C_1v80.lib``, ``lib/brick7__ss_100C_1v60.lib`` and
 ``lib/brick7__ff_n40C_1v95.lib`` (Characterisation, section Corners). Every figure below names the
@@ -36,9 +36,9 @@ Balance
 -------
 
 The balance bench (``benches/balance.sp``) loads each cell with four brick7 inverters and drives it
-with a ramp of 0.1 ns. The figures below come from ``.ci/run`` at commit 8b1ef29 on two cores,
-2026-12-20 (``signoff run signoff/brick7.toml``, extracted netlists). The limits are a mismatch of
-at most 5 % at tt, the sizing corner, and at most 25 % at every corner.
+with a ramp of 0.1 ns. The figures below come from the signoff run of ``.ci/run`` at commit 86f9120 on two cores (2026-12-21) (``signoff run signoff/brick7.toml``, extracted netlists). inv_1 and buf_1 read
+the same to the figures shown in ``.ci/run`` at commit 8b1ef29 (2026-12-20). The limits are a
+mismatch of at most 5 % at tt, the sizing corner, and at most 25 % at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -81,132 +81,238 @@ at most 5 % at tt, the sizing corner, and at most 25 % at every corner.
      - 5.03
    * - cel2_1
      - tt
-     - 299.8
-     - 297.3
-     - 0.81
+     - 231.4
+     - 231.9
+     - 0.23
    * - cel2_1
      - ss
-     - 485.8
-     - 458.7
-     - 5.75
+     - 378.5
+     - 354.1
+     - 6.67
    * - cel2_1
      - ff
-     - 213.6
-     - 223.2
-     - 4.38
+     - 169.6
+     - 175.2
+     - 3.22
 
 inv_1 falls more slowly than it rises at ss and more quickly at ff, by about 20 % each way, which
-stays within the 25 % limit.
+stays within the 25 % limit. cel2_1 was resized for speed after the first release and takes
+231.4 ps where it took 299.8 ps at tt (SET filter, section C-element).
 
 Delay cell
 ----------
 
-``brick7__dly2_1`` and ``brick7__dly2_2`` redraw the bias-starved delay element of "Proposal of
+``brick7__dly2_1`` and ``brick7__dly2_2`` are the bias-starved delay element of "Proposal of
 Adaptive Filtering of Transient Pulses for the Protection of Integrated Circuits under Radiation
-Effects" (section 3.1, Figure 3.2) with starving legs switched by a 2-bit code, as the digitally
-configured element of its section 5.1 does. Y follows A after a delay set by S1 and S0.
+Effects" (section 3.1, Figure 3.2), with the starving set by a 2-bit code as in the digitally
+configured element of its section 5.1. Y follows A after a delay set by S1 and S0. The two drives
+differ in their output stage and their limiter lengths. The capacitances below are those of
+``reports/datasheet.txt`` at tt (Liberty of commit 86f9120).
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 15 70
+   :widths: 12 14 44 30
 
+   * - Pin
+     - Direction
+     - Function
+     - Capacitance (fF), dly2_1 / dly2_2
+   * - A
+     - input
+     - data
+     - 11.89 / 11.97
+   * - S0
+     - input
+     - code, low bit
+     - 7.37 / 7.42
    * - S1
-     - S0
-     - Legs that drive the inner node
-   * - 0
-     - 0
-     - base, S0 leg and S1 leg (code 0, shortest delay)
-   * - 0
-     - 1
-     - base and S1 leg (code 1)
-   * - 1
-     - 0
-     - base and S0 leg (code 2)
-   * - 1
-     - 1
-     - base alone (code 3, longest delay)
+     - input
+     - code, high bit
+     - 11.98 / 12.06
+   * - Y
+     - output
+     - A after the delay of the code
+     - -
 
-The first stage is three inverting legs on one node, each with its own A-gated transistors. The
-base leg is always on and weak, with long channels whose n and p lengths are sized apart. The S0
-leg is a tristate inverter: a pfet gated by S0 and an nfet gated by its complement, in series with
-the A-gated pair, so it drives only while S0 is 0. The S1 leg is two copies of the S0 leg, gated by
-S1. Internal inverters make the complements. A restoring inverter gives Y, so the output slew does
-not depend on the code. It is an nfet of 0.42/0.15 and two pfet fingers of 0.6/0.15 in dly2_1, and
-twice that in dly2_2. The schematics are ``cells/brick7__dly2_1/brick7__dly2_1.spice`` and its
-drive 2 twin.
+The first stage drives the inner node N through five legs in parallel. Each leg has a pfet and
+an nfet gated by A at the rails (the switches) and, between each switch and N, a limiter whose
+gate never sees A. The limiter sets the leg's current, and the code turns a leg on or off at the
+limiter's gate. Every leg runs from the rail through the switch and the limiter to N, because a
+limiter gated at a rail and placed next to the rail holds about half its channel's charge on the
+node between the two devices and dumps it onto N (Design review, row 28).
+
+.. list-table:: Legs
+   :header-rows: 1
+   :widths: 18 30 26 26
+
+   * - Leg
+     - On at
+     - n limiter gated by
+     - p limiter gated by
+   * - base
+     - every code
+     - H
+     - L
+   * - leg 3, half a
+     - S0 = 0 (codes 0 and 2)
+     - S0B
+     - S0
+   * - leg 3, half b
+     - S1 = 0 (codes 0 and 1)
+     - S1B
+     - S1
+   * - leg 2
+     - S1 = 0 (codes 0 and 1)
+     - S1B
+     - S1
+   * - leg 1
+     - S1 = S0 = 0 (code 0)
+     - S1B and S0B, two limiters in series
+     - S1 and S0, two limiters in series
+
+.. list-table:: Codes
+   :header-rows: 1
+   :widths: 12 10 10 68
+
+   * - Code
+     - S1
+     - S0
+     - Legs that drive N
+   * - 0
+     - 0
+     - 0
+     - base, leg 1, leg 2 and both halves of leg 3 (shortest delay)
+   * - 1
+     - 0
+     - 1
+     - base, leg 2 and half b of leg 3
+   * - 2
+     - 1
+     - 0
+     - base and half a of leg 3
+   * - 3
+     - 1
+     - 1
+     - base alone (longest delay)
+
+The legs are thermometer-coded, so no leg is the increment of two steps (Design review, row 27).
+Leg 3 is on unless S1 = S0 = 1. It is drawn as two equal halves with their own switches, one on
+while S0 = 0 and the other while S1 = 0, so that each limiter gate takes a single code bit. One
+half conducts at codes 1 and 2, and both conduct at code 0. Going from code 3 towards code 0, half
+of leg 3 is added at code 2, and leg 2 at code 1, where half b takes the place of the equal half a.
+Leg 1 and the second half of leg 3 are added at code 0.
+
+The base leg's limiters are gated by H and L, which a tie pair in the cell holds at VPWR and VGND
+as in the tie cells. A pfet gated by L pulls H up, and an nfet gated by H pulls L down. Two
+internal inverters make S0B and S1B. A restoring inverter on N gives Y. It is an nfet of 0.42/0.15
+and two pfets of 0.895/0.15 in dly2_1, and twice that in dly2_2. Every pfet is the hvt device
+0.895 wide, the widest single finger that the template allows, and every nfet is 0.42 wide. The
+switches and the devices of the inverters and the tie are 0.15 long, so the legs are set by the
+lengths of their limiters alone. The schematics are ``cells/brick7__dly2_1/brick7__dly2_1.spice``
+and its drive 2 twin.
 
 Sizes
 ~~~~~
 
-Every pfet of the cell is hvt, drawn in the sizes of the standard-pfet release. The plan redraws
-the delay cell with limiters and thermometer legs, so the present one was not resized. Every nfet
-is 0.42 wide and every pfet of the first stage 0.895, the widest one finger that the template
-allows, so the legs are balanced by their lengths.
+``python -m char.sizing --drive 1 --drive 2 --targets 615 850 1400 2040`` sizes the limiters on
+the extracted cell. For each trial size ``cells/dly2.py`` draws the cell, ``signoff extract``
+extracts it, and ngspice runs the extracted netlist at tt with four extracted inv_1 loads and a
+ramp of 0.1 ns on A. The targets are the delays of codes 0 to 3. Each leg is sized at the code that
+adds it, in the order base leg at code 3, leg 3 at code 2, leg 2 at code 1 and leg 1 at code 0.
+The n and p lengths of a leg are bisected together on a 0.01 um grid from 0.15 to 4.0 um, the n
+length towards the target on the rise of Y and the p length on its fall. The first pass runs each
+leg at its shortest limiters to check that the target can be reached, raises the target to that
+delay when it cannot, and then takes 10 steps. The second pass takes 6 steps within a factor of
+1.5 of the first pass's lengths. The drawn lengths are exactly those of the script, with no change
+by hand. The script writes ``reports/brick7__dly2_1_sizing.txt`` and
+``reports/brick7__dly2_2_sizing.txt``, and both report every leg at its target and every code
+within 3 % at tt.
 
-The standard-pfet sizes were reached in two steps. ``python -m char.sizing`` swept the schematic at
-tt with the bench's load and ramp and chose the widest span among the sizes whose four codes all
-kept their rise and fall within 3 %. After extraction the drawn sizes were moved by hand to balance
-the extracted cell: the base pfet of dly2_1 from 0.8 to 0.9, and in dly2_2 the leg nfets from 0.35
-to 0.3 and the base pfet from 1.0 to 1.2.
-
-At commit 8b1ef29 ``char/sizing.py`` sweeps the hvt circuit with the new inv_1 as its load, and its
-two reports were rewritten by that sweep. For dly2_1 no size kept every code within 3 %, and the
-sweep chose the smallest worst mismatch, 6.46, 3.86, 1.70 and 5.32 % at codes 0 to 3 with a span
-of 4.25. For dly2_2 it chose the widest span within 3 %, 4.39, with 0.78, 0.96, 2.00 and 2.26 %.
-The drawn sizes do not follow either sweep.
-
-.. list-table::
+.. list-table:: Limiter lengths, n / p (um)
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 40 30 30
 
-   * - Length (um)
-     - dly2_1 hvt sweep
-     - dly2_1 drawn
-     - dly2_2 hvt sweep
-     - dly2_2 drawn
-   * - leg nfets
-     - 0.25
-     - 0.3
-     - 0.3
-     - 0.3
-   * - leg pfets
-     - 0.15
-     - 0.15
-     - 0.15
-     - 0.15
-   * - base nfet
-     - 2.5
-     - 2.0
-     - 2.0
-     - 3.0
-   * - base pfet
-     - 1.0
-     - 0.9
-     - 0.7
-     - 1.2
+   * - Leg
+     - dly2_1
+     - dly2_2
+   * - base
+     - 3.47 / 0.97
+     - 3.42 / 0.91
+   * - leg 3, each half
+     - 2.71 / 0.73
+     - 2.79 / 0.74
+   * - leg 2
+     - 1.49 / 0.4
+     - 1.54 / 0.39
+   * - leg 1, each of the two in series
+     - 0.38 / 0.15
+     - 0.43 / 0.15
+
+Leg 1 sets the shortest delay the cell can have. Its p side is three hvt pfets in series, the
+switch and two limiters, and it is the weakest path of the cell. At its shortest limiters leg 1
+gave a code 0 of 526 ps rise and 610 ps fall in dly2_1 and 505 and 600 ps in dly2_2 (first pass of
+the two reports). The targets were therefore placed around that floor, with uneven steps of 235,
+550 and 640 ps that keep the step ratio under 3. Two earlier runs of the script, with targets of
+560, 810, 1250 and 1880 ps and of 600, 850, 1350 and 2040 ps, were not taken. Leg 1 could not reach
+the code 0 target of 560 ps (it gave 584 ps), and a step ratio of 2.98 left no margin to the limit
+of 3. Their lengths are not drawn and only the final reports are committed.
 
 Layout
 ~~~~~~
 
-``cells/dly2.py`` places the cell column by column (``cells/columns.py``) on the ``run`` PCell.
-A poly licon can only lie from y = 0.845 to 1.015, 0.19 above the nfet diffusion (licon.14) and
-0.11 below psdm (licon.9), so every gate contact shares that band. The enable transistors of a
-leg are gated by S0 or S1 on the p side and by the complement on the n side, so they cannot share
-a poly column, and each takes its own place in the band. Gates of one net are joined by poly
-across the band, A runs on met1 at y = 0.85 across the S1 legs, the complements at y = 1.19, and
-the inner node at y = 1.87 down to the output gate. The pins (A, S0, S1, Y) are li1 over a
-vertical track. dly2_1 is 24 sites (26.275 um2) and dly2_2 28 sites (30.654 um2), far above the
-12 um2 goal of the plan. The base nfet alone is 2.0 um (3.0 um) long, because no nfet is narrower
-than 0.42, and the split enable columns take 0.48 um of the band each.
+``cells/dly2.py`` places the cell column by column (``cells/columns.py``) on the ``run`` PCell. A
+poly licon can only lie from y = 0.845 to 1.015, 0.19 above the nfet diffusion (licon.14) and 0.11
+below psdm (licon.9), so every gate contact shares that band. From left to right the columns hold
+the S0 inverter, half a of leg 3, leg 1, leg 2, half b of leg 3 and the S1 inverter, then the base
+leg, the output inverter, and the tie pair at the right end. Each leg's switches and limiters are
+gate columns of their own, and the legs meet N at three N contacts. The pins (A, S0, S1, Y) are
+li1 over a vertical track.
+
+.. list-table:: met1 tracks
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Net
+     - y (um)
+     - Reach
+   * - S0B, S0
+     - 0.51, 1.53
+     - left of leg 1, from the S0 inverter to half a of leg 3 and leg 1's first limiters
+   * - S1B, S1
+     - 1.19, 1.53
+     - right of leg 1, from leg 1's second limiters through leg 2 and half b to the S1 inverter
+   * - A
+     - 0.85
+     - every switch column
+   * - N
+     - 1.87
+     - the three N contacts, with li1 through the band on to the output gate, across the
+       output's rail contact
+   * - H, L
+     - 1.53, 0.51
+     - from the base leg's limiters to the tie at the right end
+   * - Y
+     - 1.87
+     - the two output contacts of dly2_2
+
+Each N contact has room beside it (``room()`` in ``cells/dly2.py``), so that N's landing on 1.87
+keeps 0.38 between centres from a p limiter's landing on 1.53 in the next column and the two keep
+the met1 spacing of 0.14. Without it the landings were 0.11 apart (Design review, row 31). The
+tie's H contact and its gate pad are too close to stand apart on li1, so they are joined.
+
+dly2_1 is 56 sites, 25.76 um wide (61.31 um2), and dly2_2 59 sites, 27.14 um wide (64.59 um2). The
+first release's cells were 24 and 28 sites (26.275 and 30.654 um2), so the redrawn cells are 2.3 and
+2.1 times larger, and far above the 12 um2 goal of the plan (Design review, row 17). The base nfet
+limiter alone is about 3.5 um long, and each leg has its own switch columns.
 
 Figures
 ~~~~~~~
 
-The figures below come from ``.ci/run`` at commit 8b1ef29 on two cores, 2026-12-20 (``signoff run
-signoff/brick7.toml``), on the extracted netlists with four brick7 inverter loads and a ramp of
-0.1 ns. The limits are a mismatch of at most 5 % at tt and 25 % at every corner, a span (code 3
-over code 0) of at least 3 with a goal of 4.5, a smallest step of at least 15 % of code 0, and a
-largest step over the smallest of at most 3.
+The figures below come from the signoff run of ``.ci/run`` at commit 86f9120 on two cores (2026-12-21)
+(``signoff run signoff/brick7.toml``), on the extracted netlists with four brick7 inverter loads and
+a ramp of 0.1 ns. The limits are a mismatch of at most 5 % at tt and 25 % at every corner, a span
+(code 3 over code 0) of at least 3 with a stretch goal of 4.5, a smallest step of at least 15 % of
+code 0, and a largest step over the smallest of at most 3.
 
 .. list-table:: dly2_1
    :header-rows: 1
@@ -219,64 +325,64 @@ largest step over the smallest of at most 3.
      - Mismatch (%)
    * - 0
      - tt
-     - 198.9
-     - 186.4
-     - 6.52
+     - 613.3
+     - 622.0
+     - 1.42
    * - 1
      - tt
-     - 237.3
-     - 222.3
-     - 6.53
+     - 848.4
+     - 848.9
+     - 0.05
    * - 2
      - tt
-     - 330.1
-     - 314.8
-     - 4.73
+     - 1394.2
+     - 1387.8
+     - 0.45
    * - 3
      - tt
-     - 850.2
-     - 831.0
-     - 2.27
+     - 2012.8
+     - 2054.3
+     - 2.04
    * - 0
      - ss
-     - 310.7
-     - 290.7
-     - 6.64
+     - 1061.6
+     - 955.2
+     - 10.55
    * - 1
      - ss
-     - 379.2
-     - 349.6
-     - 8.11
+     - 1486.1
+     - 1319.1
+     - 11.91
    * - 2
      - ss
-     - 544.2
-     - 501.2
-     - 8.21
+     - 2449.0
+     - 2203.9
+     - 10.53
    * - 3
      - ss
-     - 1477.7
-     - 1358.1
-     - 8.43
+     - 3532.7
+     - 3213.9
+     - 9.45
    * - 0
      - ff
-     - 142.8
-     - 137.3
-     - 3.94
+     - 390.2
+     - 456.2
+     - 15.61
    * - 1
      - ff
-     - 165.8
-     - 162.4
-     - 2.12
+     - 524.4
+     - 607.4
+     - 14.67
    * - 2
      - ff
-     - 221.5
-     - 225.9
-     - 1.97
+     - 832.9
+     - 959.8
+     - 14.16
    * - 3
      - ff
-     - 516.7
-     - 555.8
-     - 7.28
+     - 1192.3
+     - 1379.5
+     - 14.56
 
 .. list-table:: dly2_2
    :header-rows: 1
@@ -289,64 +395,64 @@ largest step over the smallest of at most 3.
      - Mismatch (%)
    * - 0
      - tt
-     - 182.8
-     - 189.6
-     - 3.67
+     - 615.9
+     - 613.3
+     - 0.43
    * - 1
      - tt
-     - 230.8
-     - 236.9
-     - 2.59
+     - 849.2
+     - 846.7
+     - 0.29
    * - 2
      - tt
-     - 352.7
-     - 365.3
-     - 3.53
+     - 1404.8
+     - 1399.2
+     - 0.40
    * - 3
      - tt
-     - 1306.8
-     - 1329.9
-     - 1.75
+     - 2038.5
+     - 2060.0
+     - 1.05
    * - 0
      - ss
-     - 295.9
-     - 295.3
-     - 0.19
+     - 1077.7
+     - 940.0
+     - 13.65
    * - 1
      - ss
-     - 379.7
-     - 371.8
-     - 2.10
+     - 1495.2
+     - 1316.2
+     - 12.73
    * - 2
      - ss
-     - 589.7
-     - 578.8
-     - 1.86
+     - 2464.3
+     - 2216.9
+     - 10.57
    * - 3
      - ss
-     - 2172.2
-     - 2168.8
-     - 0.16
+     - 3570.2
+     - 3113.6
+     - 13.66
    * - 0
      - ff
-     - 126.0
-     - 139.8
-     - 10.42
+     - 383.6
+     - 448.0
+     - 15.47
    * - 1
      - ff
-     - 155.7
-     - 173.4
-     - 10.76
+     - 517.6
+     - 603.1
+     - 15.26
    * - 2
      - ff
-     - 230.6
-     - 263.6
-     - 13.37
+     - 834.3
+     - 968.8
+     - 14.93
    * - 3
      - ff
-     - 794.3
-     - 878.4
-     - 10.05
+     - 1205.2
+     - 1400.0
+     - 14.95
 
 .. list-table:: Spacing of the codes
    :header-rows: 1
@@ -359,49 +465,92 @@ largest step over the smallest of at most 3.
      - Largest step over smallest
    * - dly2_1
      - tt
-     - 4.36
-     - 19.3
-     - 13.96
+     - 3.29
+     - 37.4
+     - 2.78
    * - dly2_1
      - ss
-     - 4.72
-     - 21.2
-     - 14.05
+     - 3.35
+     - 39.1
+     - 2.66
    * - dly2_1
      - ff
-     - 3.83
-     - 17.2
-     - 12.98
+     - 3.04
+     - 33.7
+     - 2.73
    * - dly2_2
      - tt
-     - 7.08
-     - 25.6
-     - 20.13
+     - 3.33
+     - 38.0
+     - 2.77
    * - dly2_2
      - ss
-     - 7.34
-     - 27.1
-     - 19.80
+     - 3.31
+     - 39.3
+     - 2.52
    * - dly2_2
      - ff
-     - 6.29
-     - 23.8
-     - 18.63
+     - 3.13
+     - 34.8
+     - 2.78
 
-dly2_1 misses the 5 % limit at tt at codes 0 and 1 (6.52 and 6.53 %), and both cells miss the step
-ratio limit of 3 at every corner. With binary-weighted legs the S0 leg makes two of the three
-steps, so the largest step is many times the smallest. These rows stand in ``signoff/pending``
-until the redrawn cell replaces this one. dly2_1's span meets the limit of 3 and falls short of
-the goal of 4.5 at tt and ff. Every other row is met.
+Every dly2 row is met at every corner. The stretch span of 4.5 is not, at 3.04 to 3.35. At ss the
+rise is the slower edge by 9.45 to 13.66 %, and at ff the fall by 14.16 to 15.61 %, within the
+limit of 25 %.
+
+Against the first release's delay cell with hvt pfets (signoff run of commit c45a995,
+2026-12-20), dly2_1's mean delay at tt grew from 192.7 to 617.6 ps at code 0 and from 840.6 to
+2033.5 ps at code 3. Its span fell from 4.36 to 3.29 and its step ratio from 13.96 to 2.78. The
+cell is about three times slower at code 0, which puts the slower codes out of reach of the SET
+filter bench's glitch source (SET filter, section Limits of the glitch source).
+
+Hand check
+~~~~~~~~~~
+
+``tests/test_delay_hand.py`` checks the code 3 rise by hand. At code 3 only the base leg pulls N
+down, so the delay is C_N x VDD/2 over the base leg's limiter current, plus inv_1's own rise delay
+from an input as slow as N. The current is one ngspice operating point of the base leg's switch and
+limiter with N held at VDD/2. C_N is the extracted wiring on N, the output gates, and the junctions
+and overlaps on N from the kit's tt model cards, plus half the limiter's channel, which is in
+triode as N falls. inv_1's delay is read from its typical Liberty table and, past the table's
+largest slew of 1 ns, continued along its last two points. With the committed Liberty the test
+gives 1771 ps by hand against 1996 ps read from the table at 0.06 ns for dly2_1 (C_N 20.1 fF,
+limiter current 14.2 uA), and 1991 ps against 2027 ps for dly2_2. It holds them within a factor
+of 1.5.
+
+Liberty and energy
+~~~~~~~~~~~~~~~~~~
 
 The Liberty files have one A to Y arc for each code, with ``when`` on S1 and S0, and a default
-arc equal to code 3, the slowest. S0 and S1 have a capacitance and no arc. The delay cells are
-given 10 ns per edge to settle, because at ss the starved inner node of dly2_2's code 3 still drew
-about 1.45 uA after 4 ns. The characteriser fails any edge whose supply current has not settled by
-the end of its window, that is, when the current over the last tenth of the window, drawn for the
-whole window, exceeds 1 % of the arc's charge per cycle. With the former 4 ns window 10 fJ of a
-cycle was subtracted as leakage, and dly2_2's code 3 energy at ss read 43.4 fJ, below code 2. It
-reads 52.1 fJ in the Liberty of commit 01b9a22.
+arc equal to code 3, the slowest. S0 and S1 have a capacitance and no arc. The delay cells settle
+for 16 ns per edge in the characteriser (Characterisation, section Method).
+
+The energy per cycle below comes from ``reports/datasheet.txt`` (Liberty of commit 86f9120) and
+leaves out the load's C*V^2. It is largest at code 0, where every leg switches and the long
+limiters' channels charge and discharge on every cycle. The first release's dly2_1 took 39.00 fJ at
+code 0 and 48.89 fJ at code 3 at tt (Liberty of commit 01b9a22).
+
+.. list-table:: Energy per cycle (fJ), tt / ss / ff
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Code
+     - dly2_1
+     - dly2_2
+   * - 0
+     - 200.34 / 160.52 / 230.56
+     - 217.37 / 173.73 / 251.16
+   * - 1
+     - 148.15 / 118.83 / 170.57
+     - 164.11 / 130.99 / 190.49
+   * - 2
+     - 136.68 / 109.26 / 158.11
+     - 154.67 / 122.22 / 182.33
+   * - 3
+     - 94.57 / 75.21 / 110.57
+     - 114.56 / 88.57 / 140.24
+
+The leakage of both cells is in the table of the next section.
 
 Leakage
 -------
@@ -413,9 +562,11 @@ leaks with A low. ``tests/test_leakage.py`` holds that A-low figure of inv_1 wit
 of VDD times the off current of its one off nfet (one ngspice operating point of a lone 0.42/0.165
 nfet), and under a tenth of the gmin floor.
 
-The hvt figures are those of the Liberty of commit 01b9a22 (``make views``, 2026-12-20). The
-standard-pfet figures come from ``make char`` at commit 13bb734, run with the three corners and
-gmin 1e-15 on 2026-12-20. The ratio is standard over hvt, as the datasheet gives it.
+The hvt figures are those of the Liberty of commit 86f9120, as ``reports/datasheet.txt`` gives
+them. inv_1, buf_1 and the tie cells read the same as in the Liberty of commit 01b9a22
+(``make views``, 2026-12-20). The standard-pfet figures come from ``make char`` at commit 13bb734,
+run with the three corners and gmin 1e-15 on 2026-12-20. The ratio is standard over hvt, as the
+datasheet gives it.
 
 .. list-table:: Leakage (nW)
    :header-rows: 1
@@ -458,49 +609,49 @@ gmin 1e-15 on 2026-12-20. The ratio is standard over hvt, as the datasheet gives
      - 2.974
    * - dly2_1
      - tt
-     - 0.01044
+     - 0.006946
      - 0.9049
-     - 86.68
+     - 130.3
    * - dly2_1
      - ss
-     - 0.0261
+     - 0.04383
      - 5.59
-     - 214.2
+     - 127.5
    * - dly2_1
      - ff
-     - 0.03164
+     - 0.02234
      - 0.1982
-     - 6.263
+     - 8.871
    * - dly2_2
      - tt
-     - 0.0129
+     - 0.009648
      - 1.06
-     - 82.15
+     - 109.9
    * - dly2_2
      - ss
-     - 0.02711
+     - 0.04587
      - 6.795
-     - 250.6
+     - 148.1
    * - dly2_2
      - ff
-     - 0.03845
+     - 0.03149
      - 0.2254
-     - 5.862
+     - 7.157
    * - cel2_1
      - tt
-     - 0.007279
+     - 0.007344
      - 0.03438
-     - 4.722
+     - 4.681
    * - cel2_1
      - ss
-     - 0.008184
+     - 0.008054
      - 0.3942
-     - 48.17
+     - 48.94
    * - cel2_1
      - ff
-     - 0.01801
+     - 0.02277
      - 0.01134
-     - 0.63
+     - 0.4981
    * - tiehi
      - tt
      - 0
@@ -533,8 +684,10 @@ gmin 1e-15 on 2026-12-20. The ratio is standard over hvt, as the datasheet gives
      - noise
 
 The hvt pfets lower inv_1's leakage 58 times at tt and 496 times at ss, and 3.0 times at ff.
-cel2_1 leaks 1.6 times more at ff than before. Its main nfets were shortened from 0.25 to 0.2 in
-the same change, and nfet leakage dominates at ff, so its comparison is not of the pfets alone.
+The standard-pfet figures of dly2_1, dly2_2 and cel2_1 are those of the first release's circuits,
+which have since been redrawn, so their ratios do not compare the pfets alone. cel2_1 leaks 2.0
+times more at ff than the standard-pfet release (0.02277 against 0.01134 nW). Its main nfets are
+now 0.15 long, where they were 0.25 in that release, and nfet leakage dominates at ff.
 The tie cells' figures, of either sign and below 1e-7 nW, are numerical noise in both releases.
 The tap and fill cells have no transistors and state no leakage.
 
@@ -544,7 +697,7 @@ Datasheet
 ``make compare-report`` writes ``reports/datasheet.txt`` with ``char/datasheet.py`` from the
 committed Liberty files at tt, ss and ff and from the standard-pfet leakage (see Leakage).
 ``make compare`` and ``tests/test_compare.py`` fail when a fresh run differs from the committed
-report. The report below was written on 2026-12-20 from the Liberty of commit 01b9a22
+report. The report below is that of commit 86f9120, written from the Liberty of the same commit
 (``make views`` and ``make compare-report``).
 
 For each cell the datasheet gives the area, the leakage at each corner beside the standard-pfet
@@ -563,8 +716,8 @@ benches'. At tt inv_1 rises in 107.7 ps in the datasheet (Liberty of commit 01b9
 
 ``tests/test_compare.py`` reads the Liberty tables at 0.06 ns, the benches' own 20 % to 80 %
 transition, and at four inv_1 pin capacitances. It holds ten pairs of rise and fall delays within
-15 % of the figures of the sign-off run of commit 8b1ef29: inv_1 and buf_1 at tt, ss and ff, and
-dly2_1 at code 0 at tt and at code 3 at tt, ss and ff. The buf_1 and dly2_1 pairs pass. The three
+15 % of the benches' figures: inv_1 and buf_1 at tt, ss and ff from the sign-off run of commit
+8b1ef29, and dly2_1 at code 0 at tt and at code 3 at tt, ss and ff from the run of ``.ci/run`` at commit 86f9120. The buf_1 and dly2_1 pairs pass against the Liberty of commit 86f9120. The three
 inv_1 pairs are listed misses, marked as expected to fail (strict), and the bar stays at 15 %.
 inv_1's Liberty fall delay read at four pin capacitances is 18 % to 21 % slower than the bench's
 fall into four real inverters. A falling inverter input takes 63 % of its charge below VDD/2,
@@ -593,13 +746,13 @@ input added to the load, and tapvpwrvgnd_1 and fill_1 to fill_8 for the physical
 SIZE. For dly2_1 the kit's set is three delay cells in a chain and mux4_1. The input drives A0 and
 the first delay cell, delay cell k drives A(k) and the next one, and code k selects A(k). The delay
 cell is the kit's one whose own delay, driving one input like it, lies closest to dly2_1's mean
-step from code 0 to code 3 (228.9 ps), which is dlymetal6s4s_1 at 225.0 ps. Every cell of the
+step from code 0 to code 3 (476.3 ps), which is clkdlybuf4s50_1 at 456.7 ps. Every cell of the
 chain switches on every input edge, so its energy counts all four cells.
 
 .. literalinclude:: ../reports/kit_comparison.txt
    :language: none
 
-The report above (``make compare-report`` on 2026-12-20, Liberty of commit 01b9a22) shows the
+The report above (that of commit 86f9120, from the Liberty of the same commit) shows the
 following.
 
 - The row of 2.38 um against the kit's 2.72 um makes inv_1, the tap and the fill cells 12.5 %
@@ -610,14 +763,17 @@ following.
   cycle. It is two full stages where the kit's first stage is small, and it is the cell of the
   first release that loses most against the kit.
 - The two tie cells take 5.474 um2 each. The kit's conb_1 gives both levels in 3.754 um2.
-- cel2_1 is 42 % larger than maj3_1 (14.232 against 10.010 um2) and takes 39.89 against
-  28.61 fJ. It rises more slowly (299.9 against 230.0 ps) and falls faster (325.3 against
-  420.8 ps).
-- dly2_1 takes less than half the area of the kit's set (26.275 against 63.811 um2) and 39.00 to
-  48.89 fJ against 243.62 to 258.88 fJ. Its codes 0 to 2 are faster on both edges. Its code 3
-  rises more slowly than the kit's set (852.9 against 806.2 ps) and falls faster (949.2 against
-  1275.5 ps). Its codes are not evenly spaced (rise steps of 38, 91 and 514 ps), where the kit's
-  set steps by 159 to 263 ps in rise and fall.
+- cel2_1 is 64 % larger than maj3_1 (16.422 against 10.010 um2) and takes 46.67 against
+  28.61 fJ. It rises slightly more slowly (235.1 against 230.0 ps) and falls much faster (255.8
+  against 420.8 ps). Before it was resized for speed it was 14.232 um2 and rose in 299.9 ps
+  (report of commit 01b9a22).
+- dly2_1 is now larger than the kit's set (61.309 against 56.304 um2). The first release took
+  less than half the area of the set chosen for it then (26.275 against 63.811 um2 in the report
+  of commit 01b9a22). It takes 94.57 to 200.34 fJ a cycle against 247.83 to 263.04 fJ, the most
+  at code 0. It is slower than the kit's set on both edges at codes 0, 2 and 3 (2002.1 against
+  1682.7 ps rising at code 3), and at code 1 it rises more slowly (848.7 against 764.9 ps) and
+  falls faster (907.3 against 1001.8 ps). Its rise steps are 233.5, 540.9 and 612.5 ps, uneven by
+  design (see Delay cell, Sizes), where the kit's set steps by 388 to 491 ps in rise and fall.
 - With hvt pfets inv_1 leaks less than the kit's inv_1 (0.003 against 0.005 nW), and so do dly2_1
-  against the kit's set (0.010 against 0.050 nW) and the tie cells against conb_1. buf_1 (0.005
+  against the kit's set (0.007 against 0.022 nW) and the tie cells against conb_1. buf_1 (0.005
   against 0.001 nW) and cel2_1 (0.007 against 0.002 nW) leak more than their equivalents.
