@@ -672,6 +672,42 @@ of the source above.
    * - ``setf_1_span``, ``setf_2_span``
      - every corner, because code 3 is
 
+Attempts on the missed rows
+---------------------------
+
+Three circuits were tried against the rows that the first release missed (``setf_1_span``,
+``setf_2_ratio_c3``, ``setf_2_span``). The second one was simulated with ``signoff sim
+signoff/brick7.toml setf_N --corner C`` on the extracted cells of a copy of commit 0327a79 whose
+delay cells were put back to those of commit c45a995 (2026-12-21). Figures are tt / ss / ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Circuit
+     - ``setf_1_span`` (at least 2)
+     - ``setf_2_ratio_c3`` (0.5 to 2)
+     - ``setf_2_span`` (at least 2)
+   * - first release's delay cell with hvt pfets, C-element of about 300 ps (signoff run of commit
+       c45a995)
+     - 1.60 / 1.46 / 1.71
+     - 0.476 / 0.411 / 0.591
+     - 1.77 / 1.59 / 2.01
+   * - the same delay cell with the faster C-element of 231 ps
+     - 1.49 / 1.50 / 1.67
+     - 0.457 / 0.374 / 0.570
+     - 1.66 / 1.64 / 1.89
+   * - the redrawn delay cell with the faster C-element (``.ci/run`` at commit 86f9120)
+     - unmeasured
+     - unmeasured
+     - unmeasured
+
+The faster C-element alone does not help. Its inputs carry about a third more gate area, so code 0's
+filtered width grows (333.8 to 356.9 ps in setf_1 at tt) while code 3's stays (533.1 to 530.8 ps),
+and the spans fall. In the second circuit all other setf rows were met at every
+corner. The rows stay pending with the third circuit's figures, because no delay cell whose code 3
+takes longer than the widest glitch of the source can be measured with it.
+
 Comparison with the delay
 -------------------------
 
