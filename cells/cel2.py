@@ -5,25 +5,12 @@ from drawing import LICON, LICON_BOTTOM, LICON_TOP, PAD_BOTTOM, PAD_TOP
 # main stacks at the minimum length, with two pull-up stacks of 0.895 in parallel; keepers at 0.43 rather
 # than 0.42 so the pfet licon at y 1.78, shared with the 0.895 runs, keeps 0.06 of diffusion below it
 MAIN_N_LENGTH = 0.15
-MAIN_P_WIDTH, KEEPER_P_WIDTH = 0.895, 0.43
-OUT_P_WIDTH, OUT_P_FINGERS, OUT_N_FINGERS = 0.895, 2, 1
+MAIN_P_WIDTH, KEEPER_P_WIDTH, OUT_P_WIDTH = 0.895, 0.43, 0.895
 # landings on neighbouring tracks need 0.38 between centres: 0.165 more than a gate and contact's pitch,
 # and 0.04 more where li1 spacing already keeps them 0.34 apart
 LANDING_ROOM = 0.165
 NEAR_LANDING_ROOM = 0.04
 PINS = {"A": "input", "B": "input", "Y": "output"}
-
-
-def output_columns(plan):
-    """Output fingers from rail2 on, Y and VPWR contacts in turn, with an nfet under the first OUT_N_FINGERS."""
-    plan.add("rail2", "c", "VGND", "VPWR")
-    for finger in range(OUT_P_FINGERS):
-        n_gate = "Z" if finger < OUT_N_FINGERS else None
-        plan.add(f"out{finger}", "g", n_gate, "Z")
-        if finger % 2 == 0:
-            plan.add(f"y{finger // 2}", "c", "Y" if n_gate else None, "Y", align=(finger == 0))
-        else:
-            plan.add(f"rail{3 + finger // 2}", "c", "VGND" if n_gate else None, "VPWR")
 
 
 def columns_of():
@@ -45,7 +32,13 @@ def columns_of():
     plan.add("pull_a", "g", None, "A", pad="p", li="up", align=True)
     plan.add("z1", "c", None, "Z", space=NEAR_LANDING_ROOM)
     plan.add(None, "break")
-    output_columns(plan)
+
+    # output: an nfet under the first of two pfet fingers
+    plan.add("rail2", "c", "VGND", "VPWR")
+    plan.add("out0", "g", "Z", "Z")
+    plan.add("y0", "c", "Y", "Y", align=True)
+    plan.add("out1", "g", None, "Z")
+    plan.add("rail3", "c", None, "VPWR")
     return plan
 
 
@@ -77,16 +70,13 @@ def build():
 
     bridges = [(named["main_b"], named["pull_b"])]
     # met1: the keeper's nodes on each side, A and B to their gates, the output back to the keeper,
-    # the two pull-up stacks' outputs together, and any further Y contacts
+    # and the two pull-up stacks' outputs together
     routes = [(0.51, [named["q1"].x, named["q0"].x], None),
               (1.87, [named["q1"].x, named["q0"].x], None),
               (0.85, [named["keep_a"].x, named["main_a"].x, named["pull_a"].x], None),
               (1.53, [named["keep_b"].x, named["main_b"].x], None),
               (1.19, [named["keep_y"].x, named["y0"].x], None),
               (1.87, [named["z0"].x, named["z1"].x], None)]
-    ys = [column.x for column in plan if column.kind == "c" and column.p == "Y"]
-    if len(ys) > 1:
-        routes.append((1.87, ys, None))
     pins = [("A", named["pull_a"], *PAD_LI["up"]), ("B", named["keep_b"], *PAD_LI["up"]),
             ("Y", named["y0"], N_CONTACT[0], P_CONTACT[1])]
     drawing.draw(cell, plan, p_width, bridges, routes, pins, stripped=("Y",))

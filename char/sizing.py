@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
@@ -9,8 +8,8 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .cells import ROOT
-from .measure import MeasureError, read
-from .spice import MODELS
+from .measure import MeasureError
+from .spice import MODELS, run
 
 CODES = {0: (0, 0), 1: (1, 0), 2: (0, 1), 3: (1, 1)}
 
@@ -127,12 +126,7 @@ class Cell:
                       f"meas tran fall_{code} trig v(a) val={vdd / 2:g} fall=1 targ v(y) val={vdd / 2:g} fall=1"]
             names += [f"rise_{code}", f"fall_{code}"]
         lines += ["quit", ".endc", ".end"]
-        deck = folder / f"deck_{corner}.sp"
-        deck.write_text("\n".join(lines) + "\n")
-        (folder / ".spiceinit").write_text("set num_threads=1\n")
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              env=dict(os.environ, OMP_NUM_THREADS="1"))
-        values = read(done.stdout, names)
+        values = run("\n".join(lines) + "\n", names, folder / corner)
         return {code: (values[f"rise_{code}"] * 1e12, values[f"fall_{code}"] * 1e12) for code in codes}
 
     def delays(self, size, codes, corner="tt"):

@@ -1,5 +1,4 @@
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -61,9 +60,7 @@ def limiter_current(switch, limiter, folder):
         f"xs m g 0 0 sky130_fd_pr__nfet_01v8 w={switch[0]} l={switch[1]}",
         f"xl n g m 0 sky130_fd_pr__nfet_01v8 w={limiter[0]} l={limiter[1]}",
         ".control", "op", "let current = -i(vn)", "print current", "quit", ".endc", ".end", ""])
-    (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    return spice.read(done.stdout, ["current"])["current"]
+    return spice.run(deck, ["current"], folder)["current"]
 
 
 def liberty_rise(cell, slew, when=None):

@@ -1,5 +1,4 @@
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -27,10 +26,7 @@ def off_current(width, length, tmp_path):
                       f".option gmin={spice.LEAKAGE_GMIN:g}", f"vd d 0 {VDD}",
                       f"xn d 0 0 0 sky130_fd_pr__nfet_01v8 w={width} l={length}",
                       ".control", "op", "let off = -i(vd)", "print off", "quit", ".endc", ".end", ""])
-    (tmp_path / "deck.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
-    return spice.read(done.stdout, ["off"])["off"]
+    return spice.run(deck, ["off"], tmp_path)["off"]
 
 
 def test_leakage_deck_lowers_gmin():
