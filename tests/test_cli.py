@@ -136,3 +136,25 @@ def test_json_and_markers(capsys, tmp_path, inverter, fake_checks):
 def test_exit_code(statuses, code):
     verdicts = {"a": {"first": Result(statuses[0])}, "b": {"first": Result(statuses[1])}}
     assert report.exit_code(verdicts) == code
+
+
+def test_gds_cell_without_a_macro_is_a_library_finding(capsys, tmp_path, inverter, fake_checks):
+    fake_checks("first", passing)
+    fake_checks("second", passing)
+    tap = str(load_generator("brick7__tap_1").build().write(tmp_path / "brick7__tap_1.gds"))
+    summary = tmp_path / "lint.json"
+    code, out, _ = run_cli(capsys, "--gds", inverter[0], tap, "--lef", inverter[1], "--json", str(summary))
+    assert code == 1
+    assert "brick7__tap_1 library FAIL: in the GDS with no LEF macro" in out
+    assert out.splitlines()[-1] == "1 cells, 2 checks: 2 PASS, 0 FAIL, 0 ERROR; 1 library FAIL"
+    assert json.loads(summary.read_text())["library"] == [
+        {"cell": "brick7__tap_1", "message": "in the GDS with no LEF macro"}]
+
+
+def test_named_cell_without_a_macro_is_still_an_error(capsys, tmp_path, inverter):
+    tap = str(load_generator("brick7__tap_1").build().write(tmp_path / "brick7__tap_1.gds"))
+    code = cli.main(["check", "--rules", RULES, "--gds", inverter[0], tap, "--lef", inverter[1],
+                     "--cells", "brick7__tap_1", "--checks", "lefgds"])
+    out = capsys.readouterr().out
+    assert code == 2
+    assert "brick7__tap_1 lefgds ERROR: brick7__tap_1 is in no LEF file given" in out

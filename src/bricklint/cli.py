@@ -26,6 +26,14 @@ def run_checks(library, cells, names):
     return verdicts
 
 
+def unmatched(library):
+    """Cells with a GDS cell and no LEF macro, or the other way round: library findings, not checks."""
+    found = [(name, "in the GDS with no LEF macro") for name, cell in library.cells.items() if cell.macro is None]
+    found += [(name, "a LEF macro with no GDS cell") for name, cell in library.cells.items()
+              if cell.macro is not None and not cell.vertices]
+    return sorted(found)
+
+
 def check(argv):
     parser = argparse.ArgumentParser(prog="bricklint check", description="check a library against its rule file")
     parser.add_argument("--rules", required=True)
@@ -43,7 +51,10 @@ def check(argv):
         print(f"bricklint: {error}", file=sys.stderr)
         return 2
     library = read_library(rules, args.gds, args.lef, args.cells)
-    cells = list(library.cells)
+
+    # a cell that was named must be judged; one found in only one of the views is a library finding
+    missing = [] if args.cells or library.errors else unmatched(library)
+    cells = [name for name in library.cells if name not in {cell for cell, _ in missing}]
     if not cells:
         for error in library.errors:
             print(f"bricklint: {error}", file=sys.stderr)
@@ -51,12 +62,12 @@ def check(argv):
         return 2
 
     verdicts = run_checks(library, cells, args.checks)
-    sys.stdout.write(report.table(verdicts, args.checks))
+    sys.stdout.write(report.table(verdicts, args.checks, missing))
     if args.json:
-        report.write_json(args.json, verdicts, args.checks)
+        report.write_json(args.json, verdicts, args.checks, missing)
     if args.markers:
-        report.write_markers(args.markers, verdicts, args.checks)
-    return report.exit_code(verdicts)
+        report.write_markers(args.markers, verdicts, args.checks, missing)
+    return report.exit_code(verdicts, missing)
 
 
 def main(argv=None):

@@ -7,16 +7,16 @@ import klayout.rdb as rdb
 from .model import ERROR, FAIL, PASS
 
 
-def exit_code(verdicts):
+def exit_code(verdicts, unmatched=()):
     statuses = {result.status for results in verdicts.values() for result in results.values()}
     if ERROR in statuses:
         return 2
-    if FAIL in statuses:
+    if FAIL in statuses or unmatched:
         return 1
     return 0
 
 
-def table(verdicts, checks):
+def table(verdicts, checks, unmatched=()):
     """Verdict table, findings, errors and the summary line, as text with no times in it."""
     cells = list(verdicts)
     width = max([len("cell")] + [len(cell) for cell in cells])
@@ -26,7 +26,7 @@ def table(verdicts, checks):
         row = [cell.ljust(width)] + [verdicts[cell][check].status.ljust(size) for check, size in zip(checks, columns)]
         lines.append("  ".join(row).rstrip())
 
-    details = []
+    details = [f"{cell} library FAIL: {why}" for cell, why in unmatched]
     for cell in cells:
         for check in checks:
             result = verdicts[cell][check]
@@ -39,14 +39,18 @@ def table(verdicts, checks):
 
     counts = {status: sum(verdicts[cell][check].status == status for cell in cells for check in checks)
               for status in (PASS, FAIL, ERROR)}
-    lines += ["", f"{len(cells)} cells, {len(checks)} checks: {counts[PASS]} PASS, {counts[FAIL]} FAIL, "
-                  f"{counts[ERROR]} ERROR"]
+    summary = (f"{len(cells)} cells, {len(checks)} checks: {counts[PASS]} PASS, {counts[FAIL]} FAIL, "
+               f"{counts[ERROR]} ERROR")
+    if unmatched:
+        summary += f"; {len(unmatched)} library FAIL"
+    lines += ["", summary]
     return "\n".join(lines) + "\n"
 
 
-def write_json(path, verdicts, checks):
+def write_json(path, verdicts, checks, unmatched=()):
     data = {
         "checks": list(checks),
+        "library": [{"cell": cell, "message": why} for cell, why in unmatched],
         "cells": {
             cell: {
                 check: {
@@ -59,16 +63,21 @@ def write_json(path, verdicts, checks):
             }
             for cell, results in verdicts.items()
         },
-        "exit": exit_code(verdicts),
+        "exit": exit_code(verdicts, unmatched),
     }
     Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
 
-def write_markers(path, verdicts, checks):
+def write_markers(path, verdicts, checks, unmatched=()):
     """A KLayout marker database: one category a check, one item a finding or error, in the cell it names."""
     database = rdb.ReportDatabase("bricklint")
     database.description = "bricklint check"
     categories = {check: database.create_category(check) for check in checks}
+    if unmatched:
+        library = database.create_category("library")
+        for cell_name, why in unmatched:
+            item = database.create_item(database.create_cell(cell_name).rdb_id(), library.rdb_id())
+            item.add_value(why)
     for cell_name, results in verdicts.items():
         cell = database.create_cell(cell_name)
         for check, result in results.items():

@@ -30,6 +30,8 @@ SCHEMA = {
     "process.grid": NUMBER,
     "process.dbu": NUMBER,
     **{f"layers.{name}": LAYER for name in LAYER_NAMES},
+    "lef.nwell": TEXT,
+    "lef.pwell": TEXT,
     "site.name": TEXT,
     "site.width": LENGTH,
     "site.height": LENGTH,

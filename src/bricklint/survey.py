@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from . import checks
-from .cli import run_checks
+from .cli import run_checks, unmatched as library_findings
 from .model import ERROR, FAIL
 from .readers import read_library
 from .report import exit_code
@@ -65,10 +65,8 @@ def main(argv=None):
         return 2
 
     # the library is its LEF macros; a GDS cell with no macro, or a macro with no GDS, is a finding of its own
-    unmatched = [(name, "in the GDS with no LEF macro") for name, cell in library.cells.items() if cell.macro is None]
-    unmatched += [(name, "a LEF macro with no GDS cell") for name, cell in library.cells.items()
-                  if cell.macro is not None and not cell.vertices]
-    cells = [name for name, cell in library.cells.items() if cell.macro is not None and cell.vertices]
+    unmatched = library_findings(library)
+    cells = [name for name in library.cells if name not in {cell for cell, _ in unmatched}]
     names = list(checks.NAMES)
     verdicts = run_checks(library, cells, names)
     text = findings(verdicts, names, unmatched)

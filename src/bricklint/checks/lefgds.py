@@ -5,6 +5,9 @@ from ..rules import RuleError
 from . import finding, judgeable, size_dbu
 
 METALS = ("li1", "met1")
+WELLS = ("nwell", "pwell")
+CONDUCTORS = ("poly", "li1", "met1")
+VIAS = (("licon", "poly", "li1"), ("mcon", "li1", "met1"))
 
 
 def um(library, value):
@@ -60,47 +63,184 @@ def gds_pins(cell, layer):
     return {name: (point, region.merged()) for name, (point, region) in pins.items()}, stray
 
 
+class Nets:
+    """The cell's conductors joined through their cuts, with the labels each piece carries."""
+
+    def __init__(self, cell, vias=VIAS):
+        layers = {layer for _, lower, upper in vias for layer in (lower, upper)}
+        self.pieces = [(layer, polygon) for layer in CONDUCTORS if layer in layers for polygon in cell.region(layer).each()]
+        parent = list(range(len(self.pieces)))
+
+        def root(index):
+            while parent[index] != index:
+                parent[index] = parent[parent[index]]
+                index = parent[index]
+            return index
+
+        # join the pieces that one cut touches on both of its layers
+        for via, lower, upper in vias:
+            for cut in cell.region(via).each():
+                region = db.Region(cut)
+                touched = [index for index, (layer, polygon) in enumerate(self.pieces)
+                           if layer in (lower, upper) and polygon.bbox().overlaps(cut.bbox())
+                           and not db.Region(polygon).interacting(region).is_empty()]
+                if {self.pieces[index][0] for index in touched} != {lower, upper}:
+                    continue
+                for index in touched[1:]:
+                    parent[root(index)] = root(touched[0])
+        self.net = [root(index) for index in range(len(self.pieces))]
+
+        self.names = {}
+        self.labels = {}
+        for layer in METALS:
+            for text, x, y in cell.labels.get(f"{layer}_label", []):
+                point = db.Point(x, y)
+                for index, (piece_layer, polygon) in enumerate(self.pieces):
+                    if piece_layer == layer and polygon.bbox().contains(point) and polygon.inside(point):
+                        self.names.setdefault(self.net[index], set()).add(text)
+                        self.labels.setdefault(self.net[index], []).append((text, layer, point))
+
+    def metal(self, name, layer, nets=None):
+        """Drawn metal on one layer of the nets that carry a label of this name (or of the nets given)."""
+        wanted = nets if nets is not None else {net for net, names in self.names.items() if name in names}
+        region = db.Region()
+        for index, (piece_layer, polygon) in enumerate(self.pieces):
+            if piece_layer == layer and self.net[index] in wanted:
+                region.insert(polygon)
+        return region.merged()
+
+    def under(self, layer, region):
+        """Nets of the pieces on one layer that the region touches."""
+        return {self.net[index] for index, (piece_layer, polygon) in enumerate(self.pieces)
+                if piece_layer == layer and not db.Region(polygon).interacting(region).is_empty()}
+
+    def shorts(self):
+        return [(net, sorted(names)) for net, names in sorted(self.names.items()) if len(names) > 1]
+
+
 def check_pins(library, cell):
     macro = cell.macro
     findings = []
-    for layer in METALS:
-        drawn, stray = gds_pins(cell, layer)
+    nets = Nets(cell)
 
-        # lef pins covered by the gds pin of the same name
-        for name, pin in sorted(macro.pins.items()):
+    # one metal net with two names hides a pin on the other; poly is left out, because a tie cell
+    # joins its output to a rail through a poly resistor
+    metal = Nets(cell, VIAS[1:])
+    for net, names in metal.shorts():
+        text, layer, point = metal.labels[net][0]
+        joined = " and ".join(names)
+        findings.append(finding(library, "lefgds.pin", layer, point.x, point.y,
+                                f"labels {joined} lie on one drawn net of li1 and met1"))
+
+    # lef pins on the drawn metal that carries their label
+    for name, pin in sorted(macro.pins.items()):
+        for layer in METALS:
             shapes = pin.shapes.get(layer)
             if shapes is None or shapes.is_empty():
                 continue
-            pin_region = drawn.get(name, (None, db.Region()))[1]
-            uncovered = shapes - pin_region
-            if uncovered.is_empty():
+            drawn = nets.metal(name, layer)
+            off = shapes - drawn
+            if off.is_empty():
                 continue
-            box = uncovered.bbox()
+            box = off.bbox()
             x, y = centre(box)
-            if pin_region.is_empty():
-                message = f"LEF pin {name} has no GDS pin {name} on {layer}_pin under it"
+            if drawn.is_empty():
+                message = f"LEF pin {name} lies on no drawn {layer} of a net labelled {name}"
             else:
-                message = f"LEF pin {name} reaches {area(library, uncovered)} um2 past GDS pin {name}"
-            findings.append(finding(library, "lefgds.pin", layer, x, y, message,
-                                    value=area(library, uncovered), box=box))
+                message = f"LEF pin {name} reaches {area(library, off)} um2 off the drawn {layer} labelled {name}"
+            findings.append(finding(library, "lefgds.pin", layer, x, y, message, value=area(library, off), box=box))
 
-        # gds pins present in the lef on the same layer
+    # gds pin squares on the lef pin of their name, or joined to it through mcon
+    for layer in METALS:
+        drawn, stray = gds_pins(cell, layer)
         for name, (point, region) in sorted(drawn.items()):
             pin = macro.pins.get(name)
             if pin is None:
                 message = f"GDS pin {name} is not in the LEF"
-            elif layer not in pin.shapes:
-                layers = ", ".join(sorted(pin.shapes)) or "none"
-                message = f"GDS pin {name} has no {layer} shape in the LEF (LEF: {layers})"
+            elif layer in pin.shapes:
+                off = region - pin.shapes[layer]
+                if off.is_empty():
+                    continue
+                message = f"GDS pin {name} reaches {area(library, off)} um2 off LEF pin {name}"
             else:
-                continue
+                joined = nets.under(layer, region)
+                others = [other for other in METALS if other in pin.shapes]
+                if others and all((pin.shapes[other] - nets.metal(name, other, joined)).is_empty() for other in others):
+                    continue
+                lef = ", ".join(sorted(pin.shapes)) or "none"
+                message = f"GDS pin {name} on {layer} is not joined to LEF pin {name} (LEF: {lef})"
             findings.append(finding(library, "lefgds.pin", layer, point.x, point.y, message,
                                     value=area(library, region), box=region.bbox()))
 
-        # a label off every pin shape would hide its pin from both tests above
+        # a label off every pin shape marks no pin
         for name, point in stray:
             findings.append(finding(library, "lefgds.pin", layer, point.x, point.y,
                                     f"label {name} on {layer}_label lies on no {layer}_pin shape"))
+    return findings
+
+
+def well_regions(library, cell):
+    """GDS regions that LEF well geometry must lie on: the nwell, and the rest of the cell with the pwell pins."""
+    width, height = size_dbu(library, cell)
+    nwell = cell.region("nwell")
+    substrate = (db.Region(db.Box(0, 0, width, height)) + cell.region("pwell_pin")).merged() - nwell
+    return {"nwell": nwell, "pwell": substrate}
+
+
+def check_wells(library, cell):
+    macro = cell.macro
+    rules = library.rules
+    regions = well_regions(library, cell)
+    findings = []
+    width, height = size_dbu(library, cell)
+    middle = (width / 2, height / 2)
+
+    for well in WELLS:
+        lef_layer = rules.get(f"lef.{well}")
+        drawn, stray = gds_pins(cell, well)
+        where = "the GDS nwell" if well == "nwell" else "the cell outside nwell or on a pwell pin"
+
+        # every lef shape on the well layer lies on its well
+        carried = False
+        for name, pin in sorted(macro.pins.items()):
+            shapes = pin.shapes.get(lef_layer)
+            if shapes is None or shapes.is_empty():
+                continue
+            carried = True
+            off = shapes - regions[well]
+            if off.is_empty():
+                continue
+            box = off.bbox()
+            x, y = centre(box)
+            findings.append(finding(library, "lefgds.well", well, x, y,
+                                    f"LEF pin {name} on {lef_layer} reaches {area(library, off)} um2 off {where}",
+                                    value=area(library, off), box=box))
+
+        # every labelled well pin of the gds has its lef pin on the same well
+        for name, (point, region) in sorted(drawn.items()):
+            pin = macro.pins.get(name)
+            shapes = None if pin is None else pin.shapes.get(lef_layer)
+            if pin is None:
+                message = f"GDS well pin {name} on {well} is not in the LEF"
+            elif shapes is None or shapes.is_empty():
+                message = f"LEF pin {name} has no {lef_layer} shape for the GDS well pin on {well}"
+            else:
+                off = region - shapes
+                if off.is_empty():
+                    continue
+                message = f"GDS well pin {name} reaches {area(library, off)} um2 off LEF pin {name} on {lef_layer}"
+            findings.append(finding(library, "lefgds.well", well, point.x, point.y, message,
+                                    value=area(library, region), box=region.bbox()))
+        for name, point in stray:
+            findings.append(finding(library, "lefgds.well", well, point.x, point.y,
+                                    f"label {name} on {well}_label lies on no {well}_pin shape"))
+
+        # a drawn nwell with no lef pin over it leaves the well unconnected in the abstract
+        if well == "nwell" and not carried and not regions["nwell"].is_empty():
+            box = regions["nwell"].bbox()
+            x, y = centre(box)
+            findings.append(finding(library, "lefgds.well", well, x, y,
+                                    f"the GDS draws nwell but no LEF pin has a {lef_layer} shape", box=box))
     return findings
 
 
@@ -126,19 +266,31 @@ def check_obstructions(library, cell):
     return findings
 
 
+def empty_pins(cell):
+    """Signal and rail pins of the LEF with no geometry, which no check can judge."""
+    wells = {text for well in WELLS for text, _, _ in cell.labels.get(f"{well}_label", [])}
+    return [name for name, pin in sorted(cell.macro.pins.items())
+            if name not in wells and not any(not region.is_empty() for region in pin.shapes.values())]
+
+
 def run(library, cells):
     try:
-        for layer in ["boundary"] + [metal + purpose for metal in METALS for purpose in ("", "_pin", "_label")]:
+        for layer in ["boundary", "poly", "licon", "mcon", "nwell"] + [metal + purpose for metal in METALS + WELLS
+                                                      for purpose in ("", "_pin", "_label") if metal + purpose != "pwell"]:
             library.rules.layer(layer)
+        for well in WELLS:
+            library.rules.get(f"lef.{well}")
     except RuleError as error:
         return {name: Result.failed_to_run(f"lefgds: rule file: {error}") for name in cells}
 
     results = {}
     for name in cells:
         cell, reason = judgeable(library, name)
+        if reason is None and empty_pins(cell):
+            reason = f"LEF pin {', '.join(empty_pins(cell))} of {name} has no geometry"
         if reason:
             results[name] = Result.failed_to_run(reason)
             continue
         results[name] = Result.of(check_size(library, cell) + check_pins(library, cell)
-                                  + check_obstructions(library, cell))
+                                  + check_wells(library, cell) + check_obstructions(library, cell))
     return results
