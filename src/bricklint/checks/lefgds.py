@@ -78,12 +78,18 @@ class Nets:
             return index
 
         # join the pieces that one cut touches on both of its layers
+        boxes = [polygon.bbox() for _, polygon in self.pieces]
         for via, lower, upper in vias:
             for cut in cell.region(via).each():
-                region = db.Region(cut)
-                touched = [index for index, (layer, polygon) in enumerate(self.pieces)
-                           if layer in (lower, upper) and polygon.bbox().overlaps(cut.bbox())
-                           and not db.Region(polygon).interacting(region).is_empty()]
+                box = cut.bbox()
+                if cut.is_box():
+                    touched = [index for index, (layer, polygon) in enumerate(self.pieces)
+                               if layer in (lower, upper) and boxes[index].touches(box) and polygon.touches(box)]
+                else:
+                    region = db.Region(cut)
+                    touched = [index for index, (layer, polygon) in enumerate(self.pieces)
+                               if layer in (lower, upper) and boxes[index].touches(box)
+                               and not db.Region(polygon).interacting(region).is_empty()]
                 if {self.pieces[index][0] for index in touched} != {lower, upper}:
                     continue
                 for index in touched[1:]:
