@@ -101,11 +101,24 @@ origin at the lower left corner of the cell's LEF SIZE.
      - no LEF or GDS
    * - ``lefgds``
      - SIZE equals the GDS boundary (a cell without one is a FAIL finding). Each LEF pin shape
-       on li1 or met1 is covered by the GDS pin of that name (a pin-purpose shape under its
-       label), each GDS pin is in the LEF on its layer, and every li1 and met1 drawing shape
-       lies under an OBS or a LEF pin.
-     - ``lefgds.size``, ``lefgds.pin`` (also a label on no pin shape), ``lefgds.obs``
-     - no LEF or GDS
+       on li1 or met1 lies on drawn metal of its layer whose net carries a label of the pin's
+       name, where a net is the poly, li1 and met1 joined through licon and mcon. Each GDS pin
+       (a pin-purpose shape under its label) lies on the LEF pin of that name, or, where that
+       pin has no shape on the layer, on a net that reaches the pin's shapes. Each label lies on
+       a pin shape, and no li1 and met1 net carries two names. Every LEF shape on ``lef.nwell``
+       lies on the GDS nwell, every shape on ``lef.pwell`` lies on the cell outside nwell or on a
+       pwell pin shape, and each labelled well pin of the GDS lies on the LEF pin of its name on
+       that layer. A GDS that draws nwell needs a LEF pin on ``lef.nwell``. Every li1 and met1
+       drawing shape lies under an OBS or a LEF pin.
+     - ``lefgds.size``, ``lefgds.pin`` (also a label on no pin shape or two names on one net),
+       ``lefgds.well``, ``lefgds.obs``
+     - no LEF or GDS, a LEF pin with no geometry that names no well, a missing layer or
+       ``lef`` key in the rule file
+
+A cell found in the GDS with no LEF macro, or the other way round, is a ``library`` finding
+rather than a verdict of any check. ``bricklint check`` lists it with the findings, adds it to
+the summary line and exits with 1. A cell named with ``--cells`` that lacks either view is an
+ERROR of every check.
 
 The abutment check does not scale with the square of the cell count. An edge whose shapes all
 keep the keep-out from the seam is clean against any other such edge, so it is never placed.
