@@ -86,12 +86,17 @@ origin at the lower left corner of the cell's LEF SIZE.
        CORE
    * - ``access``
      - Each signal pin has ``access.min_points`` access points in every placement that its
-       SYMMETRY allows (N, FN, FS, S): an mcon of ``access.cut`` centred on a crossing of a
-       vertical track and a free horizontal track, inside the pin, clear of other li1, with a
-       met1 landing of ``access.landing_width`` by ``access.landing_length`` clear of all other
-       met1, rails included.
-     - ``access.min_points``, with the count of points found as value
-     - no LEF or GDS, no SIZE, no met1 drawing
+       SYMMETRY allows (N, FN, FS, S), at every site and row offset that moves a track under
+       it. Candidate points are made as described below. A point on li1 holds an mcon of
+       ``access.cut`` inside the pin and clear of other li1, with a met1 landing of
+       ``access.landing_width`` by ``access.landing_length`` clear of all other met1, rails
+       included. A point on met1 holds a square of ``access.met1_width`` inside the pin and
+       clear of other met1. A point on a metal above met1 holds a square of
+       ``tracks.METAL.width`` inside the pin, clear by ``tracks.METAL.spacing`` of that
+       metal's GDS drawing when ``layers.METAL`` is named.
+     - ``access.min_points``, with the count of distinct points found as value
+     - no LEF or GDS, no SIZE, no met1 drawing, no drawing of a named metal that a pin is on,
+       a rule key that a pin needs
    * - ``grid``
      - Every vertex of the GDS and of the LEF lies on ``process.grid``. A row cell is a whole
        number of sites wide and ``site.height`` tall, with ORIGIN 0 0 and SITE ``site.name``.
@@ -115,6 +120,40 @@ strips on the manufacturing grid, computed with NumPy, and every pair that the p
 measured with klayout.db's space check before it is reported. The check prints the cells, the
 ordered placements, the edges, the intruding edges and the pairs judged after screening.
 
+Access points
+-------------
+
+Access points are counted as OpenROAD's detailed router generates them (OpenROAD,
+src/drt/src/pa/FlexPA_acc_point.cpp, genAPsFromRect, genAPCosted, genAPCentered,
+genViaEnclosedCoords and filterViaAccess; src/drt/src/pa/FlexPA_init.cpp, initTrackCoords).
+Each pin shape is split into its maximal rectangles. Along the axis across the pin layer's
+direction, a rectangle gives these coordinates:
+
+* every track of the layer inside the rectangle,
+* every half track, midway between two tracks and rounded down onto the grid,
+* the centre of the rectangle, rounded down onto the grid, when fewer than three tracks cross it,
+* the two ends where the cut or wire just fits at the rectangle's edges.
+
+li1 is vertical and takes the vertical tracks (``tracks.vertical_pitch`` and
+``tracks.vertical_offset``). Its other coordinate is a free met1 track
+(``tracks.horizontal_free``, every other row flipped), because the router tries the met1
+coordinate on its track first. A met1 pin is counted the same way, with x on the vertical
+tracks, which are those of met2, and y on the free met1 tracks. A pin on a metal above met1
+takes its own coordinates from ``[tracks.METAL]`` and the other axis from the tracks, half
+tracks and centre of the next metal up (met4 for met5). Every coordinate is worked out in the
+placed frame, so rounding and track phases follow the flip and the site and row offset.
+
+A point counts once, however many rectangles or layers give it. Candidates are kept only with
+the met1 coordinate on a free track. The router also tries met1 at half tracks and centres, so
+bricklint can miss a point that the router would use, but it never counts one that the router
+does not generate. The cut must lie inside the li1 pin. The router asks for that only of its
+enclosure-fitted points and on layers set for via-in-pin, and it also runs its own design-rule
+check, of which bricklint keeps only the spacing of li1, met1 and the upper metal. Spacing
+between mcons is not checked.
+
+On the kit's library every signal pin has at least one point in every placement, and the
+check takes about 5 s for the 1765 signal pins.
+
 Planted faults
 --------------
 
@@ -130,9 +169,10 @@ caught by ``make lint`` on the copy, while the same command passes on a clean co
      - Patch
      - Build
      - Caught by
-   * - ``pin_off_track``
-     - the generator of inv_1 moves pin A 0.01 um along x, off the track at x = 0.23
-     - ``make gds views``
+   * - ``pin_no_access``
+     - the generator of inv_1 draws a met1 shape over the whole of pin A, so the landing of
+       every mcon on the pin overlaps it
+     - ``make gds lef``, then the built LEF of inv_1 is copied to ``lef/``
      - access: FAIL
    * - ``well_gap_edge``
      - the generator of inv_1 pulls nwell back 0.2 um from the right edge

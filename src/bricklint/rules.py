@@ -99,6 +99,17 @@ OPTIONAL = {"keepout.side.npc": LENGTH, "keepout.end.npc": LENGTH, "layers.hvtp"
 PROFILE_EXTRA = ("hvtp",)
 PROFILE_CLASSES = ("core", "tap")
 
+# access reads the met1 wire width, and the tracks, wire and GDS layer of the metals above met1
+# only for a pin drawn on them, so a rule file may leave out what its cells never need
+ACCESS_METALS = ("met2", "met3", "met4", "met5")
+OPTIONAL.update({
+    "access.met1_width": LENGTH,
+    **{f"layers.{metal}": LAYER for metal in ACCESS_METALS},
+    **{f"tracks.{metal}.direction": TEXT for metal in ACCESS_METALS},
+    **{f"tracks.{metal}.{name}": LENGTH for metal in ACCESS_METALS
+       for name in ("pitch", "offset", "width", "spacing")},
+})
+
 
 def _check(key, kind, value, grid):
     def fail(what):
