@@ -13,16 +13,15 @@ as a finding of its own. The checks are described in the bricklint manual, secti
 
 ``make survey`` runs ``python -m bricklint.survey`` on these inputs and passes only when the fresh
 findings equal the committed report ``reports/sky130_fd_sc_hd.txt``. That report was written by
-``make survey-report``, the same command with ``--write``, on 2026-12-20. It holds one line for
+``make survey-report``, the same command with ``--write``, on 2026-12-21. It holds one line for
 each failing cell, check and rule, with the first finding and the number of further ones, and
-ends with the number of cells for each rule. For this document ``make survey`` was run again and
-exited with 0, so the findings discussed here are exactly those of the committed report.
+ends with the number of cells for each rule. ``make survey`` also compares the access check pin by
+pin with OpenROAD's pin access, as described under access below.
 
-``make benchmark`` timed the whole survey on one core on 2026-12-20. Reading took 2.4 s and all
-checks 6.3 s, 8.7 s in all, at a peak memory of 149 MB. The abutment check placed 792,100 ordered
+``make benchmark`` timed the whole survey on one core on 2026-12-21. Reading took 1.2 s and all
+checks 8.5 s, 9.8 s in all, at a peak memory of 149 MB. The abutment check placed 792,100 ordered
 side placements and 20,372,100 top and bottom placements. No edge intruded on its keep-out, so no
-pair was left to judge after screening. That run handed all 446 GDS cells to the checks,
-sky130_ef_sc_hd__fill_2 included. The benchmark now judges the same 445 cells as the survey.
+pair was left to judge after screening.
 
 Below, cells of sky130_fd_sc_hd are named without their prefix ``sky130_fd_sc_hd__``, and cells of
 sky130_ef_sc_hd keep their full name.
@@ -47,44 +46,35 @@ the kit lies under an OBS or a pin of its LEF.
      - 350
      - 95
    * - ``access``
-     - 336
-     - 109
+     - 445
+     - 0
    * - ``grid``
      - 427
      - 18
    * - ``lefgds``
-     - 0
-     - 445
+     - 436
+     - 9
 
 Classes of finding
 ------------------
 
-Each class is one rule of the report's cells by rule, and one more for the GDS cell without a LEF
-macro. A verdict is one of three kinds.
+Each line of the report is one cell, check and rule. A line is one of three kinds.
 
 * Kit defect. The kit's own views disagree with each other or with the process grid.
-* Template difference. The kit follows a convention that the rule file or the check does not
-  describe, and its geometry was found sound where it was measured.
-* bricklint fault. The check reports something that is not wrong in the kit.
+* Template difference. The kit follows a convention that the rule file does not describe, and
+  its geometry was found sound where it was measured.
+* False alarm. The check reports something that is not wrong in the kit, because bricklint's
+  model of it falls short.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 10 56
 
    * - Rule
-     - Cells
+     - Lines
      - Verdict
-   * - ``lefgds.pin``
-     - 445
-     - Template difference. Kit defect in 6 cells (labels off their pin squares).
-   * - ``access.min_points``
-     - 109
-     - Template difference in 107 cells. bricklint fault in probe_p_8 and probec_p_8.
    * - ``wells.psdm edge``
      - 92
-     - Template difference
-   * - ``lefgds.size``
-     - 19
      - Template difference
    * - ``grid.pin vertical track``
      - 14
@@ -92,6 +82,9 @@ macro. A verdict is one of three kinds.
    * - ``grid.height``
      - 7
      - Template difference
+   * - ``lefgds.pin``
+     - 7
+     - Kit defect in 6 cells (labels off their pin squares). False alarm in probec_p_8.
    * - ``wells.nsdm edge``
      - 6
      - Template difference
@@ -113,6 +106,9 @@ macro. A verdict is one of three kinds.
    * - ``wells.nwell overhang``
      - 3
      - Template difference
+   * - ``lefgds.well``
+     - 2
+     - Kit defect
    * - ``wells.met1 rail edge``
      - 1
      - Template difference
@@ -123,11 +119,19 @@ macro. A verdict is one of three kinds.
      - 1
      - Kit defect
 
+Of the 158 lines, 10 are kit defects (6.3 %), 147 template differences and 1 a false alarm. In
+the report before this one, written on 2026-12-20 with the earlier pin and access models, 722
+lines were FAIL lines. 445 of them were lefgds.pin lines and 109 access lines, all but a few of
+which were false alarms. The count of defect lines did not change, and the share went from 1.4 %
+to 6.3 %. The template differences would disappear with a rule file that let psdm start
+anywhere above 1.355 um and that knew the double-height site, neither of which the rule file can
+yet say.
+
 Method
 ------
 
 The report gives only the first finding of each line. Every finding was therefore collected
-again by running the five checks through bricklint's own ``run_checks`` on the same inputs, in
+again by running the checks through bricklint's own ``run_checks`` on the same inputs, in
 scratch scripts outside the project. The kit's GDS and LEF were read with bricklint's reader
 (``read_library``) under the survey's rule file, and the GDS was also read directly with
 klayout.db to see its cell hierarchy. The measurements described in the sections below were made
@@ -140,26 +144,18 @@ lefgds.pin
 The kit marks each pin in its GDS with small pin-purpose squares on li1 (67/16) and met1 (68/16),
 0.17 um square in most cells, placed under the labels. In inv_1, pin A is marked by one square
 from (0.36, 1.105) to (0.53, 1.275), while its LEF pin is the whole li1 shape from (0.32, 1.075)
-to (0.65, 1.315). VGND is marked by a square from (0.145, -0.085) to (0.315, 0.085) under a LEF
-rail 1.38 um long. The check wants each LEF pin covered by the GDS pin of its name and reports the
-rest. The report gives 0.0503 um2 for pin A of inv_1, 0.4258 um2 for pin A1 of a2111o_1 and
-2.6207 um2 for the VGND rail of sky130_ef_sc_hd__decap_12.
+to (0.65, 1.315). The check therefore holds each LEF pin to the drawn metal of its net, which is
+the poly, li1 and met1 joined through licon and mcon that carries a label of the pin's name. Each
+pin square must lie on the LEF pin of its name. A pin square whose LEF pin has no shape on its
+layer must lie on a net that reaches the LEF pin's shapes, which is how the kit gives RESET_B of
+dfrtp_1, SET_B of dfstp_1 and CLK of dlclkp_1 (labelled on li1, with LEF ports on the met1 above,
+joined by mcons). Poly is part of the net because a31oi_2 draws pin A1 as two li1 islands joined
+only through their gate poly, and the LEF pin covers both. Two labels on one net are reported,
+with poly left out of that test, because conb_1 ties HI and LO to the rails through poly
+resistors.
 
-The 445 macros have 2,686 LEF pins on li1 or met1, counting a pin once for each of the two
-layers it uses. 2,629 of them reach past their GDS pin, and the other 57 have no pin square of
-their name on that layer at all, so no cell can pass. Most of the 57 are pins whose LEF port is
-on met1 while the GDS labels and marks them on the li1 below, such as RESET_B of dfrtp_1,
-SET_B of dfstp_1 and CLK of dlclkp_1. Such a pin is also reported as a GDS pin with no li1 shape
-in the LEF.
-
-To judge the class, the LEF pins were compared with the GDS drawing instead of the pin squares.
-Every one of the 2,686 LEF pins lies on drawn metal of its layer. Of the 4,611 li1 and met1
-labels read from the GDS, 4,568 lie on the LEF pin of their name. Another 14 lie on li1 that an
-mcon joins to the met1 LEF pin of their name (RESET_B of the dfrtp and dfrbp cells, CLK of the
-dlclkp cells, S0 of mux4_2 and mux4_4, VPB of tapvgnd_1, X of xor2_4 and LO of macro_sparecell).
-This was traced from the li1 under the label through its mcons to the met1 over them, without a
-full extraction. The LEF and the GDS agree, and the class as a whole is the kit's way of marking
-pins, which the check does not describe. The remaining labels point at three smaller matters.
+With this model no LEF pin of the kit reaches off the drawn metal of its net, and every pin
+square lies on its LEF pin. The 7 cells of the class fail for two reasons.
 
 Six cells label a pin where no pin square lies, which is a minor kit defect. In and2b_2, five of
 its eight li1 labels (A_N at (0.23, 0.85) and (0.23, 1.19), B at (2.095, 1.87), X at (2.555, 0.51)
@@ -170,36 +166,40 @@ the met1 labels VGND at (0.22, 0) and VPWR at (0.23, 2.72) lie 0.015 and 0.005 u
 squares, which start at x = 0.235. All of these labels lie on the metal of their LEF pin, so the
 net they name is clear. Only a reader that takes pins from the pin-purpose layers misses them.
 
-macro_sparecell is the only cell of the GDS with child cells, seven instances of inv_2, nor2_2,
-nand2_2 and conb_1. It draws no li1 label or li1 pin square of its own. bricklint's GDS reader
-first collected labels and pin-purpose shapes through the hierarchy, so the 26 li1 labels and 34
-li1 pin squares of the children counted as pins of the macro, and five of its eight lefgds
-findings were false. The reader now takes labels and pin-purpose shapes from the cell's own
-shapes only, while the drawing layers stay flattened, and the committed report was written
-after that change. The cell still fails the rule on its met1 pins, so the count of the class
-does not change.
+probec_p_8 is a false alarm. Its LEF gives VGND and VPWR on met3 to met5 only, while its GDS
+labels and marks them on the li1 and met1 rails, which met2 and vias join to those upper pins at
+the cell's right end. bricklint follows nets through li1 and met1 only, so it cannot see the
+join and reports the four pin squares as "not joined to LEF pin VGND (LEF: met3, met4, met5)".
 
-The four labels left over are the li1 and met1 labels VGND and VPWR of probec_p_8, whose LEF pins
-lie on met3 to met5 only (see wells.met1 rail edge).
+macro_sparecell is the only cell of the GDS with child cells. bricklint's reader takes labels and
+pin-purpose shapes from a cell's own shapes only, while the drawing layers are flattened, so the
+labels of its children are not read as pins of the macro. It passes.
 
-lefgds.size
+lefgds.well
 -----------
 
-The rule file takes the cell outline from layer 236/0 (boundary), which inv_1 draws. Twelve cells
-draw no 236/0 at all. They are the fill cells fill_1, fill_2, fill_4 and fill_8, the cells
-sky130_ef_sc_hd__fill_4 and sky130_ef_sc_hd__fill_8, the tap cells tap_1, tap_2, tapvgnd_1,
-tapvgnd2_1 and tapvpwrvgnd_1, and probec_p_8. For fill_1 the report gives "no boundary shape
-(layer 236/0) in the GDS, so SIZE 0.46 x 2.72 cannot be confirmed". Note that tapvpwrvgnd_1 is
-the cell from which the rule file reads its tap profile. The seven double-height level shifters
-draw 236/0 over their lower row only, for example lpflow_lsbuf_lh_isowell_4 with "SIZE 7.36 x 5.44
-but the boundary spans (0.0, 0.0) to (7.36, 2.72)".
+The well pins are held to the wells. Every LEF shape on ``lef.nwell`` (nwell) must lie on the
+GDS nwell, and every shape on ``lef.pwell`` (pwell) on the cell outside nwell or on a pwell pin
+square (122/16), which the kit draws under the VNB label where the p-tap meets the rail. Each
+labelled well pin square must lie on the LEF pin of its name on that layer. In inv_1 the LEF gives
+VPB as the nwell rectangle from (-0.19, 1.305) to (1.57, 2.91), exactly the drawn nwell, and VNB
+as three rectangles over the nfet region and the tap square. Two cells fail.
 
-Every one of the 446 GDS cells also draws the standard-cell area layer 81/4 (areaid.sc). In all
-445 cells with a macro that layer is exactly the rectangle of the LEF SIZE, the double-height
-cells included. The survey was run once more with a scratch copy of the rule file in which
-``boundary`` is 81/4. It reported no lefgds.size finding, and every other count stayed the same.
-The kit keeps its complete outline on 81/4, so this class is a template difference, and the rule
-file can take its outline from 81/4.
+The second pwell pin square of a2111oi_1, under its VNB label at (2.06, 0.018), spans y = -0.067
+to 0.103, off the 0.005 um grid (see grid.vertex). Its lower 0.002 um lies outside the LEF pin VNB,
+which starts at y = -0.065, over 0.00034 um2. sdfrbp_1 carries a second VPB and VNB label at
+x = 11.715 with no pin square under either. Both are minor kit defects, of the same kind as the
+labels of lefgds.pin.
+
+Cell outline
+------------
+
+Every one of the 446 GDS cells draws the standard-cell area layer 81/4 (areaid.sc), and in all
+445 cells with a macro it is exactly the rectangle of the LEF SIZE, the double-height cells
+included. The rule file takes its outline from that layer. Layer 236/0, which inv_1 also draws,
+is missing in twelve cells (the fill and tap cells and probec_p_8) and covers only the lower row
+of the seven double-height level shifters. With 236/0 as the outline, the report of 2026-12-20
+gave 19 lefgds.size lines, none of them a defect.
 
 grid.height and grid.site
 -------------------------
@@ -364,11 +364,10 @@ layouts (mag) and the SPICE netlists, but not among the abstract views (maglef).
 and decap cells of sky130_ef_sc_hd have LEF macros. A placer cannot use this cell, which is a kit
 defect. fill_2 of sky130_fd_sc_hd has the same size and a macro.
 
-bricklint faults
-----------------
+False alarms and faults of bricklint
+------------------------------------
 
-The survey showed two faults of bricklint that give false findings, and one gap. The first has
-been mended since, and the other two stand.
+The surveys showed these faults of bricklint. All but the last have been mended.
 
 .. list-table::
    :header-rows: 1
@@ -380,13 +379,22 @@ been mended since, and the other two stand.
    * - GDS reader (``read_gds``)
      - Labels and pin-purpose shapes of child cells were read as the parent's own. Mended.
      - macro_sparecell got five false lefgds.pin findings, among them "GDS pin A is not in the
-       LEF". The committed report no longer has them.
+       LEF".
+   * - ``lefgds``
+     - LEF pins were held to the pin-purpose squares instead of the drawn metal of their net.
+       Mended.
+     - every cell failed lefgds.pin, 2,629 LEF pins in all
    * - ``access``
-     - A signal pin with no li1 or met1 shape is counted as having 0 access points.
-     - probe_p_8 and probec_p_8 fail access on pin X alone.
+     - Cuts were placed only on crossings of the vertical and free horizontal tracks, and a pin
+       on an upper metal alone was counted as having no point. Mended.
+     - 181 pins in 109 cells failed access.min_points
    * - ``grid``
      - grid.site compares the name of the site but not its height with SIZE.
      - Three double-height cells on the one-row site unithd are reported only by grid.height.
+   * - ``lefgds``
+     - Nets are followed through poly, li1 and met1 only.
+     - probec_p_8 fails lefgds.pin on the four pin squares of its rails, whose LEF pins lie on
+       met3 to met5.
 
 Not looked at
 -------------
