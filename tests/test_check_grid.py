@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import klayout.db as db
@@ -5,11 +6,12 @@ import pytest
 
 from bricklint import checks
 from bricklint.generate import load_generator
-from bricklint.model import ERROR, FAIL, PASS, Cell, Library, Macro, Pin
-from bricklint.readers import read_gds, read_library
+from bricklint.model import ERROR, FAIL, PASS, Cell, Library, Macro, Pin, ReadError, Site
+from bricklint.readers import read_gds, read_lef_file, read_library
 
 ROOT = Path(__file__).resolve().parents[1]
 SIX = ["brick7__inv_1", "brick7__tap_1", "brick7__fill_1", "brick7__fill_2", "brick7__fill_4", "brick7__fill_8"]
+SITE_LEF = ROOT / "lef" / "brick7_site.lef"
 
 
 def nm(value):
@@ -35,8 +37,13 @@ def make_cell(rules, shapes=None, pins=None, obs=None, size=(1.38, 2.38), **head
     return Cell("cell", regions=dict(shapes), vertices=vertices, macro=macro, gds_path="test.gds")
 
 
-def judge(rules, cell):
-    library = Library(rules, {cell.name: cell}, dbu=rules.dbu)
+def site(cls="CORE", symmetry=("Y",), size=(0.46, 2.38), name="brick7_site"):
+    return Site(name, "site.lef", 4, cls, symmetry, size)
+
+
+def judge(rules, cell, sites=None):
+    sites = {"brick7_site": site()} if sites is None else sites
+    library = Library(rules, {cell.name: cell}, dbu=rules.dbu, sites=sites)
     return checks.run("grid", library, [cell.name])[cell.name]
 
 
@@ -53,7 +60,7 @@ def test_clean_cell_passes(rules):
 
 def test_brick7_cells_pass(rules, tmp_path):
     paths = [load_generator(name).build().write(tmp_path / f"{name}.gds") for name in SIX]
-    library = read_library(rules, paths, [ROOT / "lef" / f"{name}.lef" for name in SIX])
+    library = read_library(rules, paths, [SITE_LEF] + [ROOT / "lef" / f"{name}.lef" for name in SIX])
     results = checks.run("grid", library, SIX)
     assert {name: result.status for name, result in results.items()} == dict.fromkeys(SIX, PASS)
 
@@ -153,6 +160,104 @@ def test_origin_moved(rules):
 def test_wrong_site(rules, site):
     [found] = judge(rules, make_cell(rules, site=site)).findings
     assert found.rule == "grid.site"
+
+
+@pytest.mark.parametrize("size, words", [
+    ((0.465, 2.38), "is 0.465 BY 2.38 um, the template's site is 0.46 BY 2.38 um"),
+    ((0.455, 2.38), "is 0.455 BY 2.38 um"),
+    ((0.46, 2.385), "is 0.46 BY 2.385 um"),
+    ((0.46, 2.375), "is 0.46 BY 2.375 um"),
+    ((0.5, 2.0), "is 0.5 BY 2 um"),
+])
+def test_site_of_another_size(rules, size, words):
+    [found] = judge(rules, make_cell(rules), {"brick7_site": site(size=size)}).findings
+    assert found.rule == "grid.site"
+    assert found.message.startswith(f"SITE brick7_site at site.lef:4 {words}")
+
+
+@pytest.mark.parametrize("fields, words", [
+    ({"symmetry": ("X",)}, "has SYMMETRY X, the template's is Y"),
+    ({"symmetry": ("X", "Y")}, "has SYMMETRY X Y, the template's is Y"),
+    ({"symmetry": ()}, "has SYMMETRY missing"),
+    ({"cls": "PAD"}, "has CLASS PAD, the template's is CORE"),
+    ({"cls": None}, "has CLASS missing"),
+    ({"size": None}, "has no SIZE"),
+])
+def test_site_of_another_definition(rules, fields, words):
+    [found] = judge(rules, make_cell(rules), {"brick7_site": site(**fields)}).findings
+    assert found.rule == "grid.site"
+    assert words in found.message
+
+
+def test_site_faults_are_each_reported(rules):
+    findings = judge(rules, make_cell(rules), {"brick7_site": site("PAD", ("X",), (0.5, 2.0))}).findings
+    assert [finding.rule for finding in findings] == ["grid.site"] * 3
+
+
+def test_site_defined_in_no_lef(rules):
+    [found] = judge(rules, make_cell(rules), {"unithd": site(name="unithd")}).findings
+    assert (found.rule, found.message) == ("grid.site", "SITE brick7_site is defined in no LEF file given")
+
+
+def test_symmetry_in_another_order_passes(rules):
+    data = {**rules.data, "site": {**rules.data["site"], "symmetry": "X Y"}}
+    changed = type(rules)(data, rules.path)
+    assert judge(changed, make_cell(changed), {"brick7_site": site(symmetry=("Y", "X"))}).status == PASS
+
+
+def test_site_read_from_lef(rules, tmp_path):
+    path = tmp_path / "site.lef"
+    path.write_text(SITE_LEF.read_text().replace("SIZE 0.460 BY 2.380", "SIZE 0.460 BY 2.720"))
+    library = read_library(rules, [], [path])
+    assert library.sites["brick7_site"].fields() == ("CORE", ("Y",), (0.46, 2.72))
+    assert library.sites["brick7_site"].line == 4
+
+
+def test_kit_technology_lef_gives_its_sites(rules):
+    tlef = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+    macros, sites = read_lef_file(tlef)
+    assert macros == {}
+    assert {name: site.fields() for name, site in sites.items()} == {
+        "unithd": ("CORE", ("Y",), (0.46, 2.72)), "unithddbl": ("CORE", ("Y",), (0.46, 5.44))}
+
+
+@pytest.mark.parametrize("text, words", [
+    ("SITE s\n  SIZE 0.46 2.38 ;\nEND s\n", "site.lef:2: garbled SIZE"),
+    ("SITE s\n  SIZE 0.46 BY 2.38 ;\n", "site.lef:1: SITE s has no END"),
+    ("SITE s\n  CLASS CORE ;\nEND t\n", "site.lef:3: END t inside SITE s"),
+    ("SITE s t\nEND s\n", "site.lef:1: SITE needs one name"),
+    ("SITE s\nEND s\nSITE s\nEND s\n", "site.lef:3: SITE s is defined twice"),
+    ("PROPERTYDEFINITIONS\n  MACRO kind STRING ;\n", "site.lef: PROPERTYDEFINITIONS has no END"),
+    ("VERSION 5.7 ;\nEND LIBRARY\n", "site.lef: defines no MACRO and no SITE"),
+])
+def test_garbled_site_lef_is_error(rules, tmp_path, text, words):
+    path = tmp_path / "site.lef"
+    path.write_text(text)
+    library = read_library(rules, [], [path])
+    assert any(words in error for error in library.errors), library.errors
+
+
+def test_property_definitions_of_macros_are_passed_over(tmp_path):
+    path = tmp_path / "site.lef"
+    path.write_text("PROPERTYDEFINITIONS\n  MACRO kind STRING ;\nEND PROPERTYDEFINITIONS\nSITE s\n  CLASS CORE ;\nEND s\n")
+    macros, sites = read_lef_file(path)
+    assert (macros, list(sites)) == ({}, ["s"])
+
+
+@pytest.mark.parametrize("first, second", [("0.460 BY 2.380", "0.460 BY 2.720"), ("0.460 BY 2.720", "0.460 BY 2.380")])
+def test_two_definitions_that_differ_are_error(rules, tmp_path, first, second):
+    paths = []
+    for index, size in enumerate((first, second)):
+        paths.append(tmp_path / f"site{index}.lef")
+        paths[-1].write_text(SITE_LEF.read_text().replace("0.460 BY 2.380", size))
+    library = read_library(rules, [], paths)
+    assert library.errors == [f"{paths[1]}:4: SITE brick7_site differs from its definition in {paths[0]}:4"]
+
+
+def test_two_equal_definitions_pass(rules, tmp_path):
+    copy = tmp_path / "site.lef"
+    copy.write_text(SITE_LEF.read_text())
+    assert read_library(rules, [], [SITE_LEF, copy]).errors == []
 
 
 def test_block_skips_the_site_but_not_the_grid(rules):

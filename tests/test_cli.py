@@ -3,6 +3,7 @@ import json
 import types
 from pathlib import Path
 
+import klayout.db as db
 import klayout.rdb as rdb
 import pytest
 
@@ -124,10 +125,46 @@ def test_json_and_markers(capsys, tmp_path, inverter, fake_checks):
     data = json.loads(summary.read_text())
     assert data["exit"] == code == 1
     assert data["cells"]["brick7__inv_1"]["second"]["findings"][0]["value"] == 0.05
+    assert data["cells"]["brick7__inv_1"]["second"]["findings"][0]["box"] == [0.04, 0.99, 0.06, 1.01]
     database = rdb.ReportDatabase("")
     database.load(str(markers))
     assert database.num_items() == 1
     assert [category.name() for category in database.each_category()] == ["first", "second"]
+    assert database.top_cell_name == "brick7__inv_1"
+    assert database.original_file == str(Path(inverter[0]).resolve())
+
+
+def boxed(library, cells):
+    return {cell: Result.of([Finding("grid.pin", "li1", 0.29, 0.93, "off track", 0.06, db.DBox(0.145, 0.765, 0.435, 1.095))])
+            for cell in cells}
+
+
+def test_json_box_is_the_marker_box(capsys, tmp_path, inverter, fake_checks):
+    fake_checks("first", boxed)
+    fake_checks("second", passing)
+    summary = tmp_path / "lint.json"
+    markers = tmp_path / "lint.lyrdb"
+    run_cli(capsys, "--gds", inverter[0], "--lef", inverter[1], "--json", str(summary), "--markers", str(markers))
+    [finding] = json.loads(summary.read_text())["cells"]["brick7__inv_1"]["first"]["findings"]
+    assert finding["box"] == [0.145, 0.765, 0.435, 1.095]
+    database = rdb.ReportDatabase("")
+    database.load(str(markers))
+    [item] = list(database.each_item())
+    assert [str(value) for value in item.each_value()][1] == "box: (0.145,0.765;0.435,1.095)"
+
+
+def test_markers_of_several_cells_name_every_gds(capsys, tmp_path, inverter, fake_checks):
+    fake_checks("first", passing)
+    fake_checks("second", passing)
+    tap = load_generator("brick7__tap_1").build()
+    gds = str(tap.write(tmp_path / "brick7__tap_1.gds"))
+    lef = str(write_lef(tap, tmp_path / "brick7__tap_1.lef"))
+    markers = tmp_path / "lint.lyrdb"
+    run_cli(capsys, "--gds", inverter[0], gds, "--lef", inverter[1], lef, "--markers", str(markers))
+    database = rdb.ReportDatabase("")
+    database.load(str(markers))
+    assert database.original_file == f"{Path(inverter[0]).resolve()} {Path(gds).resolve()}"
+    assert database.top_cell_name == ""
 
 
 @pytest.mark.parametrize("statuses, code", [

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from bricklint.rules import RuleError, load, validate
+from bricklint.rules import RuleError, check_kit, load, validate
 from bricklint.template import DEFAULT_RULES
 
 CASES = Path(__file__).parent / "cases"
@@ -129,6 +129,13 @@ def test_free_track_off_grid(committed):
     ("diffusion.p_top", 2.385, 2.38),
     ("nwell.bottom", 1.255, 1.25),
     ("nwell.bottom", 0.65, 0.655),
+    ("tracks.horizontal_pitch", 0, 0.005),
+    ("tracks.vertical_pitch", 0, 0.005),
+    ("site.width", 0, 0.005),
+    ("rails.mcon_pitch", 0, 0.005),
+    ("access.cut", 0, 0.005),
+    ("tracks.met3.pitch", 0, 0.005),
+    ("tracks.met3.offset", -0.005, 0),
 ])
 def test_limit(committed, key, past, at):
     assert f"'{key}'" in rejection(committed, key, past)
@@ -227,3 +234,95 @@ def test_hvtp_is_optional_without_its_profile(committed):
     for cls in ("core", "tap"):
         del data["profile"][cls]["hvtp"]
     assert validate(data, "case.toml").profile_layers("core") == ("nsdm", "psdm")
+
+
+# keys that no part of bricklint reads
+
+@pytest.mark.parametrize("table, key, words", [
+    ("site", "widht", "unknown key 'site.widht'"),
+    ("tracks.met2", "pich", "unknown key 'tracks.met2.pich'"),
+    ("", "extra", "unknown key 'extra'"),
+])
+def test_unknown_key(committed, table, key, words):
+    data = copy.deepcopy(committed)
+    node = data
+    for part in filter(None, table.split(".")):
+        node = node[part]
+    node[key] = 1.0
+    with pytest.raises(RuleError) as error:
+        validate(data, "variant.toml")
+    assert str(error.value) == f"variant.toml: {words}"
+
+
+@pytest.mark.parametrize("table", ["extra", "tracks.met6", "layers.extra"])
+def test_unknown_table(committed, table):
+    data = copy.deepcopy(committed)
+    node = data
+    *parents, last = table.split(".")
+    for part in parents:
+        node = node[part]
+    node[last] = {"note": "x"}
+    with pytest.raises(RuleError) as error:
+        validate(data, "variant.toml")
+    assert str(error.value) == f"variant.toml: unknown table '{table}'"
+
+
+def test_unknown_key_comes_before_the_missing_one(committed):
+    # a misspelt key also leaves its right name missing; the misspelling is the one to name
+    data = copy.deepcopy(committed)
+    data["site"]["widht"] = data["site"].pop("width")
+    with pytest.raises(RuleError, match="unknown key 'site.widht'"):
+        validate(data, "variant.toml")
+
+
+# the kit, a folder of PDK_ROOT
+
+@pytest.fixture
+def kits(tmp_path, monkeypatch):
+    (tmp_path / "sky130A").mkdir()
+    (tmp_path / "asap7").mkdir()
+    (tmp_path / "nokit").write_text("a file, not a kit\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return tmp_path
+
+
+def test_kit_under_pdk_root_passes(committed, kits):
+    check_kit(validate(committed, "brick7.toml"))
+
+
+@pytest.mark.parametrize("kit", ["nokit", "sky130", "sky130a"])
+def test_kit_not_under_pdk_root(committed, kits, kit):
+    with pytest.raises(RuleError) as error:
+        check_kit(validate(variant(committed, "process.kit", kit), "variant.toml"))
+    assert str(error.value) == (f"variant.toml: key 'process.kit': no kit {kit} under PDK_ROOT {kits}, "
+                                "whose kits are asap7, sky130A")
+
+
+@pytest.mark.parametrize("root", [None, ""])
+def test_kit_without_pdk_root(committed, monkeypatch, root):
+    if root is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", root)
+    with pytest.raises(RuleError, match="PDK_ROOT is not set, so kit sky130A cannot be found"):
+        check_kit(validate(committed, "brick7.toml"))
+
+
+def test_kit_with_missing_pdk_root(committed, monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "absent"))
+    with pytest.raises(RuleError, match="cannot be read"):
+        check_kit(validate(committed, "brick7.toml"))
+
+
+def test_load_checks_the_kit(kits, tmp_path):
+    path = tmp_path / "rules.toml"
+    path.write_text(DEFAULT_RULES.read_text().replace('kit = "sky130A"', 'kit = "nokit"'))
+    with pytest.raises(RuleError, match="no kit nokit"):
+        load(path)
+
+
+def test_rule_file_that_is_not_text(tmp_path):
+    path = tmp_path / "rules.toml"
+    path.write_bytes(b"\xff\xfe[process]\n")
+    with pytest.raises(RuleError, match="not a text file"):
+        load(path)

@@ -24,11 +24,11 @@ def load_generator(cell):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bricklint.generate",
                                      description="write a brick7 cell's GDS and LEF from its generator")
-    parser.add_argument("cells", nargs="*")
+    parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to write, each from cells/CELL/layout.py")
     parser.add_argument("--gds", type=Path, help="folder for NAME.gds")
     parser.add_argument("--lef", type=Path, help="folder for NAME.lef")
     parser.add_argument("--site", type=Path, help="write the SITE LEF to this file")
-    parser.add_argument("--rules", type=Path, default=DEFAULT_RULES)
+    parser.add_argument("--rules", type=Path, default=DEFAULT_RULES, help="rule file (default: rules/brick7.toml)")
     args = parser.parse_args(argv)
     try:
         rules = load(args.rules)

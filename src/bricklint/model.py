@@ -65,6 +65,21 @@ class Macro:
 
 
 @dataclass
+class Site:
+    """One LEF SITE definition: CLASS, SYMMETRY and SIZE, with the file and line it starts on."""
+
+    name: str
+    path: str
+    line: int = 0
+    cls: str | None = None
+    symmetry: tuple = ()
+    size: tuple | None = None
+
+    def fields(self):
+        return self.cls, self.symmetry, self.size
+
+
+@dataclass
 class Cell:
     """One cell: merged drawn regions by the rule file's layer names (in dbu), labels, and its LEF macro."""
 
@@ -86,6 +101,7 @@ class Library:
     cells: dict = field(default_factory=dict)
     dbu: float = 0.001
     errors: list = field(default_factory=list)
+    sites: dict = field(default_factory=dict)
 
     def um(self, value):
         return value * self.dbu

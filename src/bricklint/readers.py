@@ -2,7 +2,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .model import Cell, Library, Macro, Pin, ReadError
+from .model import Cell, Library, Macro, Pin, ReadError, Site
 
 PIN_PROPERTY = "bricklint_pin"
 
@@ -80,18 +80,61 @@ def _statement(path, number, tokens):
     return tokens[1:-1]
 
 
-def read_lef_headers(path):
-    """MACRO header fields (CLASS, SITE, SYMMETRY, SIZE, ORIGIN, pin USE and DIRECTION), which klayout.db does not expose."""
-    macros = {}
-    macro = pin = None
+def _size(path, number, tokens):
+    words = _statement(path, number, tokens)
+    try:
+        if len(words) != 3 or words[1] != "BY":
+            raise ValueError
+        return float(words[0]), float(words[2])
+    except ValueError:
+        raise ReadError(f"{path}:{number}: garbled SIZE: {' '.join(tokens)}") from None
+
+
+def _site_field(path, number, tokens, site):
+    head = tokens[0]
+    if head == "CLASS":
+        site.cls = " ".join(_statement(path, number, tokens))
+    elif head == "SYMMETRY":
+        site.symmetry = tuple(_statement(path, number, tokens))
+    elif head == "SIZE":
+        site.size = _size(path, number, tokens)
+
+
+def read_lef_file(path):
+    """MACRO header fields (CLASS, SITE, SYMMETRY, SIZE, ORIGIN, pin USE and DIRECTION) and SITE
+    definitions (CLASS, SYMMETRY, SIZE), which klayout.db does not expose, as (macros, sites)."""
+    macros, sites = {}, {}
+    macro = pin = site = None
     nested = 0
+    skipping = False
     for number, tokens in _lines(path):
         head = tokens[0]
         if nested:
             nested -= tokens == ["END"]
             continue
+        if skipping:
+            skipping = tokens != ["END", "PROPERTYDEFINITIONS"]
+            continue
+        if site is not None:
+            if head == "END":
+                if tokens[1:] != [site.name]:
+                    raise ReadError(f"{path}:{number}: {' '.join(tokens)} inside SITE {site.name}")
+                sites[site.name] = site
+                site = None
+            else:
+                _site_field(path, number, tokens, site)
+            continue
         if macro is None:
-            if head == "MACRO":
+            # property names may be those of macros, so their definitions are passed over
+            if head == "PROPERTYDEFINITIONS":
+                skipping = True
+            elif head == "SITE":
+                if len(tokens) != 2:
+                    raise ReadError(f"{path}:{number}: SITE needs one name")
+                if tokens[1] in sites:
+                    raise ReadError(f"{path}:{number}: SITE {tokens[1]} is defined twice")
+                site = Site(tokens[1], str(path), line=number)
+            elif head == "MACRO":
                 if len(tokens) != 2:
                     raise ReadError(f"{path}:{number}: MACRO needs one name")
                 macro = Macro(tokens[1], str(path), line=number)
@@ -130,29 +173,47 @@ def read_lef_headers(path):
             macro.site = words[0] if len(words) == 1 else None
         elif head == "SYMMETRY":
             macro.symmetry = tuple(_statement(path, number, tokens))
-        elif head in ("SIZE", "ORIGIN"):
+        elif head == "SIZE":
+            macro.size = _size(path, number, tokens)
+        elif head == "ORIGIN":
             words = _statement(path, number, tokens)
             try:
-                if head == "SIZE":
-                    if len(words) != 3 or words[1] != "BY":
-                        raise ValueError
-                    macro.size = (float(words[0]), float(words[2]))
-                else:
-                    if len(words) != 2:
-                        raise ValueError
-                    macro.origin = (float(words[0]), float(words[1]))
+                if len(words) != 2:
+                    raise ValueError
+                macro.origin = (float(words[0]), float(words[1]))
             except ValueError:
-                raise ReadError(f"{path}:{number}: garbled {head}: {' '.join(tokens)}") from None
+                raise ReadError(f"{path}:{number}: garbled ORIGIN: {' '.join(tokens)}") from None
     if macro is not None:
         raise ReadError(f"{path}:{macro.line}: MACRO {macro.name} has no END")
-    return macros
+    if site is not None:
+        raise ReadError(f"{path}:{site.line}: SITE {site.name} has no END")
+    if skipping:
+        raise ReadError(f"{path}: PROPERTYDEFINITIONS has no END")
+    return macros, sites
+
+
+def read_lef_headers(path):
+    """MACRO header fields of one LEF file, by macro name."""
+    return read_lef_file(path)[0]
 
 
 def read_lef(rules, paths):
-    """LEF macros: header fields from the project's reader, pin and OBS geometry from klayout.db's LEF reader."""
-    macros = {}
+    """LEF macros and SITE definitions: header fields from the project's reader, pin and OBS
+    geometry from klayout.db's LEF reader."""
+    macros, sites = {}, {}
     for path in paths:
-        headers = read_lef_headers(path)
+        headers, defined = read_lef_file(path)
+        for name, site in defined.items():
+            earlier = sites.setdefault(name, site)
+            if earlier.fields() != site.fields():
+                raise ReadError(f"{path}:{site.line}: SITE {name} differs from its definition in "
+                                f"{earlier.path}:{earlier.line}")
+
+        # a technology LEF holds no macro, and klayout.db knows LEF only by the file's suffix
+        if not headers and not defined:
+            raise ReadError(f"{path}: defines no MACRO and no SITE")
+        if not headers:
+            continue
         options = db.LoadLayoutOptions()
         config = options.lefdef_config
         config.pin_property_name = PIN_PROPERTY
@@ -184,7 +245,7 @@ def read_lef(rules, paths):
             for pin in macro.pins.values():
                 pin.shapes = {layer: region.merged() for layer, region in pin.shapes.items()}
             macros[name] = macro
-    return macros
+    return macros, sites
 
 
 def read_library(rules, gds_paths, lef_paths, names=None):
@@ -192,7 +253,7 @@ def read_library(rules, gds_paths, lef_paths, names=None):
     library = Library(rules, dbu=rules.dbu)
     gds_cells, macros = {}, {}
     try:
-        macros = read_lef(rules, lef_paths)
+        macros, library.sites = read_lef(rules, lef_paths)
     except ReadError as error:
         library.errors.append(str(error))
     try:

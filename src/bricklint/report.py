@@ -47,6 +47,17 @@ def table(verdicts, checks, unmatched=()):
     return "\n".join(lines) + "\n"
 
 
+def marker_box(finding):
+    """The finding's box in um, or a 0.02 um square on its point when it has none."""
+    if finding.box is not None:
+        return finding.box
+    return db.DBox(finding.x - 0.01, finding.y - 0.01, finding.x + 0.01, finding.y + 0.01)
+
+
+def box_list(box):
+    return [round(value, 4) for value in (box.left, box.bottom, box.right, box.top)]
+
+
 def write_json(path, verdicts, checks, unmatched=()):
     data = {
         "checks": list(checks),
@@ -57,7 +68,8 @@ def write_json(path, verdicts, checks, unmatched=()):
                     "status": result.status,
                     "error": result.error,
                     "findings": [{"rule": item.rule, "layer": item.layer, "x": item.x, "y": item.y,
-                                  "message": item.message, "value": item.value} for item in result.findings],
+                                  "box": box_list(marker_box(item)), "message": item.message, "value": item.value}
+                                 for item in result.findings],
                 }
                 for check, result in results.items()
             }
@@ -68,10 +80,15 @@ def write_json(path, verdicts, checks, unmatched=()):
     Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
 
-def write_markers(path, verdicts, checks, unmatched=()):
+def write_markers(path, verdicts, checks, unmatched=(), gds=()):
     """A KLayout marker database: one category a check, one item a finding or error, in the cell it names."""
     database = rdb.ReportDatabase("bricklint")
     database.description = "bricklint check"
+    database.original_file = " ".join(str(Path(name).resolve()) for name in gds)
+
+    # a library of several cells has no one top cell, so the name is given only for a single cell
+    if len(verdicts) == 1:
+        database.top_cell_name = next(iter(verdicts))
     categories = {check: database.create_category(check) for check in checks}
     if unmatched:
         library = database.create_category("library")
@@ -87,8 +104,5 @@ def write_markers(path, verdicts, checks, unmatched=()):
             for finding in result.findings:
                 item = database.create_item(cell.rdb_id(), categories[check].rdb_id())
                 item.add_value(f"{finding.rule} on {finding.layer}: {finding.message}")
-                if finding.box is not None:
-                    item.add_value(finding.box)
-                else:
-                    item.add_value(db.DBox(finding.x - 0.01, finding.y - 0.01, finding.x + 0.01, finding.y + 0.01))
+                item.add_value(marker_box(finding))
     database.save(str(path))

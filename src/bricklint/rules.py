@@ -1,4 +1,5 @@
 import math
+import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,6 +10,7 @@ class RuleError(Exception):
 
 
 LENGTH = "length"
+POSITIVE = "positive length"
 NUMBER = "number"
 TEXT = "text"
 LAYER = "layer"
@@ -33,24 +35,24 @@ SCHEMA = {
     "lef.nwell": TEXT,
     "lef.pwell": TEXT,
     "site.name": TEXT,
-    "site.width": LENGTH,
-    "site.height": LENGTH,
+    "site.width": POSITIVE,
+    "site.height": POSITIVE,
     "site.symmetry": TEXT,
     "site.class": TEXT,
-    "rails.met1_width": LENGTH,
-    "rails.li1_width": LENGTH,
-    "rails.mcon_pitch": LENGTH,
+    "rails.met1_width": POSITIVE,
+    "rails.li1_width": POSITIVE,
+    "rails.mcon_pitch": POSITIVE,
     "rails.mcon_offset": LENGTH,
     "tracks.horizontal_layer": TEXT,
-    "tracks.horizontal_pitch": LENGTH,
+    "tracks.horizontal_pitch": POSITIVE,
     "tracks.horizontal_offset": LENGTH,
     "tracks.horizontal_free": LENGTHS,
     "tracks.vertical_layers": TEXTS,
-    "tracks.vertical_pitch": LENGTH,
+    "tracks.vertical_pitch": POSITIVE,
     "tracks.vertical_offset": LENGTH,
-    "access.cut": LENGTH,
-    "access.landing_width": LENGTH,
-    "access.landing_length": LENGTH,
+    "access.cut": POSITIVE,
+    "access.landing_width": POSITIVE,
+    "access.landing_length": POSITIVE,
     "access.min_points": COUNT,
     "nwell.bottom": LENGTH,
     "nwell.top_overhang": LENGTH,
@@ -63,7 +65,7 @@ SCHEMA = {
     **{f"keepout.end.{name}": LENGTH for name in END_KEEPOUT_LAYERS if name != "npc"},
     "implants.end_overhang": LENGTH,
     "tap.cell": TEXT,
-    "tap.max_distance": LENGTH,
+    "tap.max_distance": POSITIVE,
     "tap.n_bottom": LENGTH,
     "tap.n_top": LENGTH,
     "tap.p_bottom": LENGTH,
@@ -105,12 +107,15 @@ PROFILE_CLASSES = ("core", "tap")
 # only for a pin drawn on them, so a rule file may leave out what its cells never need
 ACCESS_METALS = ("met2", "met3", "met4", "met5")
 OPTIONAL.update({
-    "access.met1_width": LENGTH,
+    "access.met1_width": POSITIVE,
     **{f"layers.{metal}": LAYER for metal in ACCESS_METALS},
     **{f"tracks.{metal}.direction": TEXT for metal in ACCESS_METALS},
-    **{f"tracks.{metal}.{name}": LENGTH for metal in ACCESS_METALS
-       for name in ("pitch", "offset", "width", "spacing")},
+    **{f"tracks.{metal}.{name}": POSITIVE for metal in ACCESS_METALS for name in ("pitch", "width")},
+    **{f"tracks.{metal}.{name}": LENGTH for metal in ACCESS_METALS for name in ("offset", "spacing")},
 })
+
+# tables whose own keys are judged below with messages that name the table
+OPEN_TABLES = ("keepout.side", "keepout.end", "profile.core", "profile.tap")
 
 
 def _check(key, kind, value, grid):
@@ -133,9 +138,11 @@ def _check(key, kind, value, grid):
         if (not isinstance(value, list) or len(value) != 2
                 or not all(isinstance(v, int) and not isinstance(v, bool) and 0 <= v < 65536 for v in value)):
             fail("expected [layer, datatype]")
-    elif kind == LENGTH:
+    elif kind in (LENGTH, POSITIVE):
         if not _is_number(value) or value < 0:
             fail("expected a length in um")
+        if kind == POSITIVE and value == 0:
+            fail("expected a length above 0 um")
         if not _on_grid(value, grid):
             fail(f"off the manufacturing grid of {grid} um")
     elif kind == LENGTHS:
@@ -153,6 +160,41 @@ def _check(key, kind, value, grid):
                 fail("expected bands [bottom, top] with bottom below top")
             if not all(_on_grid(v, grid) for v in band):
                 fail(f"band off the manufacturing grid of {grid} um")
+
+
+def _unknown(data):
+    """The first key or table of the file that no part of bricklint reads, as a message."""
+    known = set(SCHEMA) | set(OPTIONAL)
+
+    def walk(node, prefix):
+        for name, value in node.items():
+            key = f"{prefix}{name}"
+            if key in known or key in OPEN_TABLES:
+                continue
+            if isinstance(value, dict) and any(item.startswith(key + ".") for item in known):
+                found = walk(value, key + ".")
+                if found:
+                    return found
+                continue
+            return f"unknown {'table' if isinstance(value, dict) else 'key'} '{key}'"
+        return None
+
+    return walk(data, "")
+
+
+def check_kit(rules):
+    """The kit the rule file names must be a folder of $PDK_ROOT."""
+    kit = rules.get("process.kit")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuleError(f"{rules.path}: key 'process.kit': PDK_ROOT is not set, so kit {kit} cannot be found")
+    try:
+        kits = sorted(entry.name for entry in Path(root).iterdir() if entry.is_dir())
+    except OSError as error:
+        raise RuleError(f"{rules.path}: key 'process.kit': PDK_ROOT {root} cannot be read ({error.strerror})") from None
+    if kit not in kits:
+        raise RuleError(f"{rules.path}: key 'process.kit': no kit {kit} under PDK_ROOT {root}, "
+                        f"whose kits are {', '.join(kits) or 'none'}")
 
 
 def _check_template(rules):
@@ -237,15 +279,22 @@ def load(path):
         text = path.read_text()
     except OSError as error:
         raise RuleError(f"{path}: cannot read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise RuleError(f"{path}: not a text file") from None
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise RuleError(f"{path}: not valid TOML ({error})") from None
-    return validate(data, str(path))
+    rules = validate(data, str(path))
+    check_kit(rules)
+    return rules
 
 
 def validate(data, path="<rules>"):
     try:
+        unknown = _unknown(data)
+        if unknown:
+            raise RuleError(unknown)
         grid = _lookup(data, "process.grid")
         if not _is_number(grid) or grid <= 0:
             raise RuleError(f"key 'process.grid': expected a positive number, got {grid!r}")

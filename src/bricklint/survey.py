@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from . import checks
-from .cli import run_checks, unmatched as library_findings
+from .cli import guarded, run_checks, unmatched as library_findings
 from .model import ERROR, FAIL
 from .readers import read_library
 from .report import exit_code
@@ -40,12 +40,16 @@ def findings(verdicts, names, unmatched=()):
 
 
 def main(argv=None):
+    return guarded("survey", survey, argv)
+
+
+def survey(argv):
     parser = argparse.ArgumentParser(prog="python -m bricklint.survey",
                                      description="run bricklint on a whole library and compare with the committed report")
-    parser.add_argument("--rules", required=True)
-    parser.add_argument("--gds", required=True, nargs="+")
-    parser.add_argument("--lef", required=True, nargs="+")
-    parser.add_argument("--report", required=True, type=Path)
+    parser.add_argument("--rules", required=True, metavar="TOML", help="the library's rule file")
+    parser.add_argument("--gds", required=True, nargs="+", help="GDS files of the library")
+    parser.add_argument("--lef", required=True, nargs="+", help="LEF files of the library and of its SITE")
+    parser.add_argument("--report", required=True, type=Path, help="the committed report to compare with")
     parser.add_argument("--write", action="store_true", help="write the report instead of comparing with it")
     args = parser.parse_args(argv)
 

@@ -1,4 +1,5 @@
 import importlib
+import sys
 import traceback
 
 import klayout.db as db
@@ -12,10 +13,21 @@ def module(name):
     return importlib.import_module(f"{__name__}.{name}")
 
 
+def stats(name):
+    """Figures that the check's last run left behind, or none when its module was never imported."""
+    loaded = sys.modules.get(f"{__name__}.{name}")
+    return getattr(getattr(loaded, "run", None), "last_stats", None) or {}
+
+
 def run(name, library, cells):
     """One check over the given cells; a crash is an ERROR for every cell, never a pass."""
     try:
-        results = module(name).run(library, cells)
+        check = module(name)
+    except Exception as error:  # noqa: BLE001 - a check that cannot be imported cannot run
+        message = f"{name} cannot be imported: {type(error).__name__}: {error}"
+        return {cell: Result.failed_to_run(message) for cell in cells}
+    try:
+        results = check.run(library, cells)
     except Exception as error:  # noqa: BLE001 - any crash of a check must surface as ERROR
         where = traceback.extract_tb(error.__traceback__)[-1]
         message = f"{name} crashed: {type(error).__name__}: {error} ({where.filename.rsplit('/', 1)[-1]}:{where.lineno})"

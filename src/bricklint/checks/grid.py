@@ -71,10 +71,36 @@ def frame(library, cell):
     if any(not math.isclose(value, 0, abs_tol=1e-6) for value in macro.origin):
         message = f"ORIGIN ({macro.origin[0]:g}, {macro.origin[1]:g}) is not (0, 0)"
         findings.append(finding(library, "grid.origin", "boundary", 0, 0, message))
-    if macro.site != rules.get("site.name"):
-        message = f"SITE {macro.site or 'missing'}, the template's site is {rules.get('site.name')}"
+    for message in site_faults(library, macro):
         findings.append(finding(library, "grid.site", "boundary", right // 2, top // 2, message))
     return findings
+
+
+def site_faults(library, macro):
+    """What is wrong with the macro's SITE: its name, or its definition against the rule file."""
+    rules = library.rules
+    name = rules.get("site.name")
+    if macro.site != name:
+        return [f"SITE {macro.site or 'missing'}, the template's site is {name}"]
+    site = library.sites.get(name)
+    if site is None:
+        return [f"SITE {name} is defined in no LEF file given"]
+    where = f"SITE {name} at {site.path}:{site.line}"
+    faults = []
+    if site.size is None:
+        faults.append(f"{where} has no SIZE")
+    else:
+        width, height = site.size
+        if not (math.isclose(width, rules.site_width, abs_tol=1e-6) and math.isclose(height, rules.height, abs_tol=1e-6)):
+            faults.append(f"{where} is {width:g} BY {height:g} um, the template's site is "
+                          f"{rules.site_width:g} BY {rules.height:g} um")
+    symmetry = tuple(rules.get("site.symmetry").split())
+    if sorted(site.symmetry) != sorted(symmetry):
+        faults.append(f"{where} has SYMMETRY {' '.join(site.symmetry) or 'missing'}, the template's is "
+                      f"{' '.join(symmetry)}")
+    if (site.cls or "").split() != rules.get("site.class").split():
+        faults.append(f"{where} has CLASS {site.cls or 'missing'}, the template's is {rules.get('site.class')}")
+    return faults
 
 
 def nearest(low, high, lines):
