@@ -194,7 +194,8 @@ Findings
        check licon.9, so the row ``own:drc:licon.9`` in ``signoff/pending`` says so with a reason
        that starts with "tool:".
      - ``tests/test_implants.py``: a licon exactly 0.11 from psdm passes, one 0.105 away fails,
-       and every built cell keeps licon.9.
+       every built cell with a poly licon (found from its layout) keeps licon.9, and a copy of
+       the tie cells' generator patched to draw psdm 0.10 from their poly licons fails.
    * - 17
      - The delay cell cannot meet the 12 um2 goal of its plan on this template. Its enable
        transistors have complementary gates, so each needs a poly contact of its own in the band

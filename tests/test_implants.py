@@ -1,13 +1,30 @@
+import os
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from bricklint.generate import load_generator
-from bricklint.implants import hvtp_gate_enclosure, poly_licon_to_psdm
+from bricklint.implants import hvtp_gate_enclosure, poly_licon_to_psdm, poly_licons
 from bricklint.readers import read_gds
 
 ROOT = Path(__file__).resolve().parents[1]
+BUILT = sorted(path.parent.name for path in ROOT.glob("cells/*/layout.py"))
+PLANTED = ROOT / "tests" / "cases" / "tie_psdm_licon9.patch"
+
+# builds a generator of a copied cells folder, whose shared modules replace the project's own
+BUILD = """
+import importlib.util, sys
+sys.path.insert(0, sys.argv[1])
+for name, path in zip(sys.argv[2::2], sys.argv[3::2]):
+    spec = importlib.util.spec_from_file_location(name, f"{sys.argv[1]}/{name}/layout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    module.build().write(path)
+"""
 PFET_CELLS = sorted(path.parent.name for path in ROOT.glob("cells/*/layout.py")
                     if not path.parent.name.startswith(("brick7__tap", "brick7__fill")))
 
@@ -43,11 +60,52 @@ def test_missing_layer_fails():
         poly_licon_to_psdm(regions)
 
 
-@pytest.mark.parametrize("name", ["brick7__inv_1", "brick7__dly2_1", "brick7__dly2_2"])
-def test_cells_keep_licon_9(tmp_path, rules, name):
-    path = load_generator(name).build().write(tmp_path / f"{name}.gds")
-    cell = read_gds(rules, [path])[name]
-    assert poly_licon_to_psdm(cell.regions) == []
+@pytest.mark.parametrize("first, second", [(1015, 1020), (1020, 1015)])
+def test_nearest_of_two_licons_is_reported(first, second):
+    regions = regions_with_licon_at(first)
+    regions["licon"] += db.Region(db.Box(635, second - 170, 805, second))
+    regions["poly"] += db.Region(db.Box(555, second - 220, 885, second + 50))
+    assert [distance for _, _, distance in poly_licon_to_psdm(regions)] == [pytest.approx(0.105)]
+
+
+def test_licon_on_diffusion_is_not_judged():
+    regions = regions_with_licon_at(1100)
+    regions["diff"] = db.Region(db.Box(200, 900, 500, 1110))
+    assert poly_licons(regions).is_empty()
+    assert poly_licon_to_psdm(regions) == []
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory, rules):
+    folder = tmp_path_factory.mktemp("built")
+    paths = [load_generator(name).build().write(folder / f"{name}.gds") for name in BUILT]
+    cells = read_gds(rules, paths)
+    return {name: cells[name].regions for name in BUILT}
+
+
+@pytest.mark.parametrize("name", BUILT)
+def test_cells_keep_licon_9(built, name):
+    regions = built[name]
+    if poly_licons(regions).is_empty():
+        # a cell with no poly licon contacts no gate, so it must draw no poly at all
+        assert regions.get("poly", db.Region()).is_empty()
+        return
+    assert poly_licon_to_psdm(regions) == []
+
+
+def test_planted_psdm_breaks_licon_9(tmp_path, rules):
+    shutil.copytree(ROOT / "cells", tmp_path / "cells", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["git", "apply", str(PLANTED)], cwd=tmp_path, check=True, capture_output=True)
+    names = ["brick7__tiehi", "brick7__tielo"]
+    arguments = [part for name in names for part in (name, str(tmp_path / f"{name}.gds"))]
+    env = {**os.environ, "PYTHONPATH": f"{ROOT / 'src'}:{ROOT}"}
+    subprocess.run([sys.executable, "-c", BUILD, str(tmp_path / "cells"), *arguments],
+                   check=True, capture_output=True, env=env, cwd=tmp_path)
+    for name in names:
+        regions = read_gds(rules, [tmp_path / f"{name}.gds"])[name].regions
+        errors = poly_licon_to_psdm(regions)
+        assert len(errors) == poly_licons(regions).count() == 2
+        assert [distance for _, _, distance in errors] == [pytest.approx(0.10)] * 2
 
 
 # hvtp.3

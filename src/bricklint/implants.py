@@ -4,19 +4,26 @@ LICON_TO_PSDM = 0.11   # licon.9, which neither the KLayout deck nor Magic codes
 HVTP_GATE_ENCLOSURE = 0.18   # hvtp.3
 
 
+def poly_licons(regions):
+    """licons on poly and on no diffusion or tap."""
+    empty = db.Region()
+    licon = regions.get("licon", empty)
+    return licon.interacting(regions.get("poly", empty)) - licon.interacting(
+        regions.get("diff", empty) + regions.get("tap", empty))
+
+
 def poly_licon_to_psdm(regions, dbu=0.001, spacing=LICON_TO_PSDM):
     """Poly licons closer to psdm than licon.9 allows, as (x, y, distance) in um."""
     for layer in ("licon", "poly", "psdm"):
         if layer not in regions:
             raise ValueError(f"no {layer} shapes to judge licon.9")
-    poly_licons = regions["licon"].interacting(regions["poly"]) - regions["licon"].interacting(
-        regions.get("diff", db.Region()) + regions.get("tap", db.Region()))
+    contacts = poly_licons(regions)
     errors = []
     limit = int(round(spacing / dbu))
-    for pair in poly_licons.separation_check(regions["psdm"], limit).each():
+    for pair in contacts.separation_check(regions["psdm"], limit).each():
         center = pair.bbox().center()
         errors.append((center.x * dbu, center.y * dbu, pair.distance() * dbu))
-    for overlap in (poly_licons & regions["psdm"]).each():
+    for overlap in (contacts & regions["psdm"]).each():
         center = overlap.bbox().center()
         errors.append((center.x * dbu, center.y * dbu, 0.0))
     return errors
