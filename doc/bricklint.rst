@@ -22,8 +22,9 @@ Verdicts
        place in um and, where there is one, the measured value.
    * - ERROR
      - The check could not run: a missing or garbled file (the message names the file and, for a
-       text file, the line), a cell without its GDS or LEF, a layer the check needs and the cell
-       lacks, or a crash of the check. An ERROR is never counted as a pass.
+       text file, the line), two LEF definitions of one site that differ, a cell without its GDS
+       or LEF, a layer the check needs and the cell lacks, or a crash of the check. An ERROR is
+       never counted as a pass.
 
 Command line
 ------------
@@ -35,16 +36,37 @@ Command line
 
 The command prints a table with a row for each cell and a column for each check, then every
 finding and error, then a summary line. It exits with 0 when every verdict is PASS, 1 when there
-is a FAIL and no ERROR, and 2 on any ERROR. A rule file that cannot be read, or inputs that give
-no cell at all, also exit with 2. The cells are those named by ``--cells``, or else every cell
-of the GDS and LEF files. Each check prints its CPU time and its own figures on standard error,
-so the table on standard output holds no times and can be compared between runs.
+is a FAIL and no ERROR, and 2 on any ERROR. The cells are those named by ``--cells``, or else every
+cell of the GDS and LEF files. The LEF files must also define the SITE that the cells name, in a
+LEF of its own or in the kit's technology LEF. Each check prints its CPU time and its own figures
+on standard error, so the table on standard output holds no times and can be compared between
+runs.
 
-``--json`` writes the verdicts and findings as JSON. ``--markers`` writes a KLayout marker
-database, with a category for each check and an item for each finding or error in the cell it
-names, which opens in KLayout's marker browser over the cell's GDS.
+Bad input exits with 2 before any check runs and before any output, with one line on standard
+error that names the file and the key or path at fault:
 
-``make lint`` runs the command on the built GDS and the committed LEF of brick7 and writes
+* a rule file that cannot be read or is not valid TOML,
+* a key or table that no part of bricklint reads (a misspelt ``widht``, for example),
+* a value of the wrong type, off the manufacturing grid or past its limit, such as a pitch or a
+  width of 0,
+* a ``process.kit`` that is not a folder of ``$PDK_ROOT``, or an unset ``PDK_ROOT``,
+* a ``--json`` or ``--markers`` path that is a folder or lies in a folder that does not exist,
+* inputs that give no cell at all.
+
+A check that crashes, or whose module cannot be imported, gives an ERROR for every cell. Any
+other crash prints one line with the exception and exits with 2, never with the 1 of a FAIL.
+``python -m bricklint.survey`` and ``python -m bricklint.benchmark`` read the rule file the same
+way and exit with 2 on the same faults.
+
+``--json`` writes the verdicts and findings as JSON. Each finding has its point (``x``, ``y``)
+and its box (``box``, left, bottom, right and top in um), which is the box the finding names or
+else a square of 0.02 um on its point. ``--markers`` writes a KLayout marker database with the
+same boxes, a category for each check and an item for each finding or error in the cell it
+names. Its original file lists the GDS files given, and its top cell is the cell checked when there is
+only one. It opens in KLayout's marker browser over the cell's GDS.
+
+``make lint`` runs the command on the built GDS and the committed LEF of brick7, with the site
+LEF ``lef/brick7_site.lef``, and writes
 ``reports/brick7.txt``, ``build/lint/brick7.json`` and ``build/lint/brick7.lyrdb``. CI runs it
 and fails on exit 1 or 2.
 
@@ -100,7 +122,9 @@ origin at the lower left corner of the cell's LEF SIZE.
    * - ``grid``
      - Every vertex of the GDS and of the LEF lies on ``process.grid``. A row cell is a whole
        number of sites wide and ``site.height`` tall, with ORIGIN 0 0 and SITE ``site.name``.
-       Each signal pin is crossed by a vertical track and by a free horizontal track.
+       That site is defined in a LEF file given, with SIZE ``site.width`` BY ``site.height``,
+       the SYMMETRY ``site.symmetry`` and the CLASS ``site.class``. Each signal pin is crossed
+       by a vertical track and by a free horizontal track.
      - ``grid.vertex``, ``grid.width``, ``grid.height``, ``grid.origin``, ``grid.site``,
        ``grid.pin vertical track``, ``grid.pin horizontal track``
      - no LEF or GDS

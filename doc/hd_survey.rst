@@ -3,8 +3,11 @@ Survey of sky130_fd_sc_hd
 
 The survey runs bricklint on the whole of the kit's standard-cell library sky130_fd_sc_hd, in
 place under ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd``. It reads the GDS
-``gds/sky130_fd_sc_hd.gds`` and the two LEF files ``lef/sky130_fd_sc_hd.lef`` and
-``lef/sky130_ef_sc_hd.lef``, and holds them to the rule file ``rules/sky130_fd_sc_hd.toml``. That
+``gds/sky130_fd_sc_hd.gds``, the two LEF files ``lef/sky130_fd_sc_hd.lef`` and
+``lef/sky130_ef_sc_hd.lef``, and the technology LEF ``techlef/sky130_fd_sc_hd__nom.tlef``, which
+alone defines the sites unithd and unithddbl, and holds them to the rule file
+``rules/sky130_fd_sc_hd.toml``. Without the technology LEF, grid.site would report all 445 cells,
+because no LEF given would define their site. That
 rule file is the kit's template as bricklint reads it. Each of its values carries a comment that
 names where it was read, which is the kit's technology LEF, the track definition of the flow, or
 the GDS and LEF of sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__tapvpwrvgnd_1. The library is taken
@@ -215,7 +218,8 @@ template differences, because the rule file has no site for double-height cells.
 The other three, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4 and
 lpflow_lsbuf_lh_isowell_tap_4, name SITE unithd with a height of 5.44. That disagrees with the
 kit's own site definitions and with the other four, and is an inconsistency of the kit's LEF.
-grid.site does not report it, because it compares only the name of the site and not its height.
+grid.site does not report it, because it holds the name and the definition of the site to the rule
+file, and the definition of unithd agrees with it. Only grid.height compares SIZE with the site.
 
 access.min_points and grid.pin vertical track
 ---------------------------------------------
@@ -389,7 +393,7 @@ The surveys showed these faults of bricklint. All but the last have been mended.
        on an upper metal alone was counted as having no point. Mended.
      - 181 pins in 109 cells failed access.min_points
    * - ``grid``
-     - grid.site compares the name of the site but not its height with SIZE.
+     - grid.site holds the site's name and definition to the rule file, but not SIZE to the site.
      - Three double-height cells on the one-row site unithd are reported only by grid.height.
    * - ``lefgds``
      - Nets are followed through poly, li1 and met1 only.

@@ -11,6 +11,23 @@ Both commands do all set-up on a fresh machine (a virtual environment in `.venv/
 
 Other targets: `make gds`, `make lef`, `make extract`, `make char` (Liberty at tt, ss and ff), `make verilog`, `make lint` (bricklint on brick7), `make block` (the routed block in OpenROAD-flow-scripts), `make survey` (bricklint on the kit's sky130_fd_sc_hd, compared with `reports/sky130_fd_sc_hd.txt`), `make compare` (each brick7 cell beside its nearest kit equivalent, read from the two libraries' typical Liberty files, and the datasheet, read from brick7's three Liberty files, compared with `reports/kit_comparison.txt` and `reports/datasheet.txt`; `make compare-report` rewrites them), `make benchmark` and `make signoff`. `make views` copies the built LEF, Liberty and Verilog into the committed `lef/`, `lib/` and `verilog/` and is run by hand after a change to a cell, never by CI.
 
+## bricklint on another library
+
+bricklint holds a library's GDS and LEF to a rule file that gives its template: layers, site, rails, tracks, wells, keep-outs and implant bands. Start from `rules/sky130_fd_sc_hd.toml`, which is the kit's own template, and change the values that differ. Every key is required unless the bricklint manual says otherwise, and a key that bricklint does not read is an error. `process.kit` names the kit's folder under `$PDK_ROOT` (`sky130A`, for example). The LEF files given must also define the cells' SITE, so pass the kit's technology LEF or a site LEF with the cells' LEF:
+
+    bricklint check --rules mylib.toml --gds mylib.gds --lef tech.tlef mylib.lef \
+        --json lint.json --markers lint.lyrdb
+
+The command prints a verdict for each cell and check, then the findings, then a summary line. `bricklint check --help` lists the options.
+
+| Exit code | Meaning |
+|---|---|
+| 0 | every verdict is PASS |
+| 1 | a check found a fault (FAIL), or a cell is in only one of the GDS and the LEF |
+| 2 | a check could not run (ERROR), or the rule file, an input or an output path is bad |
+
+The marker file holds a category for each check and a marker for each finding, in the cell it names. `klayout mylib.gds -m lint.lyrdb` opens the GDS with the markers in KLayout's marker browser.
+
 ## Tools the project needs
 
 The project uses the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout and OpenROAD-flow-scripts under `$FLOW_HOME`, and the sign-off command `signoff`, which judges what the project has built. `signoff run signoff/brick7.toml` prints a verdict as its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason.
