@@ -8,6 +8,7 @@ from bricklint.lef import write_lef
 
 ROOT = Path(__file__).resolve().parents[1]
 RULES = str(ROOT / "rules" / "brick7.toml")
+SITE = str(ROOT / "lef" / "brick7_site.lef")
 
 
 @pytest.fixture(scope="module")
@@ -21,7 +22,8 @@ def small_library(tmp_path_factory):
     return gds, lef
 
 
-def run(gds, lef, report, *extra):
+def run(gds, lef, report, *extra, site=SITE):
+    lef = [site, *lef] if site else lef
     return survey.main(["--rules", RULES, "--gds", *gds, "--lef", *lef, "--report", str(report), *extra])
 
 
@@ -67,3 +69,12 @@ def test_gds_cell_without_macro_is_a_finding(small_library, tmp_path):
     report = tmp_path / "report.txt"
     assert run(gds, lef[:1], report, "--write") == 0
     assert "brick7__tap_1 library FAIL: in the GDS with no LEF macro" in report.read_text()
+
+
+def test_site_defined_in_no_lef_is_a_finding(small_library, tmp_path):
+    report = tmp_path / "report.txt"
+    assert run(*small_library, report, "--write", site=None) == 0
+    lines = report.read_text().splitlines()
+    assert ("brick7__inv_1 grid FAIL: grid.site on boundary at (0.690, 1.190): SITE brick7_site is defined "
+            "in no LEF file given") in lines
+    assert "grid.site: 2 cells" in lines
