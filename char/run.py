@@ -1,14 +1,14 @@
 import argparse
+import collections
 import dataclasses
 import itertools
-import os
 import sys
 import time
 import tomllib
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import cells, liberty, spice
+from . import cells, liberty, spice, workers
 from .measure import MeasureError, monotonic_in_load, settled
 
 ROOT = cells.ROOT
@@ -155,9 +155,56 @@ def area_of(name):
     raise ValueError(f"{size}: no SIZE")
 
 
-def characterise(names, work, workers):
+def timed(function, *args):
+    # time.monotonic is one clock for every process on Linux, so the parent can compare the workers' readings
+    started = time.monotonic()
+    value = function(*args)
+    return started, time.monotonic(), value
+
+
+class Progress:
+    """A line for each cell and corner as its last job finishes: the count so far, and the wall time
+    from its first job's start to its last job's end."""
+
+    def __init__(self, keys, stream):
+        self.left = collections.Counter(key[:2] for key in keys)
+        self.total = len(self.left)
+        self.spans = {}
+        self.count = 0
+        self.stream = stream
+
+    def finished(self, key, started, ended):
+        group = key[:2]
+        if self.left[group] < 1:
+            raise ValueError(f"job {key} was not expected, or finished twice")
+        first, last = self.spans.get(group, (started, ended))
+        self.spans[group] = (min(first, started), max(last, ended))
+        self.left[group] -= 1
+        if self.left[group] == 0:
+            self.count += 1
+            corner, name = group
+            first, last = self.spans[group]
+            print(f"char {corner} {self.count}/{self.total} {name} {last - first:.0f} s", file=self.stream, flush=True)
+
+
+def collect(jobs, progress):
+    """Results by key as the jobs finish; a failure cancels the jobs that have not started."""
+    keys = {future: key for key, future in jobs.items()}
+    results = {}
+    try:
+        for future in as_completed(keys):
+            started, ended, results[keys[future]] = future.result()
+            progress.finished(keys[future], started, ended)
+    except BaseException:
+        for future in keys:
+            future.cancel()
+        raise
+    return results
+
+
+def characterise(names, work, processes):
     jobs = {}
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    with ProcessPoolExecutor(max_workers=processes) as pool:
         for corner in corners():
             for name in names:
                 spec = cells.load(name, netlist(name) if (netlist(name)).exists() else None)
@@ -167,14 +214,15 @@ def characterise(names, work, workers):
                     raise FileNotFoundError(f"{netlist(name)}: run signoff extract first")
                 for number in range(len(spec.arcs)):
                     folder = work / corner.name / name / f"arc{number}"
-                    jobs[corner.name, name, number] = pool.submit(arc_job, name, corner, number, folder)
-                jobs[corner.name, name, "leakage"] = pool.submit(leakage_job, name, corner, work / corner.name / name / "leakage")
+                    jobs[corner.name, name, number] = pool.submit(timed, arc_job, name, corner, number, folder)
+                jobs[corner.name, name, "leakage"] = pool.submit(timed, leakage_job, name, corner,
+                                                                 work / corner.name / name / "leakage")
                 related = {arc.related for arc in spec.arcs}
                 for pin in spec.inputs:
                     if pin not in related:
                         folder = work / corner.name / name / f"capacitance_{pin}"
-                        jobs[corner.name, name, pin] = pool.submit(capacitance_job, name, corner, pin, folder)
-        results = {key: job.result() for key, job in jobs.items()}
+                        jobs[corner.name, name, pin] = pool.submit(timed, capacitance_job, name, corner, pin, folder)
+        results = collect(jobs, Progress(jobs, sys.stdout))
 
     written = []
     for corner in corners():
@@ -216,17 +264,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m char.run", description="NLDM Liberty of brick7 cells at every corner")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "char")
-    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--jobs", type=workers.count, default=workers.cores(), metavar="N",
+                        help="ngspice runs at once (default: the cores this process may use)")
     args = parser.parse_args(argv)
     start = time.perf_counter()
     try:
-        written = characterise(args.cells, args.work, args.workers)
+        written = characterise(args.cells, args.work, args.jobs)
     except (MeasureError, ValueError, FileNotFoundError) as error:
         print(f"char: {error}", file=sys.stderr)
         return 1
     for path in written:
         print(f"char: wrote {path.relative_to(ROOT)}")
-    print(f"char: {len(args.cells)} cells at {len(corners())} corners on {args.workers} workers, "
+    print(f"char: {len(args.cells)} cells at {len(corners())} corners on {args.jobs} workers, "
           f"{time.perf_counter() - start:.1f} s")
     return 0
 

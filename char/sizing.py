@@ -7,6 +7,7 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from . import workers
 from .cells import ROOT
 from .measure import MeasureError
 from .spice import MODELS, run
@@ -218,6 +219,8 @@ def main(argv=None):
                         help="delays of codes 0 to 3 at tt, mean of rise and fall")
     parser.add_argument("--passes", type=int, default=2)
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "sizing")
+    parser.add_argument("--jobs", type=workers.count, default=workers.cores(), metavar="N",
+                        help="drives sized at once (default: the cores this process may use)")
     args = parser.parse_args(argv)
 
     sys.path.insert(0, str(ROOT / "cells"))
@@ -225,7 +228,7 @@ def main(argv=None):
 
     jobs = [(drive, args.targets, dly2.SIZES[drive], args.passes, args.work / f"dly2_{drive}") for drive in args.drive]
     status = 0
-    with ProcessPoolExecutor(max_workers=len(jobs)) as pool:
+    with ProcessPoolExecutor(max_workers=min(args.jobs, len(jobs))) as pool:
         try:
             outcomes = list(pool.map(job, jobs))
         except (MeasureError, ValueError, FileNotFoundError) as error:
