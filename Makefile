@@ -6,6 +6,15 @@ PY := PYTHONPATH=src:. $(VENV)/bin/python
 SIGNOFF ?= signoff
 CELLS := brick7__inv_1 brick7__buf_1 brick7__tiehi brick7__tielo brick7__dly2_1 brick7__dly2_2 brick7__cel2_1 brick7__tap_1 brick7__fill_1 brick7__fill_2 brick7__fill_4 brick7__fill_8
 SOURCES := rules/brick7.toml $(wildcard cells/*.py cells/*/layout.py src/bricklint/*.py src/bricklint/pcells/*.py)
+SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
+CELL_FILES := $(foreach cell,$(CELLS),cells/$(cell)/cell.toml)
+FUNCTIONS := $(foreach cell,$(CELLS),cells/$(cell)/function.v)
+# modules of char/ that python -m char.run does not import, so an edit there does not start a new characterisation
+CHAR_OTHERS := char/compare.py char/datasheet.py char/libread.py char/sizing.py char/verilog.py
+CHAR_SOURCES := $(filter-out $(CHAR_OTHERS),$(wildcard char/*.py))
+LIMITS := signoff/brick7.limits.toml
+# ngspice runs at once in make char, one for each core when empty
+JOBS ?=
 
 BRICKLINT := $(PY) -m bricklint.cli
 
@@ -40,15 +49,21 @@ views: lef char verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-extract: gds
+extract: build/extracted/.stamp
+build/extracted/.stamp: build/gds/.stamp $(SCHEMATICS) signoff/brick7.toml $(LIMITS)
 	$(SIGNOFF) extract signoff/brick7.toml
+	touch $@
 
 # NLDM Liberty at every corner of the locked limits, from the extracted netlists and the built LEF's area
-char: extract lef
-	$(PY) -m char.run $(CELLS)
+char: build/lib/.stamp
+build/lib/.stamp: build/extracted/.stamp build/lef/.stamp $(CHAR_SOURCES) $(CELL_FILES) $(LIMITS)
+	$(PY) -m char.run $(if $(JOBS),--jobs '$(JOBS)') $(CELLS)
+	touch $@
 
-verilog: char
+verilog: build/verilog/.stamp
+build/verilog/.stamp: build/lib/.stamp char/verilog.py $(FUNCTIONS)
 	$(PY) -m char.verilog $(CELLS)
+	touch $@
 
 # the built GDS against the committed LEF; exits 1 on a finding and 2 on a check that cannot run
 lint: gds
