@@ -142,7 +142,9 @@ def test_bad_jobs_from_the_command_line_exit_2():
 @pytest.mark.parametrize("jobs, passed", [("JOBS=2", "-m char.run --jobs '2' brick7__inv_1"),
                                           ("JOBS=", "-m char.run brick7__inv_1")])
 def test_make_passes_jobs(jobs, passed):
-    environment = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "JOBS")}
+    # a make above pytest must not pass its own flags or JOBS down
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "JOBS")}
     done = subprocess.run(["make", "-n", "-B", "char", jobs], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert passed in " ".join(done.stdout.split())
