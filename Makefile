@@ -22,7 +22,7 @@ BRICKLINT := $(PY) -m bricklint.cli
 
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_INPUTS := --rules rules/sky130_fd_sc_hd.toml --gds $(HD)/gds/sky130_fd_sc_hd.gds \
-	--lef $(HD)/lef/sky130_fd_sc_hd.lef $(HD)/lef/sky130_ef_sc_hd.lef
+	--lef $(HD)/lef/sky130_fd_sc_hd.lef $(HD)/lef/sky130_ef_sc_hd.lef $(HD)/techlef/sky130_fd_sc_hd__nom.tlef
 
 all: gds lef extract char verilog lint block signoff
 
@@ -68,7 +68,7 @@ build/verilog/.stamp: build/lib/.stamp char/verilog.py $(FUNCTIONS)
 # the built GDS against the committed LEF; exits 1 on a finding and 2 on a check that cannot run
 lint: gds
 	mkdir -p build/lint reports
-	$(BRICKLINT) check --rules rules/brick7.toml --gds build/gds/*.gds --lef lef/brick7__*.lef \
+	$(BRICKLINT) check --rules rules/brick7.toml --gds build/gds/*.gds --lef lef/brick7_site.lef lef/brick7__*.lef \
 		--json build/lint/brick7.json --markers build/lint/brick7.lyrdb | tee reports/brick7.txt
 
 KIT_PLATFORM := $(FLOW_HOME)/platforms/sky130hd

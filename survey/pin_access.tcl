@@ -19,7 +19,7 @@ proc require_file {path} {
   return $path
 }
 
-# the lef's macros whose names are not in skip, written to target
+# copy of a lef without the macros named in skip
 proc write_lef_without {source target skip} {
   set input [open $source r]
   set lines [split [read $input] "\n"]
@@ -82,6 +82,11 @@ set extra_lef [require_file $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky13
 set work [env_or PIN_ACCESS_WORK build/survey-access]
 set committed [env_or PIN_ACCESS_REPORT reports/sky130_fd_sc_hd_pin_access.txt]
 set check [expr {[env_or PIN_ACCESS_CHECK 0] eq "1"}]
+if {$check} {
+  set input [open [require_file $committed] r]
+  set committed_text [read $input]
+  close $input
+}
 set min_layer met1
 set max_layer met5
 set gap_sites 4
@@ -102,6 +107,9 @@ foreach lib [$db getLibs] {
     dict set platform_names [$master getName] 1
   }
 }
+
+# The router finds masters by name, so only the cells that the platform LEF
+# lacks are read from the PDK's LEF, through a copy in the work folder.
 set extra_copy [file normalize $work/sky130_ef_sc_hd_extra.lef]
 set extra_names [write_lef_without $extra_lef $extra_copy $platform_names]
 if {[llength $extra_names] > 0} {
@@ -124,7 +132,7 @@ foreach lib [$db getLibs] {
     set name [$master getName]
     set type [$master getType]
     if {![string match CORE* $type]} {
-      lappend left_out "$name (CLASS [string map {_ { }} $type])"
+      lappend left_out "$name (CLASS [string map {_ { }} $type] in [$lib getName].lef)"
       continue
     }
     set height [$master getHeight]
@@ -133,7 +141,7 @@ foreach lib [$db getLibs] {
     } elseif {$height == 2 * $row_height && $double_site ne ""} {
       set master_site $double_site
     } else {
-      lappend left_out "$name (height [expr {$height / 1000.0}] um without a matching site)"
+      lappend left_out "$name (height [expr {double($height) / [$tech getDbUnitsPerMicron]}] um without a matching site)"
       continue
     }
     set orients R0
@@ -168,13 +176,11 @@ $block setDefUnits [$tech getDbUnitsPerMicron]
 set placements {}
 set y 0
 set die_width 0
-set row_index 0
 foreach key [lsort [dict keys $groups]] {
   lassign $key site_name row_orient
   set row_site [find_site $db $site_name]
   set height [$row_site getHeight]
   set x [expr {$gap_sites * $site_width}]
-  set row_start [llength $placements]
   foreach item [dict get $groups $key] {
     lassign $item master orient
     set width [$master getWidth]
@@ -182,18 +188,17 @@ foreach key [lsort [dict keys $groups]] {
       set x [expr {$gap_sites * $site_width}]
       set y [expr {$y + 2 * $height}]
     }
-    lappend placements [list $master $orient $x $y $site_name $row_orient $height]
+    lappend placements [list $master $orient $x $y $site_name $row_orient]
     set x [expr {$x + $width + $gap_sites * $site_width}]
     set die_width [expr {max($die_width, $x)}]
   }
   set y [expr {$y + 2 * $height}]
 }
-set die_height $y
-$block setDieArea [odb::new_Rect 0 0 $die_width $die_height]
+$block setDieArea [odb::new_Rect 0 0 $die_width $y]
 
 set rows [dict create]
 foreach placement $placements {
-  lassign $placement master orient x y site_name row_orient height
+  lassign $placement master orient x y site_name row_orient
   dict set rows $y [list $site_name $row_orient]
 }
 set row_count 0
@@ -204,7 +209,7 @@ foreach y [lsort -integer [dict keys $rows]] {
   incr row_count
 }
 
-# instances, one net for each signal pin
+# pin_access skips a pin without a net, so every signal pin gets a net of its own.
 set instances {}
 foreach placement $placements {
   lassign $placement master orient x y
@@ -234,12 +239,12 @@ foreach line [split $pin_access_log "\n"] {
   if {[regexp {^\[(WARNING|ERROR) (\S+)\]} $line -> level id]} {
     dict incr messages "$id [string tolower $level]"
   }
-  if {[regexp {^\[WARNING DRT-0073\] No access point for (\S+)/([^/\s]+)\.?$} $line -> inst_name pin_name]} {
+  if {[regexp {^\[(?:WARNING|ERROR) DRT-0073\] No access point for ([^/\s]+)/([^\s.(]+)} $line -> inst_name pin_name]} {
     dict set no_access "$inst_name $pin_name" 1
   }
 }
 
-# access points of each pin access index, counted by clearing the indices from the top
+# pin access index of each instance
 set top_index -1
 set placed_masters [dict create]
 foreach inst $instances {
@@ -251,7 +256,10 @@ foreach inst $instances {
       set has_signal 1
     }
   }
-  if {$has_signal && $index < 0} {
+  if {!$has_signal} {
+    continue
+  }
+  if {$index < 0} {
     error "[$inst getName] has no pin access index after pin_access"
   }
   set key "$master $index"
@@ -262,6 +270,9 @@ foreach inst $instances {
   set top_index [expr {max($top_index, $index)}]
 }
 
+# Tcl cannot read the per-index lists of dbMPin getPinAccess, so the access
+# points of an index are counted as the drop in each pin's access points in
+# the block when that index is cleared, from the top index down.
 set before [access_point_tally $block]
 set total_points [tcl::mathop::+ 0 {*}[dict values $before]]
 set counts [dict create]
@@ -383,11 +394,7 @@ if {$check} {
   set output [open $fresh w]
   puts -nonewline $output $text
   close $output
-  require_file $committed
-  set input [open $committed r]
-  set old [read $input]
-  close $input
-  if {$old ne $text} {
+  if {$committed_text ne $text} {
     puts "pin access survey differs from $committed, fresh report in $fresh"
     exit 1
   }
