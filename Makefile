@@ -69,7 +69,8 @@ build/verilog/.stamp: build/lib/.stamp char/verilog.py $(FUNCTIONS)
 lint: gds
 	mkdir -p build/lint reports
 	$(BRICKLINT) check --rules rules/brick7.toml --gds build/gds/*.gds --lef lef/brick7_site.lef lef/brick7__*.lef \
-		--json build/lint/brick7.json --markers build/lint/brick7.lyrdb | tee reports/brick7.txt
+		--json build/lint/brick7.json --markers build/lint/brick7.lyrdb | tee build/lint/brick7.txt
+	cmp -s build/lint/brick7.txt reports/brick7.txt || cp build/lint/brick7.txt reports/brick7.txt
 
 KIT_PLATFORM := $(FLOW_HOME)/platforms/sky130hd
 PLATFORM := build/platform
@@ -87,8 +88,13 @@ platform: gds
 	cp lib/brick7__tt_025C_1v80.lib $(PLATFORM)/lib/
 	cp $(foreach cell,$(CELLS),build/gds/$(cell).gds) $(PLATFORM)/gds/
 
-# the routed block, from a fresh work folder each time; any step that fails stops the target
-block: platform
+# the routed block, from a fresh work folder each time its inputs change; any step that fails stops the target
+BLOCK_INPUTS := build/gds/.stamp lef/brick7_site.lef $(foreach cell,$(CELLS),lef/$(cell).lef) lib/brick7__tt_025C_1v80.lib \
+	$(wildcard block/*.* block/platform/*)
+
+block: build/block.stamp
+build/block.stamp: $(BLOCK_INPUTS)
+	$(MAKE) platform
 	rm -rf build/block
 	mkdir -p build/block
 	$(MAKE) -C build/block -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
@@ -96,6 +102,7 @@ block: platform
 	cp build/block/results/brick7/brick7_block/base/6_final.odb build/block/results/brick7/brick7_block/base/6_final.gds build/block/
 	BLOCK_ODB=build/block/6_final.odb openroad -no_init -exit block/report.tcl | grep -E "^master|^Design area"
 	grep "^Total wire length = " build/block/logs/brick7/brick7_block/base/5_2_route.log
+	touch $@
 
 # the kit's library in place; passes only when the fresh findings equal the committed report
 survey: $(VENV)/.installed
@@ -120,8 +127,14 @@ compare-report: $(VENV)/.installed
 benchmark: $(VENV)/.installed
 	$(PY) -m bricklint.benchmark $(HD_INPUTS)
 
-signoff: gds lef
+# the verdict depends on every tracked file, since signoff's faults rebuild a copy of the project;
+# a run that ends in SIGNOFF FAIL leaves no stamp and runs again
+TRACKED := $(shell git ls-files 2>/dev/null)
+
+signoff: build/signoff.stamp
+build/signoff.stamp: build/gds/.stamp build/lef/.stamp build/verilog/.stamp $(TRACKED)
 	$(SIGNOFF) run signoff/brick7.toml
+	touch $@
 
 test: $(VENV)/.installed
 	$(PY) -m pytest -q
