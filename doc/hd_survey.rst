@@ -371,7 +371,7 @@ defect. fill_2 of sky130_fd_sc_hd has the same size and a macro.
 False alarms and faults of bricklint
 ------------------------------------
 
-The surveys showed these faults of bricklint. All but the last have been mended.
+The surveys showed these faults of bricklint. The first three have been mended, and the last two stand.
 
 .. list-table::
    :header-rows: 1
