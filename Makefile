@@ -18,7 +18,7 @@ JOBS ?=
 
 BRICKLINT := $(PY) -m bricklint.cli
 
-.PHONY: all setup gds lef views extract char verilog lint platform block survey survey-report compare compare-report benchmark signoff test clean
+.PHONY: all setup gds lef views extract char verilog lint platform block survey survey-report survey-access compare compare-report benchmark signoff test clean
 
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_INPUTS := --rules rules/sky130_fd_sc_hd.toml --gds $(HD)/gds/sky130_fd_sc_hd.gds \
@@ -104,13 +104,24 @@ build/block.stamp: $(BLOCK_INPUTS)
 	grep "^Total wire length = " build/block/logs/brick7/brick7_block/base/5_2_route.log
 	touch $@
 
-# the kit's library in place; passes only when the fresh findings equal the committed report
+# the kit's library in place, and its access points against OpenROAD's committed pin access;
+# passes only when both equal the committed reports
+ACCESS_INPUTS := --openroad reports/sky130_fd_sc_hd_pin_access.txt --report reports/sky130_fd_sc_hd_access_agreement.txt
+
 survey: $(VENV)/.installed
 	$(PY) -m bricklint.survey $(HD_INPUTS) --report reports/sky130_fd_sc_hd.txt
+	$(PY) -m survey.compare_access $(HD_INPUTS) $(ACCESS_INPUTS)
 
-# rewrites the committed report, by hand after a change to bricklint or the rule file
+# rewrites the committed reports, by hand after a change to bricklint or the rule file
 survey-report: $(VENV)/.installed
 	$(PY) -m bricklint.survey $(HD_INPUTS) --report reports/sky130_fd_sc_hd.txt --write
+	$(PY) -m survey.compare_access $(HD_INPUTS) $(ACCESS_INPUTS) --write
+
+# OpenROAD's pin access on every kit cell in every orientation, about 30 min on one core, so never in CI;
+# rewrites reports/sky130_fd_sc_hd_pin_access.txt and then the agreement
+survey-access: $(VENV)/.installed
+	openroad -exit -no_init survey/pin_access.tcl
+	$(PY) -m survey.compare_access $(HD_INPUTS) $(ACCESS_INPUTS) --write
 
 # brick7 beside the kit and the datasheet, read from the committed Liberty; passes only when both equal the committed reports
 compare: $(VENV)/.installed

@@ -182,14 +182,15 @@ placed frame, so rounding and track phases follow the flip and the site and row 
 
 A point counts once, however many rectangles or layers give it. Candidates are kept only with
 the met1 coordinate on a free track. The router also tries met1 at half tracks and centres, so
-bricklint can miss a point that the router would use, but it never counts one that the router
-does not generate. The cut must lie inside the li1 pin. The router asks for that only of its
+bricklint can miss a point that the router would use. The router also stops looking once it
+has enough points of the lowest cost, so its counts are often lower than bricklint's, and only
+whether a pin is reached at all is compared with it (see the survey of the kit). The cut must lie inside the li1 pin. The router asks for that only of its
 enclosure-fitted points and on layers set for via-in-pin, and it also runs its own design-rule
 check, of which bricklint keeps only the spacing of li1, met1 and the upper metal. Spacing
 between mcons is not checked.
 
 On the kit's library every signal pin has at least one point in every placement, and the
-check takes about 5 s for the 1765 signal pins.
+check took about 5 s for the 1765 signal pins when the survey was run on 2026-12-21.
 
 Planted faults
 --------------

@@ -23,12 +23,12 @@ def read_openroad(path):
         raise ReadError(f"{path}: cannot read ({error.strerror})") from None
     summary = False
     for number, line in enumerate(lines, 1):
+        if line.startswith("# summary:"):
+            summary = True
+            continue
         if not line.strip() or line.startswith("#"):
             continue
         words = line.split()
-        if words[0] == "summary":
-            summary = True
-            continue
         if len(words) != 4 or words[2] not in ORIENTATIONS or not words[3].isdigit():
             raise ReadError(f"{path}:{number}: not 'CELL PIN ORIENTATION COUNT': {line}")
         key = tuple(words[:3])
@@ -43,7 +43,7 @@ def read_openroad(path):
 
 
 def bricklint_counts(library, cells):
-    """{(cell, pin, orientation): count} from the access check's own judgement."""
+    """{(cell, pin, orientation): count} from the access check's own judgement, the least over site offsets."""
     template = access.Template(library)
     counts = {}
     for name in cells:
@@ -51,8 +51,10 @@ def bricklint_counts(library, cells):
         if reason:
             raise ReadError(f"{name}: {reason}")
         for pin, placements in access.pin_counts(library, template, cell).items():
-            for orientation, count in placements.items():
-                counts[name, pin, orientation] = count
+            # a pin on tracks that are not a whole number of sites is judged at every offset; the worst stands
+            for placement, count in placements.items():
+                key = (name, pin, placement.split()[0])
+                counts[key] = min(count, counts.get(key, count))
     return counts
 
 
@@ -61,18 +63,20 @@ def compare(ours, theirs, min_points):
     missing = sorted(key for key in theirs if key not in ours)
     if missing:
         raise ReadError(f"bricklint judged no pin {' '.join(missing[0])} (and {len(missing) - 1} more)")
-    table = {(True, True): 0, (True, False): 0, (False, True): 0, (False, False): 0}
+    table = {(True, True): 0, (True, False): 0, (False, True): 0, (False, False): 0,
+             "same": 0, "more": 0, "fewer": 0}
     lines = []
     for key in sorted(theirs):
         reached = (ours[key] >= min_points, theirs[key] >= 1)
         table[reached] += 1
+        table["same" if ours[key] == theirs[key] else "more" if ours[key] > theirs[key] else "fewer"] += 1
         if reached[0] != reached[1]:
             side = "bricklint only" if reached[0] else "OpenROAD only"
             lines.append(f"{' '.join(key)} bricklint {ours[key]} OpenROAD {theirs[key]}: reached by {side}")
     return table, lines
 
 
-def report(table, lines):
+def report(table, lines, absent=()):
     both, neither = table[True, True], table[False, False]
     ours, theirs = table[True, False], table[False, True]
     total = both + neither + ours + theirs
@@ -83,9 +87,12 @@ def report(table, lines):
         f"reached by neither: {neither}",
         f"reached by bricklint only: {ours}",
         f"reached by OpenROAD only: {theirs}",
+        f"bricklint's count equal to OpenROAD's: {table['same']}, above it: {table['more']}, "
+        f"below it: {table['fewer']}",
         f"agreement: {both + neither} of {total}",
     ]
-    return HEADER + "\n".join(lines + summary) + "\n"
+    left = [f"{cell}: placed by OpenROAD, not in the library surveyed, not compared" for cell in absent]
+    return HEADER + "\n".join(left + lines + summary) + "\n"
 
 
 def main(argv=None):
@@ -102,16 +109,19 @@ def main(argv=None):
     try:
         rules = load(args.rules)
         theirs = read_openroad(args.openroad)
-        library = read_library(rules, args.gds, args.lef, sorted({cell for cell, _, _ in theirs}))
+        library = read_library(rules, args.gds, args.lef)
         if library.errors:
             raise ReadError("; ".join(library.errors))
-        ours = bricklint_counts(library, sorted({cell for cell, _, _ in theirs}))
+        placed = sorted({cell for cell, _, _ in theirs})
+        absent = [cell for cell in placed if cell not in library.cells]
+        theirs = {key: count for key, count in theirs.items() if key[0] not in absent}
+        ours = bricklint_counts(library, [cell for cell in placed if cell not in absent])
         table, lines = compare(ours, theirs, rules.get("access.min_points"))
     except (ReadError, RuleError) as error:
         print(f"compare_access: {error}", file=sys.stderr)
         return 2
 
-    text = report(table, lines)
+    text = report(table, lines, absent)
     print(text.rstrip().splitlines()[-1])
     if args.write:
         args.report.write_text(text)
