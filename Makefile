@@ -4,8 +4,9 @@ PYTHON ?= python3
 VENV := .venv
 PY := PYTHONPATH=src:. $(VENV)/bin/python
 SIGNOFF ?= signoff
-CELLS := brick7__inv_1 brick7__buf_1 brick7__tiehi brick7__tielo brick7__dly2_1 brick7__dly2_2 brick7__cel2_1 brick7__tap_1 brick7__fill_1 brick7__fill_2 brick7__fill_4 brick7__fill_8
-SOURCES := rules/brick7.toml $(wildcard cells/*.py cells/*/layout.py src/bricklint/*.py src/bricklint/pcells/*.py)
+# the one list of cells; signoff/brick7.toml repeats it, and tests/test_cell_list.py holds the two equal
+CELLS := $(shell cat cells/cells.txt)
+SOURCES := rules/brick7.toml cells/cells.txt $(wildcard cells/*.py cells/*/*.py src/brick7/*.py src/bricklint/*.py src/bricklint/pcells/*.py)
 SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 CELL_FILES := $(foreach cell,$(CELLS),cells/$(cell)/cell.toml)
 FUNCTIONS := $(foreach cell,$(CELLS),cells/$(cell)/function.v)
@@ -35,12 +36,12 @@ $(VENV)/.installed: pyproject.toml
 
 gds: build/gds/.stamp
 build/gds/.stamp: $(VENV)/.installed $(SOURCES)
-	$(PY) -m bricklint.generate $(CELLS) --gds build/gds
+	$(PY) -m brick7.generate $(CELLS) --rules rules/brick7.toml --gds build/gds
 	touch $@
 
 lef: build/lef/.stamp
 build/lef/.stamp: $(VENV)/.installed $(SOURCES)
-	$(PY) -m bricklint.generate $(CELLS) --lef build/lef --site build/lef/brick7_site.lef
+	$(PY) -m brick7.generate $(CELLS) --rules rules/brick7.toml --lef build/lef --site build/lef/brick7_site.lef
 	touch $@
 
 # copies the built views into the committed ones; run by hand after a change, never by CI

@@ -7,6 +7,9 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from brick7 import dly2
+from bricklint.rules import load
+
 from . import workers
 from .cells import ROOT
 from .measure import MeasureError
@@ -86,16 +89,15 @@ class Cell:
         self.work = Path(work).resolve()
         self.text = (ROOT / "cells" / self.name / f"{self.name}.spice").read_text()
         self.load = ROOT / "build" / "extracted" / "brick7__inv_1.spice"
+        self.rules = load(ROOT / "rules" / "brick7.toml")
         self.runs = 0
 
     def extract(self, size):
-        import dly2
-
         self.runs += 1
         folder = self.work / f"run{self.runs}"
         source = folder / "source"
         source.mkdir(parents=True, exist_ok=True)
-        dly2.build(self.drive, size).write(source / f"{self.name}.gds")
+        dly2.build(self.rules, self.drive, size).write(source / f"{self.name}.gds")
         (source / f"{self.name}.spice").write_text(schematic(self.text, size))
         config = folder / "config.toml"
         config.write_text("\n".join([
@@ -222,9 +224,6 @@ def main(argv=None):
     parser.add_argument("--jobs", type=workers.count, default=workers.cores(), metavar="N",
                         help="drives sized at once (default: the cores this process may use)")
     args = parser.parse_args(argv)
-
-    sys.path.insert(0, str(ROOT / "cells"))
-    import dly2
 
     jobs = [(drive, args.targets, dly2.SIZES[drive], args.passes, args.work / f"dly2_{drive}") for drive in args.drive]
     status = 0

@@ -1,9 +1,12 @@
+from pathlib import Path
+
 import pytest
 
 from bricklint.rules import load
-from bricklint.template import DEFAULT_RULES
+
+RULES = Path(__file__).resolve().parents[1] / "rules" / "brick7.toml"
 
 
 @pytest.fixture(scope="session")
 def rules():
-    return load(DEFAULT_RULES)
+    return load(RULES)

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from brick7.generate import build
 from bricklint import checks, cli, survey
-from bricklint.generate import load_generator
 from bricklint.lef import write_lef
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,9 +16,9 @@ SITE = ROOT / "lef" / "brick7_site.lef"
 
 
 @pytest.fixture(scope="module")
-def inverter(tmp_path_factory):
+def inverter(tmp_path_factory, rules):
     folder = tmp_path_factory.mktemp("inv")
-    layout = load_generator("brick7__inv_1").build()
+    layout = build("brick7__inv_1", rules)
     return str(layout.write(folder / "brick7__inv_1.gds")), str(write_lef(layout, folder / "brick7__inv_1.lef"))
 
 
@@ -191,14 +191,14 @@ def test_committed_site_passes(tmp_path, inverter):
 def test_help_of_the_command(tmp_path):
     code, out, _ = command(tmp_path, "bricklint.cli", "--help")
     assert code == 0
-    assert first_line(out) == "usage: bricklint [-h] {check,generate} ..."
+    assert first_line(out) == "usage: bricklint [-h] {check} ..."
     assert "check: judge a library's GDS and LEF" in out
 
 
 def test_no_command_is_a_usage_error(tmp_path):
     code, _, err = command(tmp_path, "bricklint.cli")
     assert code == 2
-    assert first_line(err) == "usage: bricklint [-h] {check,generate} ..."
+    assert first_line(err) == "usage: bricklint [-h] {check} ..."
 
 
 def test_every_option_of_check_has_help(tmp_path):

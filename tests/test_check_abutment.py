@@ -1,16 +1,17 @@
 import math
 import random
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from brick7.generate import build
 from bricklint import checks
 from bricklint.checks import abutment
-from bricklint.generate import load_generator
 from bricklint.model import ERROR, FAIL, PASS, Cell, Library, Macro
 from bricklint.readers import read_library
-from bricklint.template import ROOT
 
+ROOT = Path(__file__).resolve().parents[1]
 BRICK7 = ["brick7__inv_1", "brick7__tap_1", "brick7__fill_1", "brick7__fill_2", "brick7__fill_4", "brick7__fill_8"]
 SITE = 460
 HEIGHT = 2380
@@ -193,7 +194,7 @@ def random_library(rules, seed):
 @pytest.fixture(scope="module")
 def brick7(rules, tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    gds = [load_generator(name).build().write(folder / f"{name}.gds") for name in BRICK7]
+    gds = [build(name, rules).write(folder / f"{name}.gds") for name in BRICK7]
     lef = [ROOT / "lef" / f"{name}.lef" for name in BRICK7]
     return read_library(rules, gds, lef)
 

@@ -6,18 +6,19 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from brick7.generate import build
+from brick7.template import CellLayout
 from bricklint import checks
 from bricklint.checks import access
-from bricklint.generate import load_generator
 from bricklint.lef import write_lef
 from bricklint.model import ERROR, FAIL, PASS
 from bricklint.readers import read_library
 from bricklint.rules import Rules, validate
 from bricklint.rules import load as load_rules
-from bricklint.template import CellLayout
 
 ROOT = Path(__file__).resolve().parents[1]
 HD = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+BRICK7 = load_rules(ROOT / "rules" / "brick7.toml")
 LIBRARY = ("brick7__inv_1", "brick7__tap_1", "brick7__fill_1", "brick7__fill_2", "brick7__fill_4", "brick7__fill_8")
 
 # brick7 tracks: x = 0.23 + 0.46 k, half tracks x = 0.46 k, free y = 0.51 ... 1.87; cut 0.17,
@@ -41,7 +42,7 @@ def variant(rules, **changes):
 
 def cell_with(*pins, sites=3, extra=()):
     """A brick7 frame with li1 or met1 pins (name, layer, box) and extra drawn boxes (layer, box)."""
-    cell = CellLayout("t_access", sites, pins={name: "input" for name, _, _ in pins})
+    cell = CellLayout(BRICK7, "t_access", sites, pins={name: "input" for name, _, _ in pins})
     for name, layer, box in pins:
         cell.pin(name, layer, *box)
     for layer, box in extra:
@@ -65,7 +66,7 @@ def square(x, y, side):
 
 
 def test_brick7_library_passes(tmp_path, rules):
-    gds = [load_generator(name).build().write(tmp_path / f"{name}.gds") for name in LIBRARY]
+    gds = [build(name, rules).write(tmp_path / f"{name}.gds") for name in LIBRARY]
     lef = [ROOT / "lef" / f"{name}.lef" for name in LIBRARY]
     library = read_library(rules, gds, lef)
     results = checks.run("access", library, list(LIBRARY))

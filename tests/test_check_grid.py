@@ -4,8 +4,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from brick7.generate import build
 from bricklint import checks
-from bricklint.generate import load_generator
 from bricklint.model import ERROR, FAIL, PASS, Cell, Library, Macro, Pin, ReadError, Site
 from bricklint.readers import read_gds, read_lef_file, read_library
 
@@ -59,7 +59,7 @@ def test_clean_cell_passes(rules):
 
 
 def test_brick7_cells_pass(rules, tmp_path):
-    paths = [load_generator(name).build().write(tmp_path / f"{name}.gds") for name in SIX]
+    paths = [build(name, rules).write(tmp_path / f"{name}.gds") for name in SIX]
     library = read_library(rules, paths, [SITE_LEF] + [ROOT / "lef" / f"{name}.lef" for name in SIX])
     results = checks.run("grid", library, SIX)
     assert {name: result.status for name, result in results.items()} == dict.fromkeys(SIX, PASS)

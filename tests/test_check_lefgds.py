@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from brick7.generate import build
 from bricklint import checks
-from bricklint.generate import load_generator
 from bricklint.model import ERROR, FAIL, PASS
 from bricklint.readers import read_library
 from bricklint.rules import Rules
@@ -48,8 +48,8 @@ def check(tmp_path, rules, layout, lef_text=None, gds=True, lef=True):
     return checks.run("lefgds", library, [name])[name]
 
 
-def inverter():
-    return load_generator(INVERTER).build()
+def inverter(rules):
+    return build(INVERTER, rules)
 
 
 def by_rule(result):
@@ -60,7 +60,7 @@ def by_rule(result):
 
 
 def test_brick7_library_passes(tmp_path, rules):
-    gds = [load_generator(name).build().write(tmp_path / f"{name}.gds") for name in LIBRARY]
+    gds = [build(name, rules).write(tmp_path / f"{name}.gds") for name in LIBRARY]
     lef = [ROOT / "lef" / f"{name}.lef" for name in LIBRARY]
     library = read_library(rules, gds, lef)
     results = checks.run("lefgds", library, list(LIBRARY))
@@ -69,7 +69,7 @@ def test_brick7_library_passes(tmp_path, rules):
 
 @pytest.mark.parametrize("dx", [0.1, 0.005])
 def test_lef_pin_shifted_off_its_gds_shape(tmp_path, rules, dx):
-    result = check(tmp_path, rules, inverter(), shift_pin(committed_lef(), "A", dx))
+    result = check(tmp_path, rules, inverter(rules), shift_pin(committed_lef(), "A", dx))
     assert result.status == FAIL
     found = by_rule(result)
 
@@ -112,7 +112,7 @@ def grow_pin(text, pin, right):
 @pytest.mark.parametrize("reach, status", [(0.0, PASS), (0.005, FAIL)])
 def test_kit_pin_squares_under_a_whole_lef_pin(tmp_path, rules, reach, status):
     # the LEF pin covers the drawn li1 of A, the GDS marks it by a 0.17 square under its label
-    result = check(tmp_path, rules, kit_style(inverter()), grow_pin(committed_lef(), "A", reach))
+    result = check(tmp_path, rules, kit_style(inverter(rules)), grow_pin(committed_lef(), "A", reach))
     assert result.status == status
     if status == FAIL:
         [pin] = result.findings
@@ -125,7 +125,7 @@ def test_kit_pin_squares_under_a_whole_lef_pin(tmp_path, rules, reach, status):
 def test_two_pins_off_their_metal_each_report_their_own(tmp_path, rules, first, second):
     # the first pin reaches 0.01 past its li1, the second 0.005
     text = grow_pin(grow_pin(committed_lef(), first, 0.01), second, 0.005)
-    result = check(tmp_path, rules, kit_style(inverter()), text)
+    result = check(tmp_path, rules, kit_style(inverter(rules)), text)
     reach = {re.match(r"LEF pin (\w+)", item.message).group(1): item.value
              for item in result.findings if item.message.startswith("LEF pin")}
     heights = {"A": 1.095 - 0.765, "Y": 2.010 - 0.280}
@@ -134,7 +134,7 @@ def test_two_pins_off_their_metal_each_report_their_own(tmp_path, rules, first, 
 
 def test_lef_pin_joined_through_mcon_to_its_label(tmp_path, rules):
     # pin A is labelled on li1 and given on met1 in the LEF, over an mcon
-    layout = inverter()
+    layout = inverter(rules)
     layout.box("mcon", 0.205, 0.845, 0.375, 1.015)
     layout.box("met1", 0.145, 0.785, 0.435, 1.075)
     text = committed_lef()
@@ -145,7 +145,7 @@ def test_lef_pin_joined_through_mcon_to_its_label(tmp_path, rules):
     assert set(by_rule(check(tmp_path, rules, layout, text))) == {"lefgds.obs"}
 
     # the same met1 with no mcon is another net
-    layout = inverter()
+    layout = inverter(rules)
     layout.box("met1", 0.145, 0.785, 0.435, 1.075)
     result = check(tmp_path, rules, layout, text)
     messages = sorted(item.message for item in by_rule(result)["lefgds.pin"])
@@ -155,7 +155,7 @@ def test_lef_pin_joined_through_mcon_to_its_label(tmp_path, rules):
 
 def test_two_labels_on_one_net(tmp_path, rules):
     # a li1 bridge from pin A to pin Y
-    layout = inverter()
+    layout = inverter(rules)
     layout.box("li1", 0.435, 0.9, 0.605, 1.0)
     result = check(tmp_path, rules, layout)
     shorts = [item for item in result.findings if "one drawn net" in item.message]
@@ -163,7 +163,7 @@ def test_two_labels_on_one_net(tmp_path, rules):
 
 
 def test_gds_pin_missing_from_lef(tmp_path, rules):
-    result = check(tmp_path, rules, inverter(), drop_pin(committed_lef(), "Y"))
+    result = check(tmp_path, rules, inverter(rules), drop_pin(committed_lef(), "Y"))
     assert result.status == FAIL
     found = by_rule(result)
     [pin] = found["lefgds.pin"]
@@ -177,7 +177,7 @@ def test_gds_pin_on_another_layer_in_lef(tmp_path, rules):
     text = committed_lef()
     block = pin_block(text, "A")
     text = text[:block.start()] + block.group(0).replace("LAYER li1", "LAYER met1") + text[block.end():]
-    result = check(tmp_path, rules, inverter(), text)
+    result = check(tmp_path, rules, inverter(rules), text)
     assert result.status == FAIL
     messages = sorted((item.layer, item.message) for item in by_rule(result)["lefgds.pin"])
     assert messages == [("li1", "GDS pin A on li1 is not joined to LEF pin A (LEF: met1)"),
@@ -187,7 +187,7 @@ def test_gds_pin_on_another_layer_in_lef(tmp_path, rules):
 @pytest.mark.parametrize("reach, status", [(0.0, PASS), (0.005, FAIL)])
 def test_li1_past_its_obs(tmp_path, rules, reach, status):
     # the nfet source strap is OBS from (0.095, 0.360) to (0.425, 0.530)
-    layout = inverter()
+    layout = inverter(rules)
     layout.box("li1", 0.095, 0.360, 0.425 + reach, 0.530)
     result = check(tmp_path, rules, layout)
     assert result.status == status
@@ -200,7 +200,7 @@ def test_li1_past_its_obs(tmp_path, rules, reach, status):
 @pytest.mark.parametrize("small, large", [(0.6, 1.0), (1.0, 0.6)])
 def test_two_li1_shapes_outside_every_obs(tmp_path, rules, small, large):
     # both in the free column between Y and the right pfet strap, one 0.17 tall and one 0.34
-    layout = inverter()
+    layout = inverter(rules)
     layout.box("li1", 0.85, small, 1.02, small + 0.17)
     layout.box("li1", 0.85, large, 1.02, large + 0.34)
     result = check(tmp_path, rules, layout)
@@ -212,7 +212,7 @@ def test_two_li1_shapes_outside_every_obs(tmp_path, rules, small, large):
 
 
 def test_met1_outside_every_obs(tmp_path, rules):
-    layout = inverter()
+    layout = inverter(rules)
     layout.box("met1", 0.5, 1.0, 0.8, 1.2)
     result = check(tmp_path, rules, layout)
     [shape] = result.findings
@@ -223,7 +223,7 @@ def test_met1_outside_every_obs(tmp_path, rules):
 @pytest.mark.parametrize("width", [1.840, 1.385])
 def test_size_wider_than_boundary(tmp_path, rules, width):
     text = committed_lef().replace("SIZE 1.380 BY 2.380", f"SIZE {width:.3f} BY 2.380")
-    result = check(tmp_path, rules, inverter(), text)
+    result = check(tmp_path, rules, inverter(rules), text)
     assert result.status == FAIL
     [size] = result.findings
     assert (size.rule, size.layer) == ("lefgds.size", "boundary")
@@ -233,12 +233,12 @@ def test_size_wider_than_boundary(tmp_path, rules, width):
 
 def test_one_site_wider_is_one_site(tmp_path, rules):
     text = committed_lef().replace("SIZE 1.380 BY 2.380", "SIZE 1.840 BY 2.380")
-    [size] = check(tmp_path, rules, inverter(), text).findings
+    [size] = check(tmp_path, rules, inverter(rules), text).findings
     assert size.value == pytest.approx(rules.site_width)
 
 
 def test_no_boundary_is_a_finding(tmp_path, rules):
-    layout = inverter()
+    layout = inverter(rules)
     layout.layout.clear_layer(layout.index("boundary"))
     result = check(tmp_path, rules, layout)
     assert result.status == FAIL
@@ -248,7 +248,7 @@ def test_no_boundary_is_a_finding(tmp_path, rules):
 
 
 def test_label_off_every_pin_shape(tmp_path, rules):
-    layout = inverter()
+    layout = inverter(rules)
     layout.label("li1_label", "A", 1.1, 1.0)
     result = check(tmp_path, rules, layout)
     assert result.status == FAIL
@@ -258,13 +258,13 @@ def test_label_off_every_pin_shape(tmp_path, rules):
 
 
 def test_missing_lef_is_error(tmp_path, rules):
-    result = check(tmp_path, rules, inverter(), lef=False)
+    result = check(tmp_path, rules, inverter(rules), lef=False)
     assert result.status == ERROR
     assert "LEF" in result.error
 
 
 def test_missing_gds_is_error(tmp_path, rules):
-    result = check(tmp_path, rules, inverter(), gds=False)
+    result = check(tmp_path, rules, inverter(rules), gds=False)
     assert result.status == ERROR
     assert "GDS" in result.error
 
@@ -272,7 +272,7 @@ def test_missing_gds_is_error(tmp_path, rules):
 def test_rule_file_without_a_label_layer_is_error(tmp_path, rules):
     data = copy.deepcopy(rules.data)
     del data["layers"]["met1_label"]
-    result = check(tmp_path, Rules(data, rules.path), inverter())
+    result = check(tmp_path, Rules(data, rules.path), inverter(rules))
     assert result.status == ERROR
     assert "met1_label" in result.error
 
@@ -288,7 +288,7 @@ def case_against_committed(case, name):
 def test_tap_cell_without_its_vpb_pin(tmp_path, rules):
     text, committed = case_against_committed("brick7__tap_1_no_vpb.lef", "brick7__tap_1")
     assert drop_pin(committed, "VPB").splitlines()[1:] == text.splitlines()[1:]
-    result = check(tmp_path, rules, load_generator("brick7__tap_1").build(), text)
+    result = check(tmp_path, rules, build("brick7__tap_1", rules), text)
     assert result.status == FAIL
     assert sorted(item.message for item in result.findings) == [
         "GDS well pin VPB on nwell is not in the LEF",
@@ -299,7 +299,7 @@ def test_tap_cell_without_its_vpb_pin(tmp_path, rules):
 
 def test_delay_cell_with_vnb_moved_down(tmp_path, rules):
     text, committed = case_against_committed("brick7__dly2_1_vnb_down.lef", "brick7__dly2_1")
-    result = check(tmp_path, rules, load_generator("brick7__dly2_1").build(), text)
+    result = check(tmp_path, rules, build("brick7__dly2_1", rules), text)
     assert result.status == FAIL
     found = {item.message.split(" reaches")[0]: item for item in result.findings}
     assert set(found) == {"LEF pin VNB on pwell", "GDS well pin VNB"}
@@ -322,7 +322,7 @@ def move_pin_y(text, pin, dy):
     ("VNB", 0.0, PASS), ("VNB", 0.005, FAIL), ("VNB", -0.005, FAIL),
 ])
 def test_well_pin_moved_one_grid_step(tmp_path, rules, pin, dy, status):
-    result = check(tmp_path, rules, inverter(), move_pin_y(committed_lef(), pin, dy))
+    result = check(tmp_path, rules, inverter(rules), move_pin_y(committed_lef(), pin, dy))
     assert result.status == status
     if status == FAIL:
         assert {item.rule for item in result.findings} == {"lefgds.well"}
@@ -333,7 +333,7 @@ def test_empty_well_pin_is_a_finding(tmp_path, rules):
     text = committed_lef()
     block = pin_block(text, "VPB")
     emptied = re.sub(r"      LAYER nwell ;\n        RECT [-\d. ]+ ;\n", "", block.group(0))
-    result = check(tmp_path, rules, inverter(), text[:block.start()] + emptied + text[block.end():])
+    result = check(tmp_path, rules, inverter(rules), text[:block.start()] + emptied + text[block.end():])
     assert result.status == FAIL
     assert "LEF pin VPB has no nwell shape for the GDS well pin on nwell" in [item.message for item in result.findings]
 
@@ -342,14 +342,14 @@ def test_empty_signal_pin_is_error(tmp_path, rules):
     text = committed_lef()
     block = pin_block(text, "A")
     emptied = re.sub(r"      LAYER li1 ;\n        RECT [-\d. ]+ ;\n", "", block.group(0))
-    result = check(tmp_path, rules, inverter(), text[:block.start()] + emptied + text[block.end():])
+    result = check(tmp_path, rules, inverter(rules), text[:block.start()] + emptied + text[block.end():])
     assert result.status == ERROR
     assert "LEF pin A of brick7__inv_1 has no geometry" in result.error
 
 
 def test_garbled_pin_rectangle_is_error(tmp_path, rules):
     text = committed_lef().replace("RECT 0.145 0.765 0.435 1.095 ;", "RECT 0.145 0.765 0.435 ;")
-    result = check(tmp_path, rules, inverter(), text)
+    result = check(tmp_path, rules, inverter(rules), text)
     assert result.status == ERROR
     assert "LEF" in result.error
 
@@ -357,6 +357,6 @@ def test_garbled_pin_rectangle_is_error(tmp_path, rules):
 def test_rule_file_without_a_lef_well_layer_is_error(tmp_path, rules):
     data = copy.deepcopy(rules.data)
     del data["lef"]["pwell"]
-    result = check(tmp_path, Rules(data, rules.path), inverter())
+    result = check(tmp_path, Rules(data, rules.path), inverter(rules))
     assert result.status == ERROR
     assert "lef.pwell" in result.error

@@ -4,14 +4,15 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+import cells
+from brick7.generate import build
 from bricklint import checks
-from bricklint.generate import load_generator
 from bricklint.model import ERROR, FAIL, PASS, Cell, Library, Macro
 from bricklint.readers import read_library
 from bricklint.rules import validate
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = sorted(path.parent.name for path in ROOT.glob("cells/*/layout.py"))
+CELLS = cells.names()
 
 
 def nm(value):
@@ -54,7 +55,7 @@ def rules_of(result):
 @pytest.fixture(scope="module")
 def brick7(rules, tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    paths = [load_generator(name).build().write(folder / f"{name}.gds") for name in CELLS]
+    paths = [build(name, rules).write(folder / f"{name}.gds") for name in CELLS]
     return read_library(rules, paths, [ROOT / "lef" / f"{name}.lef" for name in CELLS])
 
 
@@ -344,7 +345,7 @@ def test_missing_layer_is_error(rules, layer):
 
 
 def test_missing_lef_is_error(rules, tmp_path):
-    library = read_library(rules, [load_generator("brick7__fill_1").build().write(tmp_path / "fill.gds")], [])
+    library = read_library(rules, [build("brick7__fill_1", rules).write(tmp_path / "fill.gds")], [])
     result = checks.run("wells", library, ["brick7__fill_1"])["brick7__fill_1"]
     assert result.status == ERROR
     assert "LEF" in result.error

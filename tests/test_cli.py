@@ -7,8 +7,8 @@ import klayout.db as db
 import klayout.rdb as rdb
 import pytest
 
+from brick7.generate import build
 from bricklint import checks, cli, report
-from bricklint.generate import load_generator
 from bricklint.lef import write_lef
 from bricklint.model import ERROR, FAIL, PASS, Finding, Result
 
@@ -18,9 +18,9 @@ RULES = str(ROOT / "rules" / "brick7.toml")
 
 
 @pytest.fixture(scope="module")
-def inverter(tmp_path_factory):
+def inverter(tmp_path_factory, rules):
     folder = tmp_path_factory.mktemp("inv")
-    layout = load_generator("brick7__inv_1").build()
+    layout = build("brick7__inv_1", rules)
     return str(layout.write(folder / "brick7__inv_1.gds")), str(write_lef(layout, folder / "brick7__inv_1.lef"))
 
 
@@ -153,10 +153,10 @@ def test_json_box_is_the_marker_box(capsys, tmp_path, inverter, fake_checks):
     assert [str(value) for value in item.each_value()][1] == "box: (0.145,0.765;0.435,1.095)"
 
 
-def test_markers_of_several_cells_name_every_gds(capsys, tmp_path, inverter, fake_checks):
+def test_markers_of_several_cells_name_every_gds(capsys, tmp_path, inverter, fake_checks, rules):
     fake_checks("first", passing)
     fake_checks("second", passing)
-    tap = load_generator("brick7__tap_1").build()
+    tap = build("brick7__tap_1", rules)
     gds = str(tap.write(tmp_path / "brick7__tap_1.gds"))
     lef = str(write_lef(tap, tmp_path / "brick7__tap_1.lef"))
     markers = tmp_path / "lint.lyrdb"
@@ -175,10 +175,10 @@ def test_exit_code(statuses, code):
     assert report.exit_code(verdicts) == code
 
 
-def test_gds_cell_without_a_macro_is_a_library_finding(capsys, tmp_path, inverter, fake_checks):
+def test_gds_cell_without_a_macro_is_a_library_finding(capsys, tmp_path, inverter, fake_checks, rules):
     fake_checks("first", passing)
     fake_checks("second", passing)
-    tap = str(load_generator("brick7__tap_1").build().write(tmp_path / "brick7__tap_1.gds"))
+    tap = str(build("brick7__tap_1", rules).write(tmp_path / "brick7__tap_1.gds"))
     summary = tmp_path / "lint.json"
     code, out, _ = run_cli(capsys, "--gds", inverter[0], tap, "--lef", inverter[1], "--json", str(summary))
     assert code == 1
@@ -188,8 +188,8 @@ def test_gds_cell_without_a_macro_is_a_library_finding(capsys, tmp_path, inverte
         {"cell": "brick7__tap_1", "message": "in the GDS with no LEF macro"}]
 
 
-def test_named_cell_without_a_macro_is_still_an_error(capsys, tmp_path, inverter):
-    tap = str(load_generator("brick7__tap_1").build().write(tmp_path / "brick7__tap_1.gds"))
+def test_named_cell_without_a_macro_is_still_an_error(capsys, tmp_path, inverter, rules):
+    tap = str(build("brick7__tap_1", rules).write(tmp_path / "brick7__tap_1.gds"))
     code = cli.main(["check", "--rules", RULES, "--gds", inverter[0], tap, "--lef", inverter[1],
                      "--cells", "brick7__tap_1", "--checks", "lefgds"])
     out = capsys.readouterr().out

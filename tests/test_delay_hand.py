@@ -1,9 +1,9 @@
 import re
-import sys
 from pathlib import Path
 
 import pytest
 
+from brick7 import dly2
 from char import compare, libread, spice
 from char.sizing import Cell
 
@@ -75,9 +75,6 @@ def test_code_3_delay_by_hand(drive, tmp_path):
     # at code 3 only the base leg pulls N down: its limiter current moves C_N through VDD/2, and the
     # output then rises as inv_1 does from an input as slow as N. C_N also holds half the limiter's
     # own channel, which is in triode as N falls
-    sys.path.insert(0, str(ROOT / "cells"))
-    import dly2
-
     name = f"brick7__dly2_{drive}"
     schematic = (ROOT / "cells" / name / f"{name}.spice").read_text()
     switch, limiter = (devices(schematic, ["XBSN", "XBLN"])[name] for name in ("XBSN", "XBLN"))

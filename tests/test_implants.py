@@ -7,26 +7,28 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from bricklint.generate import load_generator
+import cells
+from brick7.generate import build
 from bricklint.implants import hvtp_gate_enclosure, poly_licon_to_psdm, poly_licons
 from bricklint.readers import read_gds
 
 ROOT = Path(__file__).resolve().parents[1]
-BUILT = sorted(path.parent.name for path in ROOT.glob("cells/*/layout.py"))
+BUILT = cells.names()
 PLANTED = ROOT / "tests" / "cases" / "tie_psdm_licon9.patch"
 
-# builds a generator of a copied cells folder, whose shared modules replace the project's own
+# builds cells from a copy of the project, whose brick7 and cells packages replace the project's own
 BUILD = """
-import importlib.util, sys
-sys.path.insert(0, sys.argv[1])
+import sys
+from pathlib import Path
+import brick7, cells
+from brick7.generate import build
+from bricklint.rules import load
+assert Path(brick7.__file__).is_relative_to(sys.argv[1]) and Path(cells.__file__).is_relative_to(sys.argv[1])
+rules = load(f"{sys.argv[1]}/rules/brick7.toml")
 for name, path in zip(sys.argv[2::2], sys.argv[3::2]):
-    spec = importlib.util.spec_from_file_location(name, f"{sys.argv[1]}/{name}/layout.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    module.build().write(path)
+    build(name, rules).write(path)
 """
-PFET_CELLS = sorted(path.parent.name for path in ROOT.glob("cells/*/layout.py")
-                    if not path.parent.name.startswith(("brick7__tap", "brick7__fill")))
+PFET_CELLS = [name for name in cells.names() if not name.startswith(("brick7__tap", "brick7__fill"))]
 
 
 def regions_with_licon_at(top):
@@ -78,7 +80,7 @@ def test_licon_on_diffusion_is_not_judged():
 @pytest.fixture(scope="module")
 def built(tmp_path_factory, rules):
     folder = tmp_path_factory.mktemp("built")
-    paths = [load_generator(name).build().write(folder / f"{name}.gds") for name in BUILT]
+    paths = [build(name, rules).write(folder / f"{name}.gds") for name in BUILT]
     cells = read_gds(rules, paths)
     return {name: cells[name].regions for name in BUILT}
 
@@ -94,12 +96,14 @@ def test_cells_keep_licon_9(built, name):
 
 
 def test_planted_psdm_breaks_licon_9(tmp_path, rules):
-    shutil.copytree(ROOT / "cells", tmp_path / "cells", ignore=shutil.ignore_patterns("__pycache__"))
-    subprocess.run(["git", "apply", str(PLANTED)], cwd=tmp_path, check=True, capture_output=True)
+    copy = tmp_path / "copy"
+    for folder in ("cells", "src/brick7", "rules"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["git", "apply", str(PLANTED)], cwd=copy, check=True, capture_output=True)
     names = ["brick7__tiehi", "brick7__tielo"]
     arguments = [part for name in names for part in (name, str(tmp_path / f"{name}.gds"))]
-    env = {**os.environ, "PYTHONPATH": f"{ROOT / 'src'}:{ROOT}"}
-    subprocess.run([sys.executable, "-c", BUILD, str(tmp_path / "cells"), *arguments],
+    env = {**os.environ, "PYTHONPATH": f"{copy / 'src'}:{copy}:{ROOT / 'src'}"}
+    subprocess.run([sys.executable, "-c", BUILD, str(copy), *arguments],
                    check=True, capture_output=True, env=env, cwd=tmp_path)
     for name in names:
         regions = read_gds(rules, [tmp_path / f"{name}.gds"])[name].regions
@@ -161,7 +165,7 @@ def test_hvtp_missing_layer_fails(layer):
 
 @pytest.mark.parametrize("name", PFET_CELLS)
 def test_cells_keep_hvtp_3(tmp_path, rules, name):
-    path = load_generator(name).build().write(tmp_path / f"{name}.gds")
+    path = build(name, rules).write(tmp_path / f"{name}.gds")
     regions = read_gds(rules, [path])[name].regions
     assert not (regions["poly"] & regions["diff"] & regions["psdm"]).is_empty()
     assert hvtp_gate_enclosure(regions) == []

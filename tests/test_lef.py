@@ -1,16 +1,19 @@
 import re
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from bricklint.generate import load_generator
+from brick7.generate import build
+from brick7.template import CellLayout
 from bricklint.lef import write_lef, write_macro
-from bricklint.template import ROOT, CellLayout
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
-def inverter():
-    return load_generator("brick7__inv_1").build()
+def inverter(rules):
+    return build("brick7__inv_1", rules)
 
 
 @pytest.fixture(scope="module")
@@ -94,8 +97,8 @@ def test_committed_lef_is_current(inverter, tmp_path):
     assert fresh.read_bytes() == (ROOT / "lef" / "brick7__inv_1.lef").read_bytes()
 
 
-def test_label_without_pin_shape():
-    cell = CellLayout("brick7__stray", 2, pins={"A": "input"})
+def test_label_without_pin_shape(rules):
+    cell = CellLayout(rules, "brick7__stray", 2, pins={"A": "input"})
     cell.box("li1", 0.145, 0.855, 0.435, 1.275)
     cell.label("li1_label", "A", 0.29, 1.065)
     cell.finish()

@@ -7,9 +7,9 @@ from bricklint.pcells import stack_length
 
 @pytest.fixture(scope="module")
 def layout(rules):
-    pcells.library(rules)
     layout = db.Layout()
     layout.dbu = rules.dbu
+    pcells.register(layout, rules)
     return layout
 
 
@@ -18,7 +18,7 @@ def nm(value):
 
 
 def draw(layout, rules, **params):
-    cell = layout.create_cell("stack", pcells.LIBRARY_NAME, params)
+    cell = layout.create_cell("stack", params)
     return {name: db.Region(cell.begin_shapes_rec(layout.layer(*rules.layer(name)))).merged()
             for name in ("diff", "poly", "licon", "li1")}
 
@@ -33,7 +33,7 @@ def test_series_nfet(layout, rules):
     # contacted end, gate, uncontacted poly space, gate, contacted end
     length = 0.265 + 0.15 + 0.21 + 0.15 + 0.265
     assert length == pytest.approx(1.04)
-    assert stack_length(2, 0.15, "101") == pytest.approx(length)
+    assert stack_length(rules, 2, 0.15, "101") == pytest.approx(length)
     assert shapes["diff"].bbox() == db.Box(0, 0, nm(length), nm(0.42))
 
     # end = licon enclosure 0.04 + licon 0.17 + licon to gate 0.055
@@ -70,11 +70,11 @@ def test_inv_1_pfet(layout, rules):
 @pytest.mark.parametrize("contacts", ["10", "1011", ""])
 def test_contacts_of_wrong_length(layout, rules, contacts):
     with pytest.raises(ValueError):
-        stack_length(2, 0.15, contacts)
+        stack_length(rules, 2, 0.15, contacts)
 
     # the PCell replaces a wrong string by one contacting every column
     drawn = draw(layout, rules, kind="n", w=0.42, l=0.15, gates=2, contacts=contacts)
     expected = draw(layout, rules, kind="n", w=0.42, l=0.15, gates=2, contacts="111")
     for name in expected:
         assert (drawn[name] ^ expected[name]).is_empty(), name
-    assert drawn["diff"].bbox().width() == nm(stack_length(2, 0.15, "111"))
+    assert drawn["diff"].bbox().width() == nm(stack_length(rules, 2, 0.15, "111"))

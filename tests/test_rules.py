@@ -5,8 +5,8 @@ from pathlib import Path
 import pytest
 
 from bricklint.rules import RuleError, check_kit, load, validate
-from bricklint.template import DEFAULT_RULES
 
+DEFAULT_RULES = Path(__file__).resolve().parents[1] / "rules" / "brick7.toml"
 CASES = Path(__file__).parent / "cases"
 MISSING = object()
 

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
+from brick7.generate import build
 from bricklint import survey
-from bricklint.generate import load_generator
 from bricklint.lef import write_lef
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -12,11 +12,11 @@ SITE = str(ROOT / "lef" / "brick7_site.lef")
 
 
 @pytest.fixture(scope="module")
-def small_library(tmp_path_factory):
+def small_library(tmp_path_factory, rules):
     folder = tmp_path_factory.mktemp("library")
     gds, lef = [], []
     for name in ("brick7__inv_1", "brick7__tap_1"):
-        layout = load_generator(name).build()
+        layout = build(name, rules)
         gds.append(str(layout.write(folder / f"{name}.gds")))
         lef.append(str(write_lef(layout, folder / f"{name}.lef")))
     return gds, lef

@@ -1,11 +1,5 @@
-import sys
-
-from dly2 import build as build_delay
+from brick7 import dly2
 
 
-def build():
-    return build_delay(1)
-
-
-if __name__ == "__main__":
-    build().write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/brick7__dly2_1.gds")
+def build(rules):
+    return dly2.build(rules, 1)

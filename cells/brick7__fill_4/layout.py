@@ -1,11 +1,5 @@
-import sys
-
-from bricklint.template import CellLayout
+from brick7.template import CellLayout
 
 
-def build():
-    return CellLayout("brick7__fill_4", 4, cls="fill").finish()
-
-
-if __name__ == "__main__":
-    build().write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/brick7__fill_4.gds")
+def build(rules):
+    return CellLayout(rules, "brick7__fill_4", 4, cls="fill").finish()

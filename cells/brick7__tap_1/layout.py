@@ -1,11 +1,8 @@
-import sys
-
-from bricklint.template import CellLayout
+from brick7.template import CellLayout
 
 
-def build():
-    cell = CellLayout("brick7__tap_1", 1, cls="tap")
-    rules = cell.rules
+def build(rules):
+    cell = CellLayout(rules, "brick7__tap_1", 1, cls="tap")
     left = rules.keepout("tap")
     width = round(cell.width - 2 * left, 6)
 
@@ -21,6 +18,3 @@ def build():
             cell.box("li1", strap[0], y0 + 0.04, strap[1], rail)
     return cell.finish()
 
-
-if __name__ == "__main__":
-    build().write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/brick7__tap_1.gds")

@@ -5,7 +5,7 @@ import time
 import traceback
 from pathlib import Path
 
-from . import checks, generate, report
+from . import checks, report
 from .model import Result
 from .readers import read_library
 from .rules import RuleError, load
@@ -100,7 +100,7 @@ def check(argv):
     return report.exit_code(verdicts, missing)
 
 
-COMMANDS = {"check": check, "generate": generate.main}
+COMMANDS = {"check": check}
 
 
 def guarded(prefix, command, argv):
@@ -118,11 +118,11 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if not argv or argv[0] not in COMMANDS:
         parser = argparse.ArgumentParser(
-            prog="bricklint", usage="bricklint [-h] {check,generate} ...",
+            prog="bricklint", usage="bricklint [-h] {check} ...",
             description="QA of a standard-cell library against its rule file",
             epilog="run 'bricklint COMMAND --help' for the options of a command")
         parser.add_argument("command", choices=list(COMMANDS),
-                            help="check: judge a library's GDS and LEF; generate: write brick7 cells from their generators")
+                            help="check: judge a library's GDS and LEF against its rule file")
         parser.parse_args(argv[:1])
         return 2
     return guarded("bricklint", COMMANDS[argv[0]], argv[1:])

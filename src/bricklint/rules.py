@@ -114,6 +114,16 @@ OPTIONAL.update({
     **{f"tracks.{metal}.{name}": LENGTH for metal in ACCESS_METALS for name in ("offset", "spacing")},
 })
 
+# device rules that the PCells and the layout generators draw to; a rule file that is only checked
+# needs none of them
+DEVICE_RULES = (
+    "licon", "licon_space", "licon_diff_end", "licon_diff_side", "licon_gate", "licon_tap",
+    "licon_poly_side", "licon_poly_end", "licon_poly_diff", "licon_poly_psdm", "npc_licon",
+    "poly_space", "diff_past_gate", "poly_endcap", "diff_space", "li_licon", "li_space",
+    "mcon", "mcon_space", "met1_mcon", "met1_mcon_side", "met1_space",
+)
+OPTIONAL.update({f"devices.{name}": POSITIVE for name in DEVICE_RULES})
+
 # tables whose own keys are judged below with messages that name the table
 OPEN_TABLES = ("keepout.side", "keepout.end", "profile.core", "profile.tap")
 

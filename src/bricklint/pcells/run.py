@@ -1,9 +1,10 @@
 import klayout.db as db
 
-from .stack import DIFF_PAST_GATE, ENDCAP, LI_OVER_LICON, LICON, LICON_DIFF_END, LICON_SPACE, licon_rows
+from .devices import box_writer, devices
+from .stack import licon_rows
 
 
-def parse_plan(plan):
+def parse_plan(plan, licon):
     """Columns of a plan such as "c 0.2; g 0.5 0.3": a contact, or a gate of the given length, at a centre in um."""
     columns = []
     for part in plan.split(";"):
@@ -11,7 +12,7 @@ def parse_plan(plan):
         if not words:
             continue
         if words[0] == "c" and len(words) == 2:
-            columns.append(("c", float(words[1]), LICON))
+            columns.append(("c", float(words[1]), licon))
         elif words[0] == "g" and len(words) == 3:
             columns.append(("g", float(words[1]), float(words[2])))
         else:
@@ -21,12 +22,36 @@ def parse_plan(plan):
     return columns
 
 
-def extent(columns):
+def extent(rules, columns):
     """Left and right end of the diffusion under a plan."""
+    device = devices(rules)
+
     def reach(kind, width):
-        return width / 2 + (LICON_DIFF_END if kind == "c" else DIFF_PAST_GATE)
+        return width / 2 + (device.licon_diff_end if kind == "c" else device.diff_past_gate)
+
     first, last = columns[0], columns[-1]
     return first[1] - reach(first[0], first[2]), last[1] + reach(last[0], last[2])
+
+
+def draw_run(rules, box, w, plan, licon_bottom):
+    """One diffusion with its gates and contact columns, through box(layer, left, bottom, right, top)."""
+    device = devices(rules)
+    licon, space, li_licon = device.licon, device.licon_space, device.li_licon
+    columns = parse_plan(plan, licon)
+    left, right = extent(rules, columns)
+    box("diff", left, 0, right, w)
+    count, offset = licon_rows(rules, w)
+    if licon_bottom >= 0:
+        offset = licon_bottom
+    top = offset + count * licon + (count - 1) * space
+    for kind, centre, width in columns:
+        if kind == "g":
+            box("poly", centre - width / 2, -device.poly_endcap, centre + width / 2, w + device.poly_endcap)
+            continue
+        for row in range(count):
+            bottom = offset + row * (licon + space)
+            box("licon", centre - licon / 2, bottom, centre + licon / 2, bottom + licon)
+        box("li1", centre - licon / 2, offset - li_licon, centre + licon / 2, top + li_licon)
 
 
 class Run(db.PCellDeclarationHelper):
@@ -43,25 +68,4 @@ class Run(db.PCellDeclarationHelper):
         return f"run w={self.w} {self.plan}"
 
     def produce_impl(self):
-        unit = 1 / self.layout.dbu
-
-        def box(layer, left, bottom, right, top):
-            index = self.layout.layer(*self.rules.layer(layer))
-            self.cell.shapes(index).insert(db.Box(
-                round(left * unit), round(bottom * unit), round(right * unit), round(top * unit)))
-
-        columns = parse_plan(self.plan)
-        left, right = extent(columns)
-        box("diff", left, 0, right, self.w)
-        count, offset = licon_rows(self.w, self.rules.grid)
-        if self.licon_bottom >= 0:
-            offset = self.licon_bottom
-        top = offset + count * LICON + (count - 1) * LICON_SPACE
-        for kind, centre, width in columns:
-            if kind == "g":
-                box("poly", centre - width / 2, -ENDCAP, centre + width / 2, self.w + ENDCAP)
-                continue
-            for row in range(count):
-                bottom = offset + row * (LICON + LICON_SPACE)
-                box("licon", centre - LICON / 2, bottom, centre + LICON / 2, bottom + LICON)
-            box("li1", centre - LICON / 2, offset - LI_OVER_LICON, centre + LICON / 2, top + LI_OVER_LICON)
+        draw_run(self.rules, box_writer(self.layout, self.cell, self.rules), self.w, self.plan, self.licon_bottom)

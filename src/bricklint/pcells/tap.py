@@ -1,11 +1,32 @@
 import klayout.db as db
 
-from .stack import LI_OVER_LICON, LICON, LICON_SPACE
+from .devices import box_writer, devices
 
-TAP_OVER_LICON = 0.12       # licon.7, in one direction
-MCON = 0.17
-MCON_SPACE = 0.19
-MET1_OVER_MCON = 0.06       # met1 enclosure of mcon in one direction
+
+def draw_tap(rules, box, w, h, mcon):
+    """Tap diffusion, a centred licon column and its li1, and mcons up to met1 if asked for."""
+    device = devices(rules)
+    licon, space, li_licon, grid = device.licon, device.licon_space, device.li_licon, device.grid
+    box("tap", 0, 0, w, h)
+    count = max(1, int((h - 2 * device.licon_tap + space) / (licon + space) + 1e-9))
+    span = count * licon + (count - 1) * space
+    bottom = round((h - span) / 2 / grid) * grid
+    left = round((w - licon) / 2 / grid) * grid
+    for row in range(count):
+        y = bottom + row * (licon + space)
+        box("licon", left, y, left + licon, y + licon)
+    box("li1", left, bottom - li_licon, left + licon, bottom + span + li_licon)
+    if not mcon:
+        return
+    cut, cut_space = device.mcon, device.mcon_space
+    rows = max(1, int((span + 2 * li_licon + cut_space) / (cut + cut_space) + 1e-9))
+    reach = rows * cut + (rows - 1) * cut_space
+    first = bottom - li_licon + round((span + 2 * li_licon - reach) / 2 / grid) * grid
+    for row in range(rows):
+        y = first + row * (cut + cut_space)
+        box("mcon", left, y, left + cut, y + cut)
+    side = device.met1_mcon_side
+    box("met1", left - side, first - device.met1_mcon, left + cut + side, first + reach + device.met1_mcon)
 
 
 class Tap(db.PCellDeclarationHelper):
@@ -23,29 +44,4 @@ class Tap(db.PCellDeclarationHelper):
         return f"tap {self.kind} {self.w}x{self.h}"
 
     def produce_impl(self):
-        layout = self.layout
-        unit = 1 / layout.dbu
-
-        def box(layer, left, bottom, right, top):
-            index = layout.layer(*self.rules.layer(layer))
-            self.cell.shapes(index).insert(db.Box(
-                round(left * unit), round(bottom * unit), round(right * unit), round(top * unit)))
-
-        box("tap", 0, 0, self.w, self.h)
-        count = max(1, int((self.h - 2 * TAP_OVER_LICON + LICON_SPACE) / (LICON + LICON_SPACE) + 1e-9))
-        span = count * LICON + (count - 1) * LICON_SPACE
-        grid = self.rules.grid
-        bottom = round((self.h - span) / 2 / grid) * grid
-        left = round((self.w - LICON) / 2 / grid) * grid
-        for row in range(count):
-            y = bottom + row * (LICON + LICON_SPACE)
-            box("licon", left, y, left + LICON, y + LICON)
-        box("li1", left, bottom - LI_OVER_LICON, left + LICON, bottom + span + LI_OVER_LICON)
-        if self.mcon:
-            rows = max(1, int((span + 2 * LI_OVER_LICON + MCON_SPACE) / (MCON + MCON_SPACE) + 1e-9))
-            reach = rows * MCON + (rows - 1) * MCON_SPACE
-            first = bottom - LI_OVER_LICON + round((span + 2 * LI_OVER_LICON - reach) / 2 / grid) * grid
-            for row in range(rows):
-                y = first + row * (MCON + MCON_SPACE)
-                box("mcon", left, y, left + MCON, y + MCON)
-            box("met1", left - 0.03, first - MET1_OVER_MCON, left + MCON + 0.03, first + reach + MET1_OVER_MCON)
+        draw_tap(self.rules, box_writer(self.layout, self.cell, self.rules), self.w, self.h, self.mcon)

@@ -1,6 +1,4 @@
-import drawing
-from columns import LICON_GATE, N_CONTACT, P_CONTACT, PAD_LI
-from drawing import LICON
+from . import drawing
 
 # limiter lengths (n, p) of each leg, from char/sizing.py on the extracted cell
 SIZES = {
@@ -8,26 +6,20 @@ SIZES = {
     2: {"base": (3.42, 0.91), "leg1": (0.43, 0.15), "leg2": (1.54, 0.39), "leg3": (2.79, 0.74)},
 }
 WIDTH = 0.895
-# centres of two landings on neighbouring tracks, 0.29 long and 0.11 apart in y, keep 0.14 between them
-LANDINGS = 0.38
 
-# S0B and S0 run on the tracks at y 0.51 and 1.53 left of leg 1, S1B and S1 on 1.19 and 1.53 right
-# of it, A on 0.85 and N on 1.87; the base leg's limiters take H on 1.53 and L on 0.51 from the tie
-# at the right end
-TRACK = {"S0B": 0.51, "L": 0.51, "A": 0.85, "S1B": 1.19, "S0": 1.53, "S1": 1.53, "H": 1.53, "N": 1.87, "Y": 1.87}
+# free met1 tracks, counted from the bottom: S0B and S0 run on the first and the fourth left of leg 1,
+# S1B and S1 on the third and the fourth right of it, A on the second and N on the fifth; the base
+# leg's limiters take H on the fourth and L on the first from the tie at the right end
+TRACK = {"S0B": 0, "L": 0, "A": 1, "S1B": 2, "S0": 3, "S1": 3, "H": 3, "N": 4, "Y": 4}
 
 
-def room(length):
-    """Room to add beside an N contact so that its landing on 1.87 clears a p limiter's landing on 1.53."""
-    return max(0.0, round(LANDINGS - (length / 2 + LICON_GATE + LICON / 2), 3))
-
-
-def columns_of(size, drive):
+def columns_of(rules, size, drive):
     lbn, lbp = size["base"]
     l1n, l1p = size["leg1"]
     l2n, l2p = size["leg2"]
     l3n, l3p = size["leg3"]
-    plan = drawing.Plan()
+    plan = drawing.Plan(rules)
+    room = plan.spans.room
 
     # S0 and its complement
     plan.add("s0b", "c", "S0B", "S0B")
@@ -96,8 +88,8 @@ def columns_of(size, drive):
     return plan
 
 
-def build(drive, size=None):
-    plan = columns_of(size or SIZES[drive], drive)
+def build(rules, drive, size=None):
+    plan = columns_of(rules, size or SIZES[drive], drive)
     cell = drawing.placed(f"brick7__dly2_{drive}", plan, {"A": "input", "S0": "input", "S1": "input", "Y": "output"})
     draw(cell, plan, plan.named, drive)
     return cell.finish()
@@ -115,16 +107,19 @@ def draw(cell, plan, named, drive):
     }
     if drive == 2:
         stops["Y"] = ["y0", "y1"]
-    routes = [(TRACK[net], [named[name].x for name in names], None) for net, names in stops.items()]
+    free = cell.rules.get("tracks.horizontal_free")
+    routes = [(free[TRACK[net]], [named[name].x for name in names], None) for net, names in stops.items()]
 
-    pins = [("S0", named["s0"], *PAD_LI["up"]), ("S1", named["s1"], *PAD_LI["full"]),
-            ("A", named["a4"], *PAD_LI["up"]), ("Y", named["y0"], N_CONTACT[0], P_CONTACT[1])]
+    spans = plan.spans
+    pad_li, licon = spans.pad_li, spans.licon
+    pins = [("S0", named["s0"], *pad_li["up"]), ("S1", named["s1"], *pad_li["full"]),
+            ("A", named["a4"], *pad_li["up"]), ("Y", named["y0"], spans.n_contact[0], spans.p_contact[1])]
     drawing.draw(cell, plan, lambda column: WIDTH, [(named[left], named[right]) for left, right in bridges],
                  routes, pins, stripped=("Y",))
 
     # the tie's H contact and gate pad are too close to stand apart on li1, so they are joined
     tie, tie_n = named["tie"], named["tie_n"]
-    cell.box("li1", tie.x - LICON / 2, P_CONTACT[0], tie_n.x + LICON / 2, PAD_LI["up"][1])
+    cell.box("li1", tie.x - licon / 2, spans.p_contact[0], tie_n.x + licon / 2, pad_li["up"][1])
 
     # N reaches the output gate on li1 through the band, across the output's rail contact
-    cell.box("li1", named["node2"].x - LICON / 2, PAD_LI["pad"][0], named["out0"].x + LICON / 2, PAD_LI["pad"][1])
+    cell.box("li1", named["node2"].x - licon / 2, pad_li["pad"][0], named["out0"].x + licon / 2, pad_li["pad"][1])

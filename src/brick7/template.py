@@ -2,21 +2,15 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import pcells
-from .pcells import stack_length
-from .rules import load
-
-ROOT = Path(__file__).resolve().parents[2]
-DEFAULT_RULES = ROOT / "rules" / "brick7.toml"
-
-POWER_PINS = ("VPWR", "VGND", "VPB", "VNB")
+from bricklint import pcells
+from bricklint.pcells import stack_length
 
 
 class CellLayout:
     """One brick7 cell on the template: boundary, rails, wells and implants, plus what the generator adds."""
 
-    def __init__(self, name, sites, cls="core", rules=None, pins=None):
-        self.rules = rules or load(DEFAULT_RULES)
+    def __init__(self, rules, name, sites, cls="core", pins=None):
+        self.rules = rules
         self.name = name
         self.sites = sites
         self.cls = cls
@@ -25,7 +19,7 @@ class CellLayout:
         self.layout = db.Layout()
         self.layout.dbu = self.rules.dbu
         self.cell = self.layout.create_cell(name)
-        self.library = pcells.library(self.rules)
+        pcells.register(self.layout, rules)
         self.width = round(sites * self.rules.site_width, 6)
         self.height = self.rules.height
         self._draw_frame()
@@ -48,10 +42,10 @@ class CellLayout:
             contacts = params.get("contacts", "")
             if set(contacts) - {"0", "1"}:
                 raise ValueError(f"{self.name}: stack contacts '{contacts}' may hold only 0 and 1")
-            stack_length(params.get("gates", 1), params.get("l", 0.15), contacts)
-        variant = self.layout.create_cell(pcell, pcells.LIBRARY_NAME, params)
-        if variant is None:
-            raise ValueError(f"no PCell '{pcell}' in {pcells.LIBRARY_NAME}")
+            stack_length(self.rules, params.get("gates", 1), params.get("l", 0.15), contacts)
+        if pcell not in pcells.DECLARATIONS:
+            raise ValueError(f"no PCell '{pcell}', only {', '.join(pcells.DECLARATIONS)}")
+        variant = self.layout.create_cell(pcell, params)
         self.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(self.to_dbu(x), self.to_dbu(y))))
         return variant
 
