@@ -6,6 +6,9 @@ PY := PYTHONPATH=src:. $(VENV)/bin/python
 SIGNOFF ?= signoff
 # the one list of cells; signoff/brick7.toml repeats it, and tests/test_cell_list.py holds the two equal
 CELLS := $(shell cat cells/cells.txt)
+ifeq ($(strip $(CELLS)),)
+$(error cells/cells.txt names no cell)
+endif
 SOURCES := rules/brick7.toml cells/cells.txt $(wildcard cells/*.py cells/*/*.py src/brick7/*.py src/bricklint/*.py src/bricklint/pcells/*.py)
 SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 CELL_FILES := $(foreach cell,$(CELLS),cells/$(cell)/cell.toml)
@@ -77,7 +80,8 @@ KIT_PLATFORM := $(FLOW_HOME)/platforms/sky130hd
 PLATFORM := build/platform
 NUM_CORES ?= $(shell nproc)
 
-# the flow's platform for brick7: the kit's technology LEF, RC and KLayout files, and brick7's committed views
+# the flow's platform for brick7: the kit's technology LEF, RC and KLayout files, brick7's committed views,
+# and the routing tracks written from the rule file
 platform: gds
 	rm -rf $(PLATFORM)
 	mkdir -p $(PLATFORM)/lef $(PLATFORM)/lib $(PLATFORM)/gds
@@ -85,12 +89,13 @@ platform: gds
 	cp $(KIT_PLATFORM)/setRC.tcl $(KIT_PLATFORM)/fastroute.tcl $(KIT_PLATFORM)/rcx_patterns.rules $(PLATFORM)/
 	cp $(KIT_PLATFORM)/sky130hd.lyt $(KIT_PLATFORM)/sky130hd.lyp $(PLATFORM)/
 	cp block/platform/*.tcl block/platform/config.mk $(PLATFORM)/
+	$(PY) block/tracks.py rules/brick7.toml $(PLATFORM)/make_tracks.tcl
 	python3 block/merge_lef.py $(PLATFORM)/lef/brick7.lef lef/brick7_site.lef $(foreach cell,$(CELLS),lef/$(cell).lef)
 	cp lib/brick7__tt_025C_1v80.lib $(PLATFORM)/lib/
 	cp $(foreach cell,$(CELLS),build/gds/$(cell).gds) $(PLATFORM)/gds/
 
 # the routed block, from a fresh work folder each time its inputs change; any step that fails stops the target
-BLOCK_INPUTS := build/gds/.stamp lef/brick7_site.lef $(foreach cell,$(CELLS),lef/$(cell).lef) lib/brick7__tt_025C_1v80.lib \
+BLOCK_INPUTS := build/gds/.stamp rules/brick7.toml lef/brick7_site.lef $(foreach cell,$(CELLS),lef/$(cell).lef) lib/brick7__tt_025C_1v80.lib \
 	$(wildcard block/*.* block/platform/*)
 
 block: build/block.stamp
