@@ -5,4 +5,7 @@ LIST = Path(__file__).with_name("cells.txt")
 
 def names():
     """The library's cells, in the order of the list."""
-    return LIST.read_text().split()
+    found = LIST.read_text().split()
+    if not found:
+        raise ValueError(f"{LIST}: names no cell")
+    return found
