@@ -30,7 +30,7 @@ finds it through ``PLATFORM_DIR``. The kit's technology LEF, RC settings
 (``setRC.tcl``, ``rcx_patterns.rules``), global routing layer settings and KLayout technology
 files are copied from ``$FLOW_HOME/platforms/sky130hd``; nothing of them is committed. brick7
 adds its committed LEF (merged with its SITE by ``block/merge_lef.py``), its typical Liberty, its
-built GDS, and the files of ``block/platform/``:
+built GDS, the files of ``block/platform/`` and a track file written from the rule file:
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +42,9 @@ built GDS, and the files of ``block/platform/``:
      - ``PLACE_SITE`` brick7_site, fill cells, tap cell, and the delay cells and C-element on
        the don't-use list
    * - ``make_tracks.tcl``
-     - li1 and met2 on the site pitch of 0.46 um, met1 on seven tracks a row of 2.38 um
+     - li1 and met2 on the site pitch of 0.46 um, met1 on seven tracks a row of 2.38 um, and the
+       kit's tracks of met3 to met5, written by ``block/tracks.py`` from the ``[tracks]`` tables
+       of ``rules/brick7.toml`` each time ``make platform`` runs
    * - ``pdn.tcl``
      - met1 rails along the rows and met4 straps 1.6 um wide every 20 um
    * - ``tapcell.tcl``

@@ -70,6 +70,19 @@ LEF ``lef/brick7_site.lef``, and writes
 ``reports/brick7.txt``, ``build/lint/brick7.json`` and ``build/lint/brick7.lyrdb``. CI runs it
 and fails on exit 1 or 2.
 
+Device rules and PCells
+-----------------------
+
+The PCells of ``bricklint.pcells`` (``stack``, ``run``, ``tap`` and ``pin``) are drawn to the
+``[devices]`` table of the rule file: licon size and spacing, the enclosures of licon by
+diffusion, tap, poly, npc and li1, poly spacing, endcap and diffusion past a gate, diffusion and
+li1 spacing, and mcon size, spacing and met1 enclosure. Each key is named after the kit's rule
+in ``rules/brick7.toml``. The checks read none of them, so a rule file that is only checked may
+leave the table out, and a PCell placed without it stops with the missing key. Each PCell class
+only declares its parameters, and a plain function of the same module draws the device from the
+rules, so a generator can call the drawing without a PCell. The PCells are registered in the
+layout that places them, so layouts drawn to two rule files can be built in one process.
+
 Checks
 ------
 

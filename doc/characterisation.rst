@@ -136,7 +136,7 @@ Delay cell sizing
 -----------------
 
 ``char/sizing.py`` sizes the limiters of the delay cell on its extracted layout, with the same
-model file as the characteriser. Each trial size is drawn by ``cells/dly2.py``, extracted by
+model file as the characteriser. Each trial size is drawn by ``src/brick7/dly2.py``, extracted by
 ``signoff extract`` in a folder of its own under ``build/sizing/``, and run at tt with four
 extracted inv_1 loads (``build/extracted/brick7__inv_1.spice``, so ``make extract`` must have run)
 and a ramp of 0.1 ns on A. The drives run in parallel, one process each, and every ngspice run

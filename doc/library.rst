@@ -215,7 +215,7 @@ Sizes
 ~~~~~
 
 ``python -m char.sizing --drive 1 --drive 2 --targets 615 850 1400 2040`` sizes the limiters on
-the extracted cell. For each trial size ``cells/dly2.py`` draws the cell, ``signoff extract``
+the extracted cell. For each trial size ``src/brick7/dly2.py`` draws the cell, ``signoff extract``
 extracts it, and ngspice runs the extracted netlist at tt with four extracted inv_1 loads and a
 ramp of 0.1 ns on A. The targets are the delays of codes 0 to 3. Each leg is sized at the code that
 adds it, in the order base leg at code 3, leg 3 at code 2, leg 2 at code 1 and leg 1 at code 0.
@@ -260,7 +260,7 @@ of 3. Their lengths are not drawn and only the final reports are committed.
 Layout
 ~~~~~~
 
-``cells/dly2.py`` places the cell column by column (``cells/columns.py``) on the ``run`` PCell. A
+``src/brick7/dly2.py`` places the cell column by column (``src/brick7/columns.py``) on the ``run`` PCell. A
 poly licon can only lie from y = 0.845 to 1.015, 0.19 above the nfet diffusion (licon.14) and 0.11
 below psdm (licon.9), so every gate contact shares that band. From left to right the columns hold
 the S0 inverter, half a of leg 3, leg 1, leg 2, half b of leg 3 and the S1 inverter, then the base
@@ -295,7 +295,7 @@ li1 over a vertical track.
      - 1.87
      - the two output contacts of dly2_2
 
-Each N contact has room beside it (``room()`` in ``cells/dly2.py``), so that N's landing on 1.87
+Each N contact has room beside it (``Spans.room()`` in ``src/brick7/columns.py``), so that N's landing on 1.87
 keeps 0.38 between centres from a p limiter's landing on 1.53 in the next column and the two keep
 the met1 spacing of 0.14. Without it the landings were 0.11 apart (Design review, row 31). The
 tie's H contact and its gate pad are too close to stand apart on li1, so they are joined.

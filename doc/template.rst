@@ -9,10 +9,38 @@ or tap), which lets any two cells abut in either orientation. Towards the top an
 only the rails, nwell and implants come close, and everything else keeps far enough from the edge
 to clear the flipped row.
 
-Every number of the template is held once in ``rules/brick7.toml``. The layout generators, the LEF
-writer and bricklint read it, and the rule file is authoritative. This manual explains why each value was chosen, and where the two disagree the
-rule file is right. All values are in um, measured from the lower-left corner of the cell
-boundary, which lies on the centre line of VGND.
+Every number of the template, and every device rule that the cells are drawn to, is held once in
+``rules/brick7.toml``. The layout generators, the LEF writer, bricklint and the block's platform
+read it, and no other file repeats a value of it. This manual explains why each value was chosen,
+and where the two disagree the rule file is right. All values are in um, measured from the
+lower-left corner of the cell boundary, which lies on the centre line of VGND.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Location
+   * - Template and device rules
+     - ``rules/brick7.toml``; the device rules are its ``[devices]`` table, named after the kit's
+       rules
+   * - Rule reader, PCells, LEF writer, readers, checks, report, survey, command line
+     - ``src/bricklint/``, the kit, which knows nothing of brick7
+   * - Cell template (``CellLayout``), column placement and the rows it places in, the builders of
+       the delay and tie cells, and ``python -m brick7.generate``
+     - ``src/brick7/``
+   * - Generator ``layout.py``, schematic, logic and model of each cell
+     - ``cells/NAME/``, imported as the package ``cells.NAME``
+   * - The list of cells, read by the Makefile and the tests
+     - ``cells/cells.txt``; ``signoff/brick7.toml`` repeats it, and a test holds the two equal
+   * - Routing tracks of the block
+     - ``build/platform/make_tracks.tcl``, written by ``block/tracks.py`` from the rule file
+
+``CellLayout`` is handed the ``Rules`` object that ``python -m brick7.generate --rules FILE``
+loaded, and never opens a rule file itself. The column placement derives the rows of a cell from
+the rule file as well: the gate contact band from ``diffusion.n_top`` and licon.14, the pads'
+reach from the free met1 tracks, and the contact rows from li1 spacing and the widest pfet. A copy
+of the rule file with one value changed therefore gives cells that follow it.
 
 Row and site
 ------------
