@@ -1,8 +1,11 @@
+import copy
+
 import klayout.db as db
 import pytest
 
 from bricklint import pcells
 from bricklint.pcells import stack_length
+from bricklint.rules import RuleError, validate
 
 
 @pytest.fixture(scope="module")
@@ -78,3 +81,40 @@ def test_contacts_of_wrong_length(layout, rules, contacts):
     for name in expected:
         assert (drawn[name] ^ expected[name]).is_empty(), name
     assert drawn["diff"].bbox().width() == nm(stack_length(rules, 2, 0.15, "111"))
+
+
+def test_stack_follows_the_device_rules(rules):
+    # licon.11 at 0.06 instead of 0.055 lengthens each of the two contacted ends by 0.005
+    data = copy.deepcopy(rules.data)
+    data["devices"]["licon_gate"] = 0.06
+    wider = validate(data, rules.path)
+    assert stack_length(wider, 1, 0.15, "11") == pytest.approx(stack_length(rules, 1, 0.15, "11") + 0.01)
+    layout = db.Layout()
+    layout.dbu = rules.dbu
+    pcells.register(layout, wider)
+    assert draw(layout, wider, kind="n", w=0.42, l=0.15, gates=1, contacts="11")["diff"].bbox().width() == nm(0.69)
+
+
+def test_rule_file_without_device_rules_cannot_draw(rules):
+    data = copy.deepcopy(rules.data)
+    del data["devices"]
+    bare = validate(data, rules.path)
+    with pytest.raises(RuleError, match=r"missing key 'devices\."):
+        stack_length(bare, 1, 0.15, "11")
+    with pytest.raises(RuleError, match=r"missing key 'devices\."):
+        pcells.register(db.Layout(), bare)
+
+
+@pytest.mark.parametrize("value", [0, -0.17, 0.171, "0.17"])
+def test_garbled_device_rule_is_an_error(rules, value):
+    data = copy.deepcopy(rules.data)
+    data["devices"]["licon"] = value
+    with pytest.raises(RuleError, match="devices.licon"):
+        validate(data, rules.path)
+
+
+def test_unknown_device_rule_is_an_error(rules):
+    data = copy.deepcopy(rules.data)
+    data["devices"]["licon_widht"] = 0.17
+    with pytest.raises(RuleError, match="unknown key 'devices.licon_widht'"):
+        validate(data, rules.path)

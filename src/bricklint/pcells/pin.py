@@ -1,6 +1,16 @@
 import klayout.db as db
 
 
+def draw_pin(rules, layout, cell, name, layer, w, h):
+    """Drawing and pin purpose shapes of w by h um at the origin, with the name at their centre."""
+    unit = 1 / layout.dbu
+    shape = db.Box(0, 0, round(w * unit), round(h * unit))
+    for purpose in ("", "_pin"):
+        cell.shapes(layout.layer(*rules.layer(layer + purpose))).insert(shape)
+    label = db.Text(name, db.Trans(shape.center().x, shape.center().y))
+    cell.shapes(layout.layer(*rules.layer(layer + "_label"))).insert(label)
+
+
 class Pin(db.PCellDeclarationHelper):
     """A pin on li1 or met1: drawing, pin purpose and a label at the shape's centre."""
 
@@ -20,10 +30,4 @@ class Pin(db.PCellDeclarationHelper):
             self.layer = "li1"
 
     def produce_impl(self):
-        layout = self.layout
-        unit = 1 / layout.dbu
-        shape = db.Box(0, 0, round(self.w * unit), round(self.h * unit))
-        for purpose in ("", "_pin"):
-            self.cell.shapes(layout.layer(*self.rules.layer(self.layer + purpose))).insert(shape)
-        label = db.Text(self.name, db.Trans(shape.center().x, shape.center().y))
-        self.cell.shapes(layout.layer(*self.rules.layer(self.layer + "_label"))).insert(label)
+        draw_pin(self.rules, self.layout, self.cell, self.name, self.layer, self.w, self.h)
