@@ -4,8 +4,12 @@ PYTHON ?= python3
 VENV := .venv
 PY := PYTHONPATH=src:. $(VENV)/bin/python
 SIGNOFF ?= signoff
-CELLS := brick7__inv_1 brick7__buf_1 brick7__tiehi brick7__tielo brick7__dly2_1 brick7__dly2_2 brick7__cel2_1 brick7__tap_1 brick7__fill_1 brick7__fill_2 brick7__fill_4 brick7__fill_8
-SOURCES := rules/brick7.toml $(wildcard cells/*.py cells/*/layout.py src/bricklint/*.py src/bricklint/pcells/*.py)
+# the one list of cells; signoff/brick7.toml repeats it, and tests/test_cell_list.py holds the two equal
+CELLS := $(shell cat cells/cells.txt)
+ifeq ($(strip $(CELLS)),)
+$(error cells/cells.txt names no cell)
+endif
+SOURCES := rules/brick7.toml cells/cells.txt $(wildcard cells/*.py cells/*/*.py src/brick7/*.py src/bricklint/*.py src/bricklint/pcells/*.py)
 SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 CELL_FILES := $(foreach cell,$(CELLS),cells/$(cell)/cell.toml)
 FUNCTIONS := $(foreach cell,$(CELLS),cells/$(cell)/function.v)
@@ -35,12 +39,12 @@ $(VENV)/.installed: pyproject.toml
 
 gds: build/gds/.stamp
 build/gds/.stamp: $(VENV)/.installed $(SOURCES)
-	$(PY) -m bricklint.generate $(CELLS) --gds build/gds
+	$(PY) -m brick7.generate $(CELLS) --rules rules/brick7.toml --gds build/gds
 	touch $@
 
 lef: build/lef/.stamp
 build/lef/.stamp: $(VENV)/.installed $(SOURCES)
-	$(PY) -m bricklint.generate $(CELLS) --lef build/lef --site build/lef/brick7_site.lef
+	$(PY) -m brick7.generate $(CELLS) --rules rules/brick7.toml --lef build/lef --site build/lef/brick7_site.lef
 	touch $@
 
 # copies the built views into the committed ones; run by hand after a change, never by CI
@@ -76,7 +80,8 @@ KIT_PLATFORM := $(FLOW_HOME)/platforms/sky130hd
 PLATFORM := build/platform
 NUM_CORES ?= $(shell nproc)
 
-# the flow's platform for brick7: the kit's technology LEF, RC and KLayout files, and brick7's committed views
+# the flow's platform for brick7: the kit's technology LEF, RC and KLayout files, brick7's committed views,
+# and the routing tracks written from the rule file
 platform: gds
 	rm -rf $(PLATFORM)
 	mkdir -p $(PLATFORM)/lef $(PLATFORM)/lib $(PLATFORM)/gds
@@ -84,12 +89,13 @@ platform: gds
 	cp $(KIT_PLATFORM)/setRC.tcl $(KIT_PLATFORM)/fastroute.tcl $(KIT_PLATFORM)/rcx_patterns.rules $(PLATFORM)/
 	cp $(KIT_PLATFORM)/sky130hd.lyt $(KIT_PLATFORM)/sky130hd.lyp $(PLATFORM)/
 	cp block/platform/*.tcl block/platform/config.mk $(PLATFORM)/
+	$(PY) block/tracks.py rules/brick7.toml $(PLATFORM)/make_tracks.tcl
 	python3 block/merge_lef.py $(PLATFORM)/lef/brick7.lef lef/brick7_site.lef $(foreach cell,$(CELLS),lef/$(cell).lef)
 	cp lib/brick7__tt_025C_1v80.lib $(PLATFORM)/lib/
 	cp $(foreach cell,$(CELLS),build/gds/$(cell).gds) $(PLATFORM)/gds/
 
 # the routed block, from a fresh work folder each time its inputs change; any step that fails stops the target
-BLOCK_INPUTS := build/gds/.stamp lef/brick7_site.lef $(foreach cell,$(CELLS),lef/$(cell).lef) lib/brick7__tt_025C_1v80.lib \
+BLOCK_INPUTS := build/gds/.stamp rules/brick7.toml lef/brick7_site.lef $(foreach cell,$(CELLS),lef/$(cell).lef) lib/brick7__tt_025C_1v80.lib \
 	$(wildcard block/*.* block/platform/*)
 
 block: build/block.stamp
