@@ -221,41 +221,63 @@ kit's own site definitions and with the other four, and is an inconsistency of t
 grid.site does not report it, because it holds the name and the definition of the site to the rule
 file, and the definition of unithd agrees with it. Only grid.height compares SIZE with the site.
 
-access.min_points and grid.pin vertical track
----------------------------------------------
+access and grid.pin vertical track
+----------------------------------
 
-The rule file puts the vertical tracks at x = 0.23 + 0.46 k, from the li1 pitch and offset of the
-technology LEF. The access check looks for an mcon centred where such a track crosses a free met1
-track (y = 0.51 to 2.21 in steps of 0.34). The kit does not place its pins on these tracks. Pin A
-of inv_1, the cell from which the rule file reads its rails and profiles, spans x = 0.32 to 0.65
-and lies between the tracks at 0.23 and 0.69 ("0.04 um from the nearest"), and its pin Y lies
-between the same tracks. grid.pin vertical track reports 27 pins in 14 cells that no track crosses
-at all, for example pin D of edfxbp_1 at 0.085 um from the nearest.
+The access check counts access points as OpenROAD's detailed router generates them (see Access
+points in the bricklint manual). A li1 pin is reached through an mcon whose met1 landing lies on a
+free met1 track, and the cut may lie on a vertical track, midway between two, at the centre of the
+pin or where it just fits at the pin's edge. A met1 pin is reached on the met1 tracks, and a pin on
+an upper metal alone on that metal's tracks. Every one of the 1,765 signal pins has an access point
+in all four placements, so the check passes all 445 cells. The earlier model, which put the cut
+only where a vertical track crosses a free met1 track, failed 181 pins in 109 cells, among them
+the X pins of probe_p_8 and probec_p_8, which lie on met2 to met5 alone.
 
-access.min_points reports 181 of the 1,765 signal pins, in 109 cells. Each of them fails in all
-four placements N, FN, FS and S. No track crosses 27 of them, and these are the 27 pins of
-grid.pin vertical track. For 152 a track crosses the pin but the cut or landing lies off the pin
-at every crossing. No pin fails because another shape comes too close, and the last two are the
-probe pins described below. On li1 the 0.17 um cut does not fit inside the pin at the crossing.
-Pin B1 of a211o_2 spans x = 2.62 to 3.07, and a cut centred on the track at 2.99 ends 0.005 um
-past it. The 19 failing met1 pins are straps 0.14 um wide that widen to pads of 0.29 by 0.23 um
-at their ends. The landing of 0.23 by 0.29 um fits only on a pad, and the pads are not centred on
-a track (pin B1 of a211oi_4, "of 7 track crossings, 7 off the pin").
+``make survey-access`` gives a second opinion. The script ``survey/pin_access.tcl`` places every
+CORE macro of the flow's sky130hd platform once in each orientation its SYMMETRY allows (N and FN
+in R0 rows, FS and S in flipped rows, four empty sites apart), runs OpenROAD's ``pin_access`` on
+one thread with met1 to met5 as routing layers, and writes the number of access points of each
+signal pin in each placement to ``reports/sky130_fd_sc_hd_pin_access.txt``. The run of 2026-12-21
+with OpenROAD 26Q2 took about 30 minutes on one core, so CI does not run it. It placed 445 cells
+in 1,780 placements, and every one of the 7,064 pin placements had at least one access point.
+``sky130_ef_sc_hd__decap_12`` is of CLASS BLOCK in the platform's LEF and was not placed, and
+``sky130_ef_sc_hd__fakediode_2`` is in the platform's LEF but not in the kit's files surveyed.
 
-To judge the class, the check's own pin test was repeated with the cut moved off the track. The
-cut was centred on every point of the 0.005 um grid along each free met1 track across the pin,
-with all other conditions as in the check. Then 179 of the 181 pins have an access point, 160 on
-li1 and 19 on met1. The shift from the nearest track needed is 0.005 um for 59 pins and 0.025 um
-at the median, and at most 0.17 um (pin D of sedfxtp_4). The kit's pins can be reached along the
-horizontal met1 tracks, though not at the x that the rule file prescribes, so both classes are
-template differences. Whether the router of the flow uses such off-track points was not looked
-at.
+``make survey`` compares the two pin by pin with ``survey/compare_access.py`` and passes only when
+the result equals ``reports/sky130_fd_sc_hd_access_agreement.txt``. A pin counts as reached when
+bricklint finds at least ``access.min_points`` points and OpenROAD at least one. For a pin on tracks
+that are not a whole number of sites, bricklint's least count over the site offsets is used.
 
-The other two pins are the X pins of probe_p_8 (met3 to met5) and probec_p_8 (met2 to met5). They
-have no li1 or met1 shape, no mcon can reach them, and the check counts 0 access points. A pin on
-an upper metal is reached on that metal, so these two findings are false and are a bricklint
-fault. The check should leave such pins out, or report them as beyond its scope, instead of
-counting them as unreachable. Both cells fail the access check for these pins only.
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Pin placements compared
+     - 7,060
+   * - reached by both
+     - 7,060
+   * - reached by bricklint only
+     - 0
+   * - reached by OpenROAD only
+     - 0
+   * - bricklint's count equal to OpenROAD's
+     - 1,142
+   * - bricklint's count above OpenROAD's
+     - 4,904
+   * - bricklint's count below OpenROAD's
+     - 1,014
+
+The two agree on every pin placement, so no disagreement is listed. The counts differ because
+the router stops generating points once it has enough of the lowest cost, and because bricklint
+does not try met1 off its tracks. Since every kit pin is reached by both, the comparison cannot
+show whether bricklint would miss an unreachable pin of the kit. The planted fault
+``pin_no_access`` of brick7 (see the bricklint manual) is such a pin, and bricklint fails it, but
+it was not run through OpenROAD.
+
+grid.pin vertical track reports 27 pins in 14 cells that no vertical track crosses, for example pin
+D of edfxbp_1 at 0.085 um from the nearest. The rule file asks each pin to be crossed by a
+vertical track, which brick7 keeps and the kit does not, so the class is a template difference.
+Both bricklint and OpenROAD reach each of these pins off the vertical tracks.
 
 wells.psdm edge
 ---------------
@@ -405,7 +427,7 @@ Not looked at
 
 No DRC or LVS was run on the kit's cells or on abutted rows, with the kit's KLayout deck or with
 Magic. The abutment measurement covers only the nsdm, psdm and nwell rules named above, and pairs
-a double-height cell only with a column of two copies of one single-height cell. The router's pin
-access was not run. Layers above met1 were not judged. The kit's Magic, SPICE and Liberty views
+a double-height cell only with a column of two copies of one single-height cell. Layers above
+met1 were not judged, except for the access points of pins drawn on them alone. The kit's Magic, SPICE and Liberty views
 were not opened, and the views were listed only for sky130_ef_sc_hd__fill_2. The geometry of
 sky130_ef_sc_hd__fill_2 was not compared with that of fill_2.
