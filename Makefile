@@ -22,7 +22,7 @@ JOBS ?=
 
 BRICKLINT := $(PY) -m bricklint.cli
 
-.PHONY: all setup gds lef views extract char verilog lint platform block survey survey-report survey-access compare compare-report benchmark signoff test clean
+.PHONY: all setup gds lef views extract kit-extract char verilog lint platform block survey survey-report survey-access compare compare-report benchmark signoff test clean
 
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_INPUTS := --rules rules/sky130_fd_sc_hd.toml --gds $(HD)/gds/sky130_fd_sc_hd.gds \
@@ -129,16 +129,28 @@ survey-access: $(VENV)/.installed
 	openroad -exit -no_init survey/pin_access.tcl
 	$(PY) -m survey.compare_access $(HD_INPUTS) $(ACCESS_INPUTS) --write
 
-# brick7 beside the kit and the datasheet, read from the committed Liberty; passes only when both equal the committed reports
-compare: $(VENV)/.installed
-	$(PY) -m char.compare --hd-lib $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --hd-lef $(HD)/lef/sky130_fd_sc_hd.lef
+# the kit's cells that char/pairs.toml places, extracted by signoff as brick7's are
+KIT_GDS := $(HD)/gds/sky130_fd_sc_hd.gds
+KIT_CELLS := $(sort $(patsubst "%,%,$(shell grep -o '"sky130_fd_sc_hd__[a-z0-9_]* ' char/pairs.toml)))
+
+kit-extract: build/extracted/kit.stamp
+build/extracted/kit.stamp: $(KIT_GDS) char/pairs.toml signoff/brick7.toml $(LIMITS)
+	$(SIGNOFF) extract signoff/brick7.toml $(KIT_CELLS)
+	touch $@
+
+# brick7 beside the kit in one bench at every corner, and the datasheet from the same figures;
+# passes only when both equal the committed reports
+COMPARE_INPUTS := $(VENV)/.installed build/extracted/.stamp build/extracted/kit.stamp lef/brick7_site.lef
+
+compare: $(COMPARE_INPUTS)
+	$(PY) -m char.compare $(if $(JOBS),--jobs '$(JOBS)')
 	$(PY) -m char.datasheet
 
 # rewrites reports/kit_comparison.txt and reports/datasheet.txt, by hand after `make views`
 # reports/leakage_standard_pfet.txt is not rewritten here: it holds the standard-pfet release's leakage,
 # written once by `python -m char.datasheet --before-from DIR --write` from that release's Liberty
-compare-report: $(VENV)/.installed
-	$(PY) -m char.compare --hd-lib $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --hd-lef $(HD)/lef/sky130_fd_sc_hd.lef --write
+compare-report: $(COMPARE_INPUTS)
+	$(PY) -m char.compare $(if $(JOBS),--jobs '$(JOBS)') --write
 	$(PY) -m char.datasheet --write
 
 benchmark: $(VENV)/.installed
@@ -153,7 +165,8 @@ build/signoff.stamp: build/gds/.stamp build/lef/.stamp build/verilog/.stamp $(TR
 	$(SIGNOFF) run signoff/brick7.toml
 	touch $@
 
-test: $(VENV)/.installed
+# the comparison's tests simulate extracted netlists
+test: $(VENV)/.installed build/extracted/.stamp build/extracted/kit.stamp
 	$(PY) -m pytest -q
 
 clean:

@@ -2,24 +2,27 @@
 
 For each cell: area, leakage beside the leakage of the same cell with standard
 pfets, each pin's function and capacitance, and for each timing arc the delay,
-output transition and energy of each output edge at the reference point of
-char.compare (0.1 ns input transition, four inputs of brick7__inv_1 at that
-corner as the load). brick7's energy tables leave the load's C*V^2 out, so each
-edge's energy is the cell's own.
+output transition and energy of each output edge at a reference point of 0.1 ns
+input transition and four inputs of brick7__inv_1 at that corner as the load.
+brick7's energy tables leave the load's C*V^2 out, so each edge's energy is the
+cell's own. Last, where brick7 is better or worse than the kit, from the figures
+that char.compare wrote to build/compare/figures.json.
 
 The standard pfets' leakage is read from reports/leakage_standard_pfet.txt,
 which --before-from writes from the three Liberty files of that run.
 
-    python -m char.datasheet [--before-from DIR] [--write]
+    python -m char.datasheet [--comparison FILE] [--before-from DIR] [--write]
 """
 
 import argparse
+import json
 import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from char import libread
-from char.compare import B7, SLEW, CompareError, publish, reference_load
+from char.compare import B7, FIGURES, CompareError, publish
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = {corner: ROOT / "lib" / name for corner, name in (
@@ -30,6 +33,67 @@ BEFORE_RUN = ("characterised by make char at commit 13bb734 (standard pfets) wit
               " of the locked limits and gmin 1e-15, 2026-12-20")
 # below this a leakage is numerical noise (the tie cells read about 1e-8 nW, of either sign)
 NOISE = 1e-6
+SLEW = 0.1
+FANOUT = 4
+
+
+@dataclass
+class Arc:
+    """Delays (ns) and output transitions (ns) for each output edge, and energy per cycle (pJ)."""
+
+    delay: dict
+    transition: dict
+    energy: float
+
+
+# liberty tables
+def cell(library, name):
+    try:
+        return library.named("cell", name)
+    except libread.LibertyError:
+        raise CompareError(f"{library.args[0]} has no cell {name}") from None
+
+
+def reference_load(library, prefix):
+    return FANOUT * cell(library, prefix + "inv_1").named("pin", "A").number("capacitance")
+
+
+def _one(groups, what):
+    if len(groups) != 1:
+        raise CompareError(f"{len(groups)} {what}")
+    return groups[0]
+
+
+def arc(library, name, related, output, slew, load, when=None, edges=("rise", "fall"), switching=()):
+    """The figures of one arc. when=None takes the arc without a condition.
+
+    edges names the output edges the arc is read for, and each comes from the one
+    timing group whose condition matches; switching names the input pins whose own
+    energy tables count with the arc."""
+    pin = cell(library, name).named("pin", output)
+    delay, transition, energy = {}, {}, 0.0
+    for edge in edges:
+        condition = when[edge] if isinstance(when, dict) else when
+        label = f"{name} {related} to {output} when {condition or 'any'}"
+        timing = _one([g for g in pin.all("timing") if g.attrs.get("related_pin") == related
+                       and g.attrs.get("when") == condition], f"timing groups for {label}")
+        power = _one([g for g in pin.all("internal_power") if g.attrs.get("related_pin") == related
+                      and g.attrs.get("when") == condition], f"internal_power groups for {label}")
+        for kind, into in ((f"cell_{edge}", delay), (f"{edge}_transition", transition)):
+            into[edge] = libread.table(library, _one(timing.all(kind), f"{kind} tables for {label}")).at(slew, load)
+        energy += libread.table(library, _one(power.all(f"{edge}_power"), f"{edge}_power tables for {label}")).at(slew, load)
+    for name_in in switching:
+        for edge in edges:
+            energy += input_energy(library, name, name_in, edge, slew)
+    return Arc(delay, transition, energy)
+
+
+def input_energy(library, name, pin, edge, slew):
+    """The energy table of an input pin for one input edge at this transition, 0 where the pin has none."""
+    total = 0.0
+    for group in cell(library, name).named("pin", pin).all("internal_power"):
+        total += libread.table(library, _one(group.all(f"{edge}_power"), f"{edge}_power of {name} {pin}")).at(slew)
+    return total
 
 
 def arcs(library, cell, load):
@@ -165,9 +229,56 @@ def read_before(path, corners):
     return found
 
 
+# beside the kit
+def verdict(share):
+    """brick7 against the kit from the ratio brick7 / kit, where less is better for every figure."""
+    if share is None:
+        return "noise"
+    if not math.isfinite(share) or share <= 0:
+        raise CompareError(f"ratio {share!r} is no positive number")
+    if share < 1:
+        return f"better by {(1 - share) * 100:.1f} %"
+    if share > 1:
+        return f"worse by {(share - 1) * 100:.1f} %"
+    return "equal"
+
+
+def read_comparison(path):
+    """The figures of char.compare; a missing or garbled file raises."""
+    try:
+        data = json.loads(Path(path).read_text())
+        corners = list(data["corners"])
+        for pair in data["pairs"]:
+            for row in pair["rows"]:
+                if sorted(row["values"]) != sorted(corners) or not all(len(v) == 3 for v in row["values"].values()):
+                    raise CompareError(f"{path}: {pair['cell']} {row['figure']} is not given at {', '.join(corners)}")
+    except OSError:
+        raise CompareError(f"{path}: no comparison; `make compare` writes it") from None
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise CompareError(f"{path}: garbled comparison ({error!r})") from None
+    return data
+
+
+def beside_kit(comparison, name, corners):
+    """The lines that say where the cell is better or worse than each kit circuit it was paired with."""
+    if list(comparison["corners"]) != corners:
+        raise CompareError(f"the comparison's corners {comparison['corners']} are not {corners}")
+    lines = []
+    for pair in comparison["pairs"]:
+        if pair["cell"] != name:
+            continue
+        lines.append(f"  beside the kit's {pair['kit']}, {' / '.join(corners)}:")
+        for row in pair["rows"]:
+            verdicts = [verdict(row["values"][corner][2]) for corner in corners]
+            said = verdicts[0] if len(set(verdicts)) == 1 else " / ".join(verdicts)
+            lines.append(f"    {row['figure']}: {said}")
+    return lines or ["  no kit equivalent in the comparison"]
+
+
 # datasheet
-def report(libraries, before):
-    """The datasheet as text, from {corner: library} and the standard pfets' leakage {cell: {corner: nW}}."""
+def report(libraries, before, comparison):
+    """The datasheet as text, from {corner: library}, the standard pfets' leakage {cell: {corner: nW}} and
+    the comparison's figures."""
     corners = list(libraries)
     first = corners[0]
 
@@ -184,7 +295,9 @@ def report(libraries, before):
              " holds the charge the input's driver pushes into VPWR through gate capacitance, which"
              " the other edge gives back, so an edge can read negative; the energy per cycle is the cell's",
              f"# leakage is cell_leakage_power with hvt pfets, then with the standard pfets of {BEFORE.name};"
-             f" the ratio is standard over hvt, noise where either figure is {NOISE:g} nW or less"]
+             f" the ratio is standard over hvt, noise where either figure is {NOISE:g} nW or less",
+             "# beside the kit: the figures of reports/kit_comparison.txt, brick7 against the kit, where less is"
+             " better for every figure"]
     leaking = set()
     for name in names:
         cells = {corner: library.named("cell", name) for corner, library in libraries.items()}
@@ -231,7 +344,11 @@ def report(libraries, before):
         for label in per_cycle[first]:
             lines.append(f"  energy per cycle, {label}:"
                          f" {joined((per_cycle[corner][label] for corner in corners), 1000, 2)} fJ")
+        lines += beside_kit(comparison, name, corners)
 
+    unknown = sorted({pair["cell"] for pair in comparison["pairs"]} - set(names))
+    if unknown:
+        raise CompareError(f"the comparison holds {', '.join(unknown)}, which the Liberty files do not")
     stale = sorted(set(before) - leaking)
     if stale:
         raise CompareError(f"{BEFORE.name} holds {', '.join(stale)}, which state no leakage here")
@@ -241,6 +358,8 @@ def report(libraries, before):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--write", action="store_true", help="rewrite reports/datasheet.txt")
+    parser.add_argument("--comparison", type=Path, default=FIGURES, metavar="FILE",
+                        help="the figures of python -m char.compare (default: build/compare/figures.json)")
     parser.add_argument("--before-from", type=Path, metavar="DIR",
                         help="read the standard pfets' three Liberty files from DIR and check, or with --write"
                              f" rewrite, reports/{BEFORE.name}")
@@ -258,7 +377,7 @@ def main(argv=None):
                       file=sys.stderr)
                 status = 1
         text = report({corner: libread.read(path) for corner, path in CORNERS.items()},
-                      read_before(BEFORE, list(CORNERS)))
+                      read_before(BEFORE, list(CORNERS)), read_comparison(args.comparison))
     except (libread.LibertyError, CompareError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

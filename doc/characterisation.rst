@@ -132,6 +132,118 @@ inv_1 at tt with its input ramped from 1.8 V to 0 in 0.2 ns and its output unloa
 the deck is not committed). A rising input splits its charge evenly (2.74 and 2.82 fC). The three inv_1 cases stay in the
 test as expected failures, and the tables are pessimistic for such a fall.
 
+Comparison with the kit
+-----------------------
+
+``char/compare.py`` simulates every brick7 cell beside its nearest circuit of sky130_fd_sc_hd in one
+bench, so both are measured with the same models, stimulus and load. The kit's cells are extracted
+by ``signoff extract`` with the same recipe as brick7's (``make kit-extract`` writes
+``build/extracted/sky130_fd_sc_hd__NAME.spice``). The kit's Liberty is not read. It was not made from
+these netlists with the combined models under ``$PDK_ROOT``, so a comparison of the two Liberty
+files would carry that difference as well.
+
+Each pair runs in one ngspice process at each corner of the locked limits, one thread each, in a
+pool of ``JOBS`` workers. The process holds the brick7 cell and the kit's circuit, each on its own
+supply, with one transient for the delays, slews, energy and pin charges and one operating point
+for each leakage state. ``make compare`` checks a fresh run against ``reports/kit_comparison.txt``
+and ``reports/datasheet.txt``, and ``make compare-report`` rewrites both. ``make compare-report JOBS=2`` with 7
+pairs at three corners took 76 s and 90 s in two runs on two cores of a shared machine.
+
+.. list-table:: Conditions of both cells of a pair
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Item
+     - Value
+   * - Input
+     - a straight ramp from 0 to VDD in 0.1 ns on every input, as on the balance bench
+   * - Load
+     - 12.4 fF on the output, four inputs of brick7__inv_1 at tt
+   * - Netlists
+     - ``signoff extract``, C only, for both libraries
+   * - Corners
+     - tt, ss and ff of the locked limits (see Corners)
+
+.. list-table:: Figures
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Figure
+     - Measurement
+   * - Area
+     - LEF SIZE, the sum of the cells for a kit circuit of several cells
+   * - Rise and fall delay
+     - 50 % of the input to 50 % of the output
+   * - Rise and fall slew
+     - 20 % to 80 % of the output
+   * - Energy per cycle
+     - the supply's charge times VDD over one input cycle (an output rise and fall), less
+       C\ :sub:`load` VDD\ :sup:`2`
+   * - Leakage
+     - DC supply power at ``gmin`` 1e-15, the mean over every state the cell can hold
+   * - Input capacitance
+     - charge into the pin over each of its edges, divided by VDD, the mean of its edges
+
+Every window must settle by the rule of the characteriser (Method), and a delay or slew must fall
+within its own window. A measure that ngspice does not give stops the run.
+
+The pairs are listed in ``char/pairs.toml``. A kit circuit is a list of instances whose nets carry
+brick7's pin names, so a new cell is paired by one line. The list follows.
+
+.. list-table:: Pairs
+   :header-rows: 1
+   :widths: 20 80
+
+   * - brick7
+     - Kit circuit
+   * - inv_1
+     - inv_1
+   * - buf_1
+     - buf_1
+   * - tiehi, tielo
+     - conb_1, which gives HI and LO in one cell
+   * - cel2_1
+     - maj3_1 with X fed back to C
+   * - dly2_1
+     - dlygate4sd1_1, against code 0 only
+   * - dly2_1
+     - three clkdlybuf4s50_1 in a chain and mux4_1, at codes 0 to 3
+   * - tap_1, fill_1 to fill_8
+     - tapvpwrvgnd_1, fill_1 to fill_8, area only
+
+In the delay chain the input drives A0 and the first delay cell, delay cell k drives A(k) and the
+next one, and code k (S1 S0) selects A(k). clkdlybuf4s50_1 is the kit delay cell whose own delay lies
+closest to dly2_1's mean step from code 0 to code 3. Every cell of the chain switches on every input
+edge, so its energy counts all four cells.
+
+The cycle of a cell that holds its state moves its other inputs between the edges. cel2_1's cycle
+raises B, then A (Y rises), lowers B, then A (Y falls). Its energy holds B's edges too. maj3_1 drives
+its own C through X, so the charge of C's gate is drawn from the kit's supply and counted. The held
+states are simulated as separate copies of both circuits, each set by ``.nodeset`` on the output.
+A copy whose output is more than 10 % of the swing from its rail stops the run. cel2_1 and maj3_1 are
+therefore averaged over six states, and dly2_1 over each code with A low and high. The kit side
+averages over its own distinct states, which for dlygate4sd1_1 are two.
+
+The bench is checked at one point by ``tests/test_compare_bench.py``. inv_1 at tt with the 12.4 fF
+load draws 46.8 fJ from its supply in one cycle. (C\ :sub:`load` + C\ :sub:`out`) VDD\ :sup:`2`
+gives 44.9 fJ, where C\ :sub:`out` is 1.47 fF, the extracted capacitors on Y and its drain junctions
+and overlaps at zero bias from the tt model cards. The bar is 25 %. With four brick7__inv_1 as
+the load instead, the bench gives inv_1 88.57 ps rising and 87.95 ps falling, and
+``signoff sim signoff/brick7.toml balance --corner tt`` at commit 306b637 gave 88.58 and 87.99 ps.
+The bar is 0.3 %, below the 0.7 % between rise and fall, so a swapped edge also fails.
+
+The datasheet
+~~~~~~~~~~~~~
+
+``char/datasheet.py`` writes ``reports/datasheet.txt`` from the committed Liberty files at tt, ss
+and ff and from the figures of the comparison (``build/compare/figures.json``). For each cell it
+gives the area, the leakage beside the standard-pfet release's, each pin's function and capacitance,
+and each arc's delay, transition and energy at 0.1 ns input transition and four inputs of inv_1. It
+then gives, for each kit circuit the cell is paired with, each figure of the comparison as better
+or worse than the kit by the percentage of the ratio. Less is better for every figure. A verdict
+that is the same at every corner is given once. A leakage at or below 1e-6 nW on either side is
+noise.
+
 Delay cell sizing
 -----------------
 

@@ -695,24 +695,17 @@ Datasheet
 ---------
 
 ``make compare-report`` writes ``reports/datasheet.txt`` with ``char/datasheet.py`` from the
-committed Liberty files at tt, ss and ff and from the standard-pfet leakage (see Leakage).
-``make compare`` and ``tests/test_compare.py`` fail when a fresh run differs from the committed
-report. The report below is that of commit 86f9120, written from the Liberty of the same commit
-(``make views`` and ``make compare-report``).
+committed Liberty files at tt, ss and ff, the standard-pfet leakage (see Leakage) and the figures of
+the comparison with the kit (see brick7 beside the kit). ``make compare`` fails when a fresh run
+differs from the committed report. Characterisation, section The datasheet, describes its lines.
 
-For each cell the datasheet gives the area, the leakage at each corner beside the standard-pfet
-figure, each pin's function and capacitance, and for each arc the delay, output transition and
-energy of each output edge. The reference point is an input transition of 0.1 ns and a load of
-four inputs of ``brick7__inv_1`` (12.38 fF at tt, 12.15 fF at ss, 12.54 fF at ff). Energy leaves
-out the load's C*V^2. The energy of one edge also holds the charge that the input's driver pushes
-into VPWR through gate capacitance and takes back on the other edge, so an edge can read negative
-(inv_1 falling, -2.60 fJ at tt). Only the energy per cycle is the cell's own, and the datasheet
-gives it for each input.
-
-The reference point's 0.1 ns is a 20 % to 80 % transition, a full ramp of 0.167 ns, while the
-benches ramp from 0 to 100 % in 0.1 ns. The datasheet's delays are therefore longer than the
-benches'. At tt inv_1 rises in 107.7 ps in the datasheet (Liberty of commit 01b9a22) and in
-88.6 ps on the balance bench (sign-off run of commit 8b1ef29).
+The Liberty part uses a reference point of 0.1 ns input transition and four inputs of
+``brick7__inv_1`` (12.38 fF at tt, 12.15 fF at ss, 12.54 fF at ff). Energy leaves out the load's
+C*V^2. The energy of one edge also holds the charge that the input's driver pushes into VPWR through
+gate capacitance and takes back on the other edge, so an edge can read negative (inv_1 falling,
+-2.60 fJ at tt). Only the energy per cycle is the cell's own. The reference point's 0.1 ns is a
+20 % to 80 % transition, a full ramp of 0.167 ns, while the benches ramp from 0 to 100 % in 0.1 ns,
+so the Liberty delays are longer than the benches'.
 
 ``tests/test_compare.py`` reads the Liberty tables at 0.06 ns, the benches' own 20 % to 80 %
 transition, and at four inv_1 pin capacitances. It holds ten pairs of rise and fall delays within
@@ -730,50 +723,34 @@ the run).
 brick7 beside the kit
 ---------------------
 
-``make compare-report`` also writes ``reports/kit_comparison.txt`` with ``char/compare.py``, and
-``make compare`` checks it. It reads brick7's typical Liberty file and the kit's
-``sky130_fd_sc_hd__tt_025C_1v80.lib`` and LEF. Nothing of the kit is simulated here, so the kit's
-figures are its own tables, characterised with its own benches. The reference point is 0.1 ns
-input transition and four inputs of each library's own inv_1 (12.38 fF in brick7, 9.21 fF in the
-kit). Energy is per cycle: the rise and fall tables of the arc plus the energy tables of the input
-pins that switch with it. The kit splits the load's C*V^2 between its rise table (+1/2) and its
-fall table (-1/2), and brick7 leaves it out of both, so only the sum over a cycle compares. Only tt
-is compared.
-
-The equivalents are those of the plan: inv_1 and buf_1 of the kit, conb_1 for each tie cell
-(though conb_1 gives HI and LO in one cell), maj3_1 with X fed back to C for cel2_1 with its C
-input added to the load, and tapvpwrvgnd_1 and fill_1 to fill_8 for the physical cells, from LEF
-SIZE. For dly2_1 the kit's set is three delay cells in a chain and mux4_1. The input drives A0 and
-the first delay cell, delay cell k drives A(k) and the next one, and code k selects A(k). The delay
-cell is the kit's one whose own delay, driving one input like it, lies closest to dly2_1's mean
-step from code 0 to code 3 (476.3 ps), which is clkdlybuf4s50_1 at 456.7 ps. Every cell of the
-chain switches on every input edge, so its energy counts all four cells.
+``make compare`` simulates every brick7 cell beside its nearest kit circuit, both extracted by
+``signoff extract``, with the same ramp, load and models at tt, ss and ff. It checks the fresh
+figures against ``reports/kit_comparison.txt``, which ``make compare-report`` writes.
+Characterisation, section Comparison with the kit, gives the conditions, the pairs and the checks.
+The report below was written by ``make compare-report JOBS=2`` from the netlists of the cells of
+commit 306b637.
 
 .. literalinclude:: ../reports/kit_comparison.txt
    :language: none
 
-The report above (that of commit 86f9120, from the Liberty of the same commit) shows the
-following.
+The report shows the following at tt, and ss and ff are in the table.
 
-- The row of 2.38 um against the kit's 2.72 um makes inv_1, the tap and the fill cells 12.5 %
-  smaller. inv_1 rises slightly faster than the kit's (107.7 against 109.3 ps) and falls more slowly
-  (120.6 against 77.5 ps), because brick7 sizes inv_1 for equal edges and the kit's inv_1 falls
-  first. It takes 6.23 against 5.47 fJ a cycle.
-- buf_1 is 2.3 times the kit's area (8.758 against 3.754 um2) and takes 26.16 against 15.97 fJ a
-  cycle. It is two full stages where the kit's first stage is small, and it is the cell of the
-  first release that loses most against the kit.
-- The two tie cells take 5.474 um2 each. The kit's conb_1 gives both levels in 3.754 um2.
-- cel2_1 is 64 % larger than maj3_1 (16.422 against 10.010 um2) and takes 46.67 against
-  28.61 fJ. It rises slightly more slowly (235.1 against 230.0 ps) and falls much faster (255.8
-  against 420.8 ps). Before it was resized for speed it was 14.232 um2 and rose in 299.9 ps
-  (report of commit 01b9a22).
-- dly2_1 is now larger than the kit's set (61.309 against 56.304 um2). The first release took
-  less than half the area of the set chosen for it then (26.275 against 63.811 um2 in the report
-  of commit 01b9a22). It takes 94.57 to 200.34 fJ a cycle against 247.83 to 263.04 fJ, the most
-  at code 0. It is slower than the kit's set on both edges at codes 0, 2 and 3 (2002.1 against
-  1682.7 ps rising at code 3), and at code 1 it rises more slowly (848.7 against 764.9 ps) and
-  falls faster (907.3 against 1001.8 ps). Its rise steps are 233.5, 540.9 and 612.5 ps, uneven by
-  design (see Delay cell, Sizes), where the kit's set steps by 388 to 491 ps in rise and fall.
-- With hvt pfets inv_1 leaks less than the kit's inv_1 (0.003 against 0.005 nW), and so do dly2_1
-  against the kit's set (0.007 against 0.022 nW) and the tie cells against conb_1. buf_1 (0.005
-  against 0.001 nW) and cel2_1 (0.007 against 0.002 nW) leak more than their equivalents.
+- inv_1 is 12.5 % smaller than the kit's inv_1, as the row of 2.38 um against 2.72 um gives, and so
+  are the tap and fill cells. It rises faster (89.2 against 136.6 ps) and falls more slowly (105.9
+  against 71.35 ps), because brick7 sizes inv_1 for equal edges and the kit's inv_1 falls first. It
+  takes 2.5 % more energy a cycle (6.609 against 6.447 fJ), and its input is 28 % larger (3.096
+  against 2.423 fF). It leaks 1.8 times the kit's at tt and 0.47 times at ss.
+- buf_1 is 2.3 times the kit's area and takes 50 % more energy a cycle (26.69 against 17.77 fJ).
+  It rises faster (135.2 against 184.9 ps) and falls 2.4 % more slowly (150.7 against 147.2 ps).
+- The tie cells take 5.474 um2 each, 46 % more than conb_1, which gives both levels. Both leak
+  below the noise floor, and conb_1 holds no transistor.
+- cel2_1 is 64 % larger than maj3_1 with X fed back to C. It is faster on both edges (221.5 against
+  257.5 ps rising, 240.6 against 430.1 ps falling), takes 19 % more energy a cycle (47.35 against
+  39.93 fJ, C's gate counted for maj3_1), and loads A and B 1.7 and 2.3 times as much. Its leakage
+  over the six states is within 4 % of maj3_1's at tt.
+- dly2_1 is 9 % larger than the chain of three clkdlybuf4s50_1 and mux4_1 and takes 0.32 to 0.69
+  times its energy a cycle, the least at code 3. Its delays at codes 1 to 3 lie within 8 % of the
+  chain's at tt, except the fall at code 1 (881.9 against 1105 ps), and at code 0 it rises in 613.7 ps where the chain rises in 310.3 ps. Its output
+  slews at code 3 are 2.1 to 2.4 times the chain's, and it leaks 0.28 times as much. Beside a single
+  dlygate4sd1_1 at code 0 it is 7.0 times the area and takes 2.2 times the delay and 5.1 times the
+  energy.

@@ -1,4 +1,4 @@
-import os
+import json
 from pathlib import Path
 
 import pytest
@@ -7,14 +7,6 @@ from char import compare, datasheet, libread
 
 ROOT = Path(__file__).resolve().parents[1]
 TINY = ROOT / "tests" / "cases" / "liberty" / "tiny.lib"
-HD = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
-HD_LIB = HD / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
-HD_LEF = HD / "lef" / "sky130_fd_sc_hd.lef"
-
-
-@pytest.fixture(scope="module")
-def hd():
-    return libread.read(HD_LIB)
 
 
 def tiny_text():
@@ -29,7 +21,7 @@ def read_text(tmp_path, text):
 
 def test_tiny_arc_at_the_centre_of_its_tables():
     # at the centre of a 2x2 table bilinear interpolation is the mean of the four values
-    figures = compare.arc(libread.read(TINY), "tiny__inv_1", "A", "Y", 0.2, 0.02, switching=("A",))
+    figures = datasheet.arc(libread.read(TINY), "tiny__inv_1", "A", "Y", 0.2, 0.02, switching=("A",))
     assert figures.delay["rise"] == pytest.approx((0.10 + 0.20 + 0.14 + 0.26) / 4)
     assert figures.delay["fall"] == pytest.approx((0.05 + 0.09 + 0.07 + 0.13) / 4)
     # rise 0.021 and fall -0.011 of the output, input A's rise 0.006 and fall -0.005
@@ -38,29 +30,18 @@ def test_tiny_arc_at_the_centre_of_its_tables():
 
 @pytest.mark.parametrize("slew, load", [(0.1, 0.01), (0.3, 0.03)])
 def test_table_corners_are_inside(slew, load):
-    compare.arc(libread.read(TINY), "tiny__inv_1", "A", "Y", slew, load)
+    datasheet.arc(libread.read(TINY), "tiny__inv_1", "A", "Y", slew, load)
 
 
 @pytest.mark.parametrize("slew, load", [(0.0999, 0.02), (0.3001, 0.02), (0.2, 0.0099), (0.2, 0.0301)])
 def test_a_point_just_past_a_table_raises(slew, load):
     with pytest.raises(libread.LibertyError, match="outside"):
-        compare.arc(libread.read(TINY), "tiny__inv_1", "A", "Y", slew, load)
+        datasheet.arc(libread.read(TINY), "tiny__inv_1", "A", "Y", slew, load)
 
 
 def test_an_input_table_just_past_its_limit_raises():
     with pytest.raises(libread.LibertyError, match="outside"):
-        compare.input_energy(libread.read(TINY), "tiny__inv_1", "A", "rise", 0.3001)
-
-
-@pytest.mark.parametrize("steps", [{"slow": 0.30, "fast": 0.10}, {"fast": 0.10, "slow": 0.30}])
-def test_closest_picks_by_distance_in_either_order(steps):
-    assert compare.closest(steps, 0.25) == "slow"
-    assert compare.closest(steps, 0.15) == "fast"
-
-
-def test_closest_of_nothing_raises():
-    with pytest.raises(compare.CompareError):
-        compare.closest({}, 0.2)
+        datasheet.input_energy(libread.read(TINY), "tiny__inv_1", "A", "rise", 0.3001)
 
 
 def test_missing_file_raises(tmp_path):
@@ -81,7 +62,7 @@ def test_garbled_text_raises(tmp_path, old, new, words):
     assert old in text
     with pytest.raises(libread.LibertyError, match=words):
         library = read_text(tmp_path, text.replace(old, new, 1))
-        compare.arc(library, "tiny__inv_1", "A", "Y", 0.2, 0.02)
+        datasheet.arc(library, "tiny__inv_1", "A", "Y", 0.2, 0.02)
 
 
 def test_an_open_group_raises(tmp_path):
@@ -94,42 +75,9 @@ def test_an_open_group_raises(tmp_path):
 def test_a_missing_cell_or_arc_raises():
     library = libread.read(TINY)
     with pytest.raises(compare.CompareError, match="no cell"):
-        compare.arc(library, "tiny__buf_1", "A", "X", 0.2, 0.02)
+        datasheet.arc(library, "tiny__buf_1", "A", "X", 0.2, 0.02)
     with pytest.raises(compare.CompareError, match="0 timing groups"):
-        compare.arc(library, "tiny__inv_1", "A", "Y", 0.2, 0.02, when="B")
-
-
-def test_hd_inv_1_rise_delay_against_a_hand_calculation(hd):
-    # the reference point: 0.1 ns, four inputs of hd inv_1 at 0.002302 pF each = 0.009208 pF.
-    # cell_rise of hd inv_1, rows 0.0531329 and 0.1224740 ns, columns 0.0035653 and 0.0095206 pF:
-    #   0.0566328 0.0903158 / 0.0847049 0.1211221
-    # u = (0.1 - 0.0531329) / 0.0693411 = 0.67589, v = (0.009208 - 0.0035653) / 0.0059553 = 0.94751
-    # rows at v: 0.0885477 and 0.1192105; at u: 0.10927 ns
-    load = compare.reference_load(hd, compare.HD)
-    assert load == pytest.approx(0.009208)
-    figures = compare.arc(hd, compare.HD + "inv_1", "A", "Y", compare.SLEW, load)
-    assert figures.delay["rise"] == pytest.approx(0.10927, abs=0.00002)
-    # the fall edge from cell_fall, 0.0410519 0.0615784 / 0.0579953 0.0872580, gives 0.07755 ns
-    assert figures.delay["fall"] == pytest.approx(0.07755, abs=0.00002)
-
-
-def test_hd_delay_set_area_against_a_hand_calculation(hd):
-    # LEF SIZE: mux4_1 9.66 x 2.72 and clkdlybuf4s50_1 3.68 x 2.72
-    text, area = compare.report(libread.read(compare.BRICK7_LIB), hd, compare.sizes(HD_LEF), {
-        f"brick7__{name}": size for name, size in
-        (("tap_1", 1.0948), ("fill_1", 1.0948), ("fill_2", 2.1896), ("fill_4", 4.3792), ("fill_8", 8.7584))},
-        "hd", "brick7")
-    assert "3 x clkdlybuf4s50_1 + mux4_1" in text
-    assert area["dly2_1 kit set"] == pytest.approx(9.66 * 2.72 + 3 * 3.68 * 2.72)
-    assert area["brick7__inv_1"] == pytest.approx(1.38 * 2.38)
-
-
-def test_the_committed_comparison_matches_a_fresh_run():
-    assert compare.main(["--hd-lib", str(HD_LIB), "--hd-lef", str(HD_LEF)]) == 0
-
-
-def test_the_committed_datasheet_matches_a_fresh_run():
-    assert datasheet.main([]) == 0
+        datasheet.arc(library, "tiny__inv_1", "A", "Y", 0.2, 0.02, when="B")
 
 
 def test_one_edge_arcs_that_do_not_make_a_cycle_raise():
@@ -174,8 +122,8 @@ BENCH = [
 @pytest.mark.parametrize("corner, name, output, when, rise, fall", BENCH)
 def test_liberty_delays_against_the_benches(corner, name, output, when, rise, fall):
     library = libread.read(datasheet.CORNERS[corner])
-    figures = compare.arc(library, compare.B7 + name, "A", output, 0.06,
-                          compare.reference_load(library, compare.B7), when=when)
+    figures = datasheet.arc(library, compare.B7 + name, "A", output, 0.06,
+                          datasheet.reference_load(library, datasheet.B7), when=when)
     assert figures.delay["rise"] == pytest.approx(rise, rel=0.15)
     assert figures.delay["fall"] == pytest.approx(fall, rel=0.15)
 
@@ -185,13 +133,19 @@ def test_a_stale_report_fails(tmp_path, monkeypatch):
     stale.write_text(datasheet.REPORT.read_text().replace("brick7__inv_1", "brick7__inv_2", 1))
     monkeypatch.setattr(datasheet, "REPORT", stale)
     monkeypatch.setattr(compare, "ROOT", tmp_path)
-    assert datasheet.main([]) == 1
+    assert datasheet.main(["--comparison", str(unpaired(tmp_path))]) == 1
 
 
 def test_a_missing_report_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "REPORT", tmp_path / "datasheet.txt")
     monkeypatch.setattr(compare, "ROOT", tmp_path)
-    assert datasheet.main([]) == 1
+    assert datasheet.main(["--comparison", str(unpaired(tmp_path))]) == 1
+
+
+def unpaired(folder):
+    path = folder / "figures.json"
+    path.write_text(json.dumps({"corners": list(datasheet.CORNERS), "pairs": []}))
+    return path
 
 
 @pytest.mark.parametrize("text", ['library ("x") {', 'library ("x") { cell ("y") {', 'library ("x") { } }'])

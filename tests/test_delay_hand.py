@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from brick7 import dly2
-from char import compare, libread, spice
+from char import datasheet, libread, spice
 from char.sizing import Cell
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -66,7 +66,7 @@ def limiter_current(switch, limiter, folder):
 def liberty_rise(cell, slew, when=None):
     """Liberty's A to Y rise at the slew (ns) and four inv_1 inputs, at tt, in ps."""
     library = libread.read(ROOT / "lib" / "brick7__tt_025C_1v80.lib")
-    figures = compare.arc(library, cell, "A", "Y", slew, compare.reference_load(library, compare.B7), when=when)
+    figures = datasheet.arc(library, cell, "A", "Y", slew, datasheet.reference_load(library, datasheet.B7), when=when)
     return figures.delay["rise"] * 1000
 
 
