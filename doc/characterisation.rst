@@ -212,8 +212,9 @@ brick7's pin names, so a new cell is paired by one line. The list follows.
      - tapvpwrvgnd_1, fill_1 to fill_8, area only
 
 In the delay chain the input drives A0 and the first delay cell, delay cell k drives A(k) and the
-next one, and code k (S1 S0) selects A(k). clkdlybuf4s50_1 is the kit delay cell whose own delay lies
-closest to dly2_1's mean step from code 0 to code 3. Every cell of the chain switches on every input
+next one, and code k (S1 S0) selects A(k). clkdlybuf4s50_1 was chosen from the kit's Liberty as the delay
+cell whose own delay lies closest to dly2_1's mean step from code 0 to code 3. In the bench the chain
+steps by 475 ps a code at tt and dly2_1 by 471 ps, as means of rise and fall. Every cell of the chain switches on every input
 edge, so its energy counts all four cells.
 
 The cycle of a cell that holds its state moves its other inputs between the edges. cel2_1's cycle

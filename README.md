@@ -9,7 +9,7 @@ Both commands do all set-up on a fresh machine (a virtual environment in `.venv/
     make          # build, extract and characterise the cells, lint them, route the block and run the sign-off
     make test     # run the tests
 
-Other targets: `make gds`, `make lef`, `make extract`, `make char` (Liberty at tt, ss and ff), `make verilog`, `make lint` (bricklint on brick7), `make block` (the routed block in OpenROAD-flow-scripts), `make survey` (bricklint on the kit's sky130_fd_sc_hd, compared with `reports/sky130_fd_sc_hd.txt`), `make compare` (each brick7 cell beside its nearest kit equivalent, read from the two libraries' typical Liberty files, and the datasheet, read from brick7's three Liberty files, compared with `reports/kit_comparison.txt` and `reports/datasheet.txt`; `make compare-report` rewrites them), `make benchmark` and `make signoff`. `make views` copies the built LEF, Liberty and Verilog into the committed `lef/`, `lib/` and `verilog/` and is run by hand after a change to a cell, never by CI.
+Other targets: `make gds`, `make lef`, `make extract`, `make char` (Liberty at tt, ss and ff), `make verilog`, `make lint` (bricklint on brick7), `make block` (the routed block in OpenROAD-flow-scripts), `make survey` (bricklint on the kit's sky130_fd_sc_hd, compared with `reports/sky130_fd_sc_hd.txt`), `make compare` (each brick7 cell simulated beside its nearest kit circuit at tt, ss and ff, both from `signoff extract` netlists, and the datasheet from brick7's three Liberty files and that comparison, checked against `reports/kit_comparison.txt` and `reports/datasheet.txt`; `make compare-report` rewrites them, and `make kit-extract` extracts the kit's cells), `make benchmark` and `make signoff`. `make views` copies the built LEF, Liberty and Verilog into the committed `lef/`, `lib/` and `verilog/` and is run by hand after a change to a cell, never by CI.
 
 `make char` prints a line for each cell and corner as it finishes (`char ss 12/21 brick7__dly2_1 55 s`, the seconds from the start of its first simulation to the end of its last) and runs one ngspice for each core, or `JOBS` of them (`make char JOBS=2`; `python -m char.sizing` takes `--jobs N` too). Extraction, characterisation, the Verilog models, the block and the sign-off run again only when their inputs change, so a second `make` with nothing changed does none of them. A change to a layout generator under `cells/` or `src/brick7/`, to `rules/brick7.toml`, `cells/cells.txt` or `src/bricklint/` rebuilds the GDS and so characterises again. The sign-off depends on every tracked file, because its planted faults rebuild a copy of the project.
 
