@@ -749,7 +749,7 @@ The report shows the following at tt, and ss and ff are in the table.
   39.93 fJ, C's gate counted for maj3_1), and loads A and B 1.7 and 2.3 times as much. Its leakage
   over the six states is within 4 % of maj3_1's at tt.
 - dly2_1 is 9 % larger than the chain of three clkdlybuf4s50_1 and mux4_1 and takes 0.32 to 0.69
-  times its energy a cycle, the least at code 3. Its delays at codes 1 to 3 lie within 8 % of the
+  times its energy a cycle, the least at code 3. Its delays at codes 1 to 3 lie within 9 % of the
   chain's at tt, except the fall at code 1 (881.9 against 1105 ps), and at code 0 it rises in 613.7 ps where the chain rises in 310.3 ps. Its output
   slews at code 3 are 2.1 to 2.4 times the chain's, and it leaks 0.28 times as much. Beside a single
   dlygate4sd1_1 at code 0 it is 7.0 times the area and takes 2.2 times the delay and 5.1 times the
