@@ -1,0 +1,7 @@
+module brick7__tie_1 (HI, LO);
+    output HI;
+    output LO;
+
+    assign HI = 1'b1;
+    assign LO = 1'b0;
+endmodule
