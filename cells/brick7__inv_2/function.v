@@ -1,0 +1,6 @@
+module brick7__inv_2 (Y, A);
+    output Y;
+    input A;
+
+    not (Y, A);
+endmodule
