@@ -23,6 +23,13 @@ xcel_l2 cel_y 0 0 vdd vdd cel_o2 brick7__inv_1
 xcel_l3 cel_y 0 0 vdd vdd cel_o3 brick7__inv_1
 xcel_l4 cel_y 0 0 vdd vdd cel_o4 brick7__inv_1
 
+* inv_2
+xinv2 a 0 0 vdd vdd inv2_y brick7__inv_2
+xinv2_l1 inv2_y 0 0 vdd vdd inv2_o1 brick7__inv_1
+xinv2_l2 inv2_y 0 0 vdd vdd inv2_o2 brick7__inv_1
+xinv2_l3 inv2_y 0 0 vdd vdd inv2_o3 brick7__inv_1
+xinv2_l4 inv2_y 0 0 vdd vdd inv2_o4 brick7__inv_1
+
 .tran 1p 7n
 .meas tran inv_fall trig v(a) val={vdd/2} rise=1 targ v(inv_y) val={vdd/2} fall=1
 .meas tran inv_rise trig v(a) val={vdd/2} fall=1 targ v(inv_y) val={vdd/2} rise=1
@@ -39,4 +46,9 @@ xcel_l4 cel_y 0 0 vdd vdd cel_o4 brick7__inv_1
 .meas tran cel2_1_rise_ps param='cel_rise*1e12'
 .meas tran cel2_1_fall_ps param='cel_fall*1e12'
 .meas tran cel2_1_mismatch_pct param='200*abs(cel_rise-cel_fall)/(cel_rise+cel_fall)'
+.meas tran inv2_fall trig v(a) val={vdd/2} rise=1 targ v(inv2_y) val={vdd/2} fall=1
+.meas tran inv2_rise trig v(a) val={vdd/2} fall=1 targ v(inv2_y) val={vdd/2} rise=1
+.meas tran inv_2_rise_ps param='inv2_rise*1e12'
+.meas tran inv_2_fall_ps param='inv2_fall*1e12'
+.meas tran inv_2_mismatch_pct param='200*abs(inv2_rise-inv2_fall)/(inv2_rise+inv2_fall)'
 .end
