@@ -99,6 +99,114 @@ inv_1 falls more slowly than it rises at ss and more quickly at ff, by about 20 
 stays within the 25 % limit. cel2_1 was resized for speed after the first release and takes
 231.4 ps where it took 299.8 ps at tt (SET filter, section C-element).
 
+Inverter of drive 2
+-------------------
+
+``brick7__inv_2`` (Y = !A) is five sites wide, 5.474 um2. Its pfet is four fingers of 0.895/0.15
+and its nfet two fingers of 0.42/0.16, which lie under the first two pfet fingers. The gate
+contact is placed in the band under the first rail contact, as in inv_1, and poly runs along the
+band to all four gates. The two drain contacts are joined on li1 across the band, between the
+straps of the rail contacts above and below it, so Y is one li1 pin.
+
+The nfets are 0.16 long where inv_1's is 0.165. The column placement centres every gate on the
+0.005 grid, and a length of 0.165 would put the gate's edges off it. Both 0.16 and 0.17 were drawn
+and simulated. With 0.17 the mismatch was 0.97 % at tt, 20.99 % at ss and 15.23 % at ff
+(``signoff sim signoff/brick7.toml balance`` at each corner on that drawing's extracted netlist,
+2026-12-21). 0.16 also stays within 3 % at tt and keeps both other corners near 17 %, further
+from their limit, so it was drawn.
+
+The figures below come from ``signoff sim signoff/brick7.toml balance`` at tt, ss and ff on the
+extracted cell at commit a559685 (2026-12-21), with the bench and limits of inv_1 (see Balance).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Corner
+     - Rise (ps)
+     - Fall (ps)
+     - Mismatch (%)
+   * - tt
+     - 61.7
+     - 60.7
+     - 1.77
+   * - ss
+     - 76.4
+     - 90.6
+     - 16.91
+   * - ff
+     - 54.9
+     - 46.0
+     - 17.62
+
+inv_2 falls more slowly than it rises at ss and more quickly at ff, as inv_1 does, by about 17 %
+each way. Into the same four inverters it rises in 61.7 ps at tt, where inv_1 takes 88.6 ps.
+
+The leakage below is ``cell_leakage_power`` of the Liberty that ``make char`` wrote at commit
+a559685 (2026-12-21). ``signoff run signoff/brick7.toml --only logic,liberty,arcs`` on that
+Liberty passed both cells, and its ``arcs`` check reproduced each leakage state of inv_2 in ngspice.
+
+.. list-table:: Leakage (nW)
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Cell
+     - tt
+     - ss
+     - ff
+   * - inv_2
+     - 0.005371
+     - 0.003942
+     - 0.01830
+   * - tie_1
+     - 0
+     - 2.220e-08
+     - 6.765e-08
+
+inv_2 leaks twice what inv_1 does at tt and ff. At ss its A-low state reads 0.001251 nW against
+inv_1's 0.001562 nW. The channels of the two off nfets account for only about 1.3e-4 nW there
+(twice one ngspice operating point of a lone 0.42/0.16 nfet at ss and 100 C, drain at 1.6 V), so
+other currents set that state and the number of nfets hardly shows. tie_1's figures are numerical noise, as are those of tiehi and
+tielo.
+
+The kit's ``sky130_fd_sc_hd__inv_2`` is three sites on its 2.72 um row, 3.754 um2 (LEF SIZE), so
+brick7's inv_2 takes 1.46 times its area. The kit's cell has two hvt pfets of 1.0 and two nfets of
+0.65, a width ratio of 1.5. brick7 balances its inverters at tt, which takes a ratio of about 4.3,
+and the 2.38 um row allows a pfet finger of at most 0.895, so the four fingers take five sites.
+
+Tie cell of both levels
+-----------------------
+
+``brick7__tie_1`` gives HI = 1 and LO = 0 in three sites, 3.2844 um2. A pfet of 0.6/0.15 from VPWR
+drives HI and is gated by LO, and an nfet of 0.42/0.15 to VGND drives LO and is gated by HI. Each
+output therefore reaches its rail through a transistor, never by metal alone. HI is the pfet's
+drain in the left contact column and LO the nfet's drain in the right one. Each gate contact is
+placed in the band next to the side edge, under or over the drain that holds it, so HI and LO are
+each a straight li1 pin, HI over the vertical track at x = 0.23 and LO over the one at x = 1.15.
+The devices are those of tiehi and tielo.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Cell
+     - Area (um2)
+     - Levels
+   * - ``brick7__tie_1``
+     - 3.2844
+     - HI and LO
+   * - ``brick7__tiehi`` and ``brick7__tielo``
+     - 5.474 each, 10.948 together
+     - HI, LO
+   * - ``sky130_fd_sc_hd__conb_1``
+     - 3.7536
+     - HI and LO, each through a poly resistor
+
+tie_1 replaces both tiehi and tielo in the block. tiehi and tielo remain in the library for now.
+Like them, tie_1 has no timing arc, and signoff's ``logic`` check found HI and LO at their rails
+at tt, ss and ff on the extracted cell, in the run on the Liberty of commit a559685 that is named
+with inv_2's leakage.
+
 Delay cell
 ----------
 
