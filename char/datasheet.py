@@ -29,6 +29,8 @@ CORNERS = {corner: ROOT / "lib" / name for corner, name in (
     ("tt", "brick7__tt_025C_1v80.lib"), ("ss", "brick7__ss_100C_1v60.lib"), ("ff", "brick7__ff_n40C_1v95.lib"))}
 REPORT = ROOT / "reports" / "datasheet.txt"
 BEFORE = ROOT / "reports" / "leakage_standard_pfet.txt"
+# cells drawn after the standard-pfet release, which the record cannot hold
+LATER = ("brick7__inv_2", "brick7__buf_2", "brick7__tie_1", "brick7__dff_1", "brick7__nand2_1")
 BEFORE_RUN = ("characterised by make char at commit 13bb734 (standard pfets) with the three corners"
               " of the locked limits and gmin 1e-15, 2026-12-20")
 # below this a leakage is numerical noise (the tie cells read about 1e-8 nW, of either sign)
@@ -308,6 +310,10 @@ def report(libraries, before, comparison):
         after = leakage(cells, name)
         if after is None:
             lines.append("no transistors, no leakage stated")
+        elif name in LATER and name not in before:
+            values = " / ".join(f"{value:.4g}" for value in after.values())
+            lines.append(f"leakage nW, {' / '.join(after)}: {values}; drawn after the standard-pfet release")
+            leaking.add(name)
         elif name not in before:
             raise CompareError(f"{name}: no leakage with standard pfets in {BEFORE.name}")
         else:

@@ -238,7 +238,8 @@ CORE macro of the flow's sky130hd platform once in each orientation its SYMMETRY
 in R0 rows, FS and S in flipped rows, four empty sites apart), runs OpenROAD's ``pin_access`` on
 one thread with met1 to met5 as routing layers, and writes the number of access points of each
 signal pin in each placement to ``reports/sky130_fd_sc_hd_pin_access.txt``. The run of 2026-12-21
-with OpenROAD 26Q2 took about 30 minutes on one core, so CI does not run it. It placed 445 cells
+with OpenROAD 26Q2 took 16 minutes on one core with jemalloc preloaded and 30 minutes without, so
+CI does not run it. A second run in check mode reproduced the report exactly. It placed 445 cells
 in 1,780 placements, and every one of the 7,064 pin placements had at least one access point.
 ``sky130_ef_sc_hd__decap_12`` is of CLASS BLOCK in the platform's LEF and was not placed, and
 ``sky130_ef_sc_hd__fakediode_2`` is in the platform's LEF but not in the kit's files surveyed.
@@ -268,8 +269,10 @@ that are not a whole number of sites, bricklint's least count over the site offs
      - 1,014
 
 The two agree on every pin placement, so no disagreement is listed. The counts differ because
-the router stops generating points once it has enough of the lowest cost, and because bricklint
-does not try met1 off its tracks. Since every kit pin is reached by both, the comparison cannot
+the router stops generating points once it has three of the lowest cost that lie apart, which is
+why no OpenROAD count is below 3, and because bricklint does not try met1 off its tracks. OpenROAD
+counts 1,766 signal pins, one more than bricklint, because it also places
+sky130_ef_sc_hd__fakediode_2. Since every kit pin is reached by both, the comparison cannot
 show whether bricklint would miss an unreachable pin of the kit. The planted fault
 ``pin_no_access`` of brick7 (see the bricklint manual) is such a pin, and bricklint fails it, but
 it was not run through OpenROAD.
