@@ -23,6 +23,13 @@ xcel_l2 cel_y 0 0 vdd vdd cel_o2 brick7__inv_1
 xcel_l3 cel_y 0 0 vdd vdd cel_o3 brick7__inv_1
 xcel_l4 cel_y 0 0 vdd vdd cel_o4 brick7__inv_1
 
+* buf_2
+xbuf2 a 0 0 vdd vdd buf2_x brick7__buf_2
+xbuf2_l1 buf2_x 0 0 vdd vdd buf2_o1 brick7__inv_1
+xbuf2_l2 buf2_x 0 0 vdd vdd buf2_o2 brick7__inv_1
+xbuf2_l3 buf2_x 0 0 vdd vdd buf2_o3 brick7__inv_1
+xbuf2_l4 buf2_x 0 0 vdd vdd buf2_o4 brick7__inv_1
+
 .tran 1p 7n
 .meas tran inv_fall trig v(a) val={vdd/2} rise=1 targ v(inv_y) val={vdd/2} fall=1
 .meas tran inv_rise trig v(a) val={vdd/2} fall=1 targ v(inv_y) val={vdd/2} rise=1
@@ -39,4 +46,9 @@ xcel_l4 cel_y 0 0 vdd vdd cel_o4 brick7__inv_1
 .meas tran cel2_1_rise_ps param='cel_rise*1e12'
 .meas tran cel2_1_fall_ps param='cel_fall*1e12'
 .meas tran cel2_1_mismatch_pct param='200*abs(cel_rise-cel_fall)/(cel_rise+cel_fall)'
+.meas tran buf2_rise trig v(a) val={vdd/2} rise=1 targ v(buf2_x) val={vdd/2} rise=1
+.meas tran buf2_fall trig v(a) val={vdd/2} fall=1 targ v(buf2_x) val={vdd/2} fall=1
+.meas tran buf_2_rise_ps param='buf2_rise*1e12'
+.meas tran buf_2_fall_ps param='buf2_fall*1e12'
+.meas tran buf_2_mismatch_pct param='200*abs(buf2_rise-buf2_fall)/(buf2_rise+buf2_fall)'
 .end
