@@ -23,8 +23,92 @@ at tt.
 Buffer and tie cells
 --------------------
 
-``brick7__buf_1`` (X = A) is two inverting stages, 8 sites (8.7584 um2). Each stage is an nfet of
-0.42/0.15 and two pfet fingers of 0.895/0.15.
+``brick7__buf_1`` (X = A) and ``brick7__buf_2`` are two inverting stages on one diffusion in each
+row. The first stage's drain N and the output X have their own contacts, and the two stages share
+a rail contact. ``src/brick7/buffer.py`` draws both cells from the number of first-stage fingers,
+the number of output finger pairs and the two nfet lengths. Every pfet is 0.895/0.15 and every nfet
+0.42 wide.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 16 29 29
+
+   * - Cell
+     - Sites
+     - Area (um2)
+     - First stage
+     - Output stage
+   * - buf_1
+     - 4
+     - 4.3792
+     - one pfet, one nfet of 0.42/0.15
+     - two pfets, two nfets of 0.42/0.16
+   * - buf_2
+     - 8
+     - 8.7584
+     - two pfets, two nfets of 0.42/0.25
+     - four pfets, four nfets of 0.42/0.15
+
+A single pfet finger gives the first stage of buf_1 a slow rise on N, and a second output nfet
+makes up for it on the fall of X. The output nfets are 0.16 long, because a column that holds a
+0.15 pfet and a 0.165 nfet would put the pfet's edges off the grid. In buf_2 the first stage's
+nfets are lengthened to 0.25 to slow the fall on N to the rise of its two pfets. buf_2 drives
+twice the output width of buf_1 and is twice its area. Its columns need 7.2 sites, so the cell
+takes 8, with the output contact moved onto a vertical track.
+
+Gate contacts can only lie in the band between the diffusions, and A's pad takes the band beside
+the first stage. N's n and p contacts are therefore joined on met1 and not by a li1 strap, and a
+met1 wire on the track at 1.19 carries N over to its pad, which lies past the last X contact. In
+buf_2 the two X contacts are joined by li1 across the band, and the A pad bridges both first-stage
+gates under N. A's li1 reaches the nearest vertical track that keeps its met1 landing clear of N's
+wire.
+
+The figures below are those of ``signoff sim signoff/brick7.toml balance`` at each corner on the
+extracted netlists, in branch buffers at commit 3215dec. The first release's buf_1 took 8 sites
+(8.7584 um2) and gave 134.7 and 133.8 ps at tt in the run named under Balance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 20 20 25
+
+   * - Cell
+     - Corner
+     - Rise (ps)
+     - Fall (ps)
+     - Mismatch (%)
+   * - buf_1
+     - tt
+     - 133.3
+     - 134.3
+     - 0.72
+   * - buf_1
+     - ss
+     - 194.6
+     - 195.2
+     - 0.33
+   * - buf_1
+     - ff
+     - 107.3
+     - 107.1
+     - 0.20
+   * - buf_2
+     - tt
+     - 109.8
+     - 112.3
+     - 2.26
+   * - buf_2
+     - ss
+     - 160.6
+     - 159.7
+     - 0.54
+   * - buf_2
+     - ff
+     - 85.5
+     - 90.5
+     - 5.73
+
+buf_2 is held to the limits of buf_1 by rows of its own in the sign-off configuration, at most 5 %
+at tt and 25 % at every corner. buf_1 is 1.17 times the area of the kit's buf_1 (3.754 um2).
 
 ``brick7__tiehi`` (HI = 1) and ``brick7__tielo`` (LO = 0) are 5 sites each (5.474 um2). Each
 output reaches its rail through a transistor and not by metal. In tiehi a pfet of 0.6/0.15 from

@@ -42,8 +42,10 @@ def place(plan):
             x += previous + device.licon_gate + half
         column.x = round(x, 4)
         previous = half
-        if any(abs(edge / spans.grid - round(edge / spans.grid)) > 1e-6 for edge in (x - half, x + half)):
-            raise ValueError(f"a column {2 * half:g} long at x = {x:g} has an edge off the grid")
+        lengths = (spans.licon,) if column.kind == "c" else (column.ln, column.lp)
+        for length in lengths:
+            if any(abs(edge / spans.grid - round(edge / spans.grid)) > 1e-6 for edge in (x - length / 2, x + length / 2)):
+                raise ValueError(f"a gate {length:g} long at x = {x:g} has an edge off the grid")
     return plan
 
 
