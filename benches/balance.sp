@@ -30,6 +30,13 @@ xinv2_l2 inv2_y 0 0 vdd vdd inv2_o2 brick7__inv_1
 xinv2_l3 inv2_y 0 0 vdd vdd inv2_o3 brick7__inv_1
 xinv2_l4 inv2_y 0 0 vdd vdd inv2_o4 brick7__inv_1
 
+* buf_2
+xbuf2 a 0 0 vdd vdd buf2_x brick7__buf_2
+xbuf2_l1 buf2_x 0 0 vdd vdd buf2_o1 brick7__inv_1
+xbuf2_l2 buf2_x 0 0 vdd vdd buf2_o2 brick7__inv_1
+xbuf2_l3 buf2_x 0 0 vdd vdd buf2_o3 brick7__inv_1
+xbuf2_l4 buf2_x 0 0 vdd vdd buf2_o4 brick7__inv_1
+
 .tran 1p 7n
 .meas tran inv_fall trig v(a) val={vdd/2} rise=1 targ v(inv_y) val={vdd/2} fall=1
 .meas tran inv_rise trig v(a) val={vdd/2} fall=1 targ v(inv_y) val={vdd/2} rise=1
@@ -51,4 +58,9 @@ xinv2_l4 inv2_y 0 0 vdd vdd inv2_o4 brick7__inv_1
 .meas tran inv_2_rise_ps param='inv2_rise*1e12'
 .meas tran inv_2_fall_ps param='inv2_fall*1e12'
 .meas tran inv_2_mismatch_pct param='200*abs(inv2_rise-inv2_fall)/(inv2_rise+inv2_fall)'
+.meas tran buf2_rise trig v(a) val={vdd/2} rise=1 targ v(buf2_x) val={vdd/2} rise=1
+.meas tran buf2_fall trig v(a) val={vdd/2} fall=1 targ v(buf2_x) val={vdd/2} fall=1
+.meas tran buf_2_rise_ps param='buf2_rise*1e12'
+.meas tran buf_2_fall_ps param='buf2_fall*1e12'
+.meas tran buf_2_mismatch_pct param='200*abs(buf2_rise-buf2_fall)/(buf2_rise+buf2_fall)'
 .end
