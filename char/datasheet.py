@@ -29,8 +29,10 @@ CORNERS = {corner: ROOT / "lib" / name for corner, name in (
     ("tt", "brick7__tt_025C_1v80.lib"), ("ss", "brick7__ss_100C_1v60.lib"), ("ff", "brick7__ff_n40C_1v95.lib"))}
 REPORT = ROOT / "reports" / "datasheet.txt"
 BEFORE = ROOT / "reports" / "leakage_standard_pfet.txt"
-# cells drawn after the standard-pfet release, which the record cannot hold
+# cells drawn after the standard-pfet release, which the record cannot hold, and cells of that
+# release that tie_1 has since replaced
 LATER = ("brick7__inv_2", "brick7__buf_2", "brick7__tie_1", "brick7__dff_1", "brick7__nand2_1")
+REPLACED = ("brick7__tiehi", "brick7__tielo")
 BEFORE_RUN = ("characterised by make char at commit 13bb734 (standard pfets) with the three corners"
               " of the locked limits and gmin 1e-15, 2026-12-20")
 # below this a leakage is numerical noise (the tie cells read about 1e-8 nW, of either sign)
@@ -355,7 +357,7 @@ def report(libraries, before, comparison):
     unknown = sorted({pair["cell"] for pair in comparison["pairs"]} - set(names))
     if unknown:
         raise CompareError(f"the comparison holds {', '.join(unknown)}, which the Liberty files do not")
-    stale = sorted(set(before) - leaking)
+    stale = sorted(set(before) - leaking - set(REPLACED))
     if stale:
         raise CompareError(f"{BEFORE.name} holds {', '.join(stale)}, which state no leakage here")
     return "\n".join(lines) + "\n"

@@ -3,10 +3,11 @@ Routed block
 
 ``block/`` holds a small block that places and routes every brick7 row cell in
 OpenROAD-flow-scripts, so that signoff's ``routed`` check can judge the cells in a real layout.
-It has four temporal filter channels, one for each delay code. In each, ``brick7__inv_1`` drives
-the node X, which feeds ``brick7__cel2_1`` directly and through a delay cell; tie cells give the
-delay cell its code, and ``brick7__buf_1`` drives the output. Channels 0 and 1 use
-``brick7__dly2_1``, channels 2 and 3 ``brick7__dly2_2``.
+It has four temporal filter channels, one for each delay code. In each, an inverter drives the
+node X, which feeds ``brick7__cel2_1`` directly and through a delay cell; ``brick7__tie_1`` gives
+the delay cell its code, and a buffer drives the output. Channels 0 and 1 use ``brick7__inv_1``,
+``brick7__dly2_1`` and ``brick7__buf_1``, channels 2 and 3 the cells of drive 2,
+``brick7__inv_2``, ``brick7__dly2_2`` and ``brick7__buf_2``.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +21,7 @@ delay cell its code, and ``brick7__buf_1`` drives the output. Channels 0 and 1 u
      - the input of each channel's inverter, which drives its node X
    * - ``y[3:0]``
      - output
-     - the filtered node, through ``brick7__buf_1``
+     - the filtered node, through the channel's buffer
 
 Platform
 --------

@@ -53,10 +53,9 @@ def test_a_record_is_read_back_exactly(tmp_path, libraries):
     path = tmp_path / "record.txt"
     path.write_text(datasheet.before_report(libraries, ROOT / "lib"))
     found = datasheet.read_before(path, CORNERS)
-    for name in ("brick7__inv_1", "brick7__tiehi", "brick7__tielo", "brick7__dly2_2"):
+    for name in ("brick7__inv_1", "brick7__tie_1", "brick7__dly2_2"):
         assert found[name] == {corner: library.named("cell", name).number("cell_leakage_power")
                                for corner, library in libraries.items()}
-    assert found["brick7__tiehi"]["tt"] == 0.0 and found["brick7__tielo"]["tt"] < 0
     assert not any(name.startswith(("brick7__tap", "brick7__fill")) for name in found)
 
 
@@ -139,12 +138,17 @@ def test_a_figure_just_above_noise_has_a_ratio(standard, hvt):
     assert datasheet.ratio(standard, hvt) == pytest.approx(standard / hvt)
 
 
-def test_the_tie_cells_read_as_noise(libraries, before):
+def test_a_cell_drawn_later_has_no_standard_pfet_figure(libraries, before):
     text = datasheet.report(libraries, before, UNPAIRED)
-    for name in ("brick7__tiehi", "brick7__tielo"):
-        section = text.split(f"## {name}\n")[1].splitlines()
-        assert section[1].endswith("ratio noise / noise / noise")
-    assert "leakage nW, tt / ss / ff: -2.576e-08 / 3.192e-08 / 6.258e-08;" in text
+    section = text.split("## brick7__tie_1\n")[1].splitlines()
+    assert section[1].startswith("leakage nW, tt / ss / ff: ")
+    assert section[1].endswith("; drawn after the standard-pfet release")
+
+
+def test_a_cell_missing_from_the_record_fails(libraries, before):
+    partial = {name: figures for name, figures in before.items() if name != "brick7__inv_1"}
+    with pytest.raises(datasheet.CompareError, match="brick7__inv_1: no leakage with standard pfets"):
+        datasheet.report(libraries, partial, UNPAIRED)
 
 
 # every corner

@@ -100,7 +100,7 @@ def test_planted_psdm_breaks_licon_9(tmp_path, rules):
     for folder in ("cells", "src/brick7", "rules"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
     subprocess.run(["git", "apply", str(PLANTED)], cwd=copy, check=True, capture_output=True)
-    names = ["brick7__tiehi", "brick7__tielo"]
+    names = ["brick7__tie_1"]
     arguments = [part for name in names for part in (name, str(tmp_path / f"{name}.gds"))]
     env = {**os.environ, "PYTHONPATH": f"{copy / 'src'}:{copy}:{ROOT / 'src'}"}
     subprocess.run([sys.executable, "-c", BUILD, str(copy), *arguments],

@@ -9,14 +9,11 @@ ROOT = Path(__file__).resolve().parents[1]
 HD_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
 
-def test_area_against_the_kit_and_the_tie_pair():
+def test_area_against_the_kit():
     # three sites on the 2.38 row, against the kit's conb_1 of three sites on its 2.72 row
-    # and tiehi and tielo of five sites each
     area = macro_area(ROOT / "lef" / "brick7__tie_1.lef", "brick7__tie_1")
     assert area == pytest.approx(3 * 0.46 * 2.38)
     assert macro_area(HD_LEF, "sky130_fd_sc_hd__conb_1") == pytest.approx(3 * 0.46 * 2.72)
-    pair = sum(macro_area(ROOT / "lef" / f"{name}.lef", name) for name in ("brick7__tiehi", "brick7__tielo"))
-    assert pair == pytest.approx(2 * 5 * 0.46 * 2.38)
 
 
 def devices(name):

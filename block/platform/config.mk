@@ -12,8 +12,8 @@ export FILL_CELLS = brick7__fill_1 brick7__fill_2 brick7__fill_4 brick7__fill_8
 
 export MIN_BUF_CELL_AND_PORTS = brick7__buf_1 A X
 export ABC_DRIVER_CELL = brick7__buf_1
-export TIEHI_CELL_AND_PORT = brick7__tiehi HI
-export TIELO_CELL_AND_PORT = brick7__tielo LO
+export TIEHI_CELL_AND_PORT = brick7__tie_1 HI
+export TIELO_CELL_AND_PORT = brick7__tie_1 LO
 
 export PLACE_SITE = brick7_site
 export IO_PLACER_H = met3
