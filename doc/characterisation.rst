@@ -200,7 +200,11 @@ brick7's pin names, so a new cell is paired by one line. The list follows.
      - inv_1
    * - buf_1
      - buf_1
-   * - tiehi, tielo
+   * - inv_2
+     - inv_2
+   * - buf_2
+     - buf_2
+   * - tie_1
      - conb_1, which gives HI and LO in one cell
    * - cel2_1
      - maj3_1 with X fed back to C

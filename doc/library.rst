@@ -20,8 +20,8 @@ that share the drain, and its nfet is 0.42/0.165. The hvt pfet is weaker than th
 the pfet fingers are wider and the nfet slightly longer than the minimum to give equal rise and fall
 at tt.
 
-Buffer and tie cells
---------------------
+Buffers
+-------
 
 ``brick7__buf_1`` (X = A) and ``brick7__buf_2`` are two inverting stages on one diffusion in each
 row. The first stage's drain N and the output X have their own contacts, and the two stages share
@@ -109,12 +109,6 @@ extracted netlists, in branch buffers at commit 3215dec. The first release's buf
 
 buf_2 is held to the limits of buf_1 by rows of its own in the sign-off configuration, at most 5 %
 at tt and 25 % at every corner. buf_1 is 1.17 times the area of the kit's buf_1 (3.754 um2).
-
-``brick7__tiehi`` (HI = 1) and ``brick7__tielo`` (LO = 0) are 5 sites each (5.474 um2). Each
-output reaches its rail through a transistor and not by metal. In tiehi a pfet of 0.6/0.15 from
-VPWR drives HI, and an nfet of 0.42/0.15 gated by HI holds the pfet's gate low. tielo is the mirror
-image. Their sizes are those of the standard-pfet release, because a tie cell has no timing to
-balance.
 
 Balance
 -------
@@ -250,8 +244,7 @@ Liberty passed both cells, and its ``arcs`` check reproduced each leakage state 
 inv_2 leaks twice what inv_1 does at tt and ff. At ss its A-low state reads 0.001251 nW against
 inv_1's 0.001562 nW. The channels of the two off nfets account for only about 1.3e-4 nW there
 (twice one ngspice operating point of a lone 0.42/0.16 nfet at ss and 100 C, drain at 1.6 V), so
-other currents set that state and the number of nfets hardly shows. tie_1's figures are numerical noise, as are those of tiehi and
-tielo.
+other currents set that state and the number of nfets hardly shows. tie_1's figures are numerical noise.
 
 The kit's ``sky130_fd_sc_hd__inv_2`` is three sites on its 2.72 um row, 3.754 um2 (LEF SIZE), so
 brick7's inv_2 takes 1.46 times its area. The kit's cell has two hvt pfets of 1.0 and two nfets of
@@ -267,7 +260,7 @@ output therefore reaches its rail through a transistor, never by metal alone. HI
 drain in the left contact column and LO the nfet's drain in the right one. Each gate contact is
 placed in the band next to the side edge, under or over the drain that holds it, so HI and LO are
 each a straight li1 pin, HI over the vertical track at x = 0.23 and LO over the one at x = 1.15.
-The devices are those of tiehi and tielo.
+The devices are those of the two tie cells of the earlier releases, tiehi and tielo.
 
 .. list-table::
    :header-rows: 1
@@ -279,15 +272,16 @@ The devices are those of tiehi and tielo.
    * - ``brick7__tie_1``
      - 3.2844
      - HI and LO
-   * - ``brick7__tiehi`` and ``brick7__tielo``
+   * - ``brick7__tiehi`` and ``brick7__tielo`` (earlier releases)
      - 5.474 each, 10.948 together
      - HI, LO
    * - ``sky130_fd_sc_hd__conb_1``
      - 3.7536
      - HI and LO, each through a poly resistor
 
-tie_1 replaces both tiehi and tielo in the block. tiehi and tielo remain in the library for now.
-Like them, tie_1 has no timing arc, and signoff's ``logic`` check found HI and LO at their rails
+tie_1 replaces tiehi and tielo in the block, which needs neither of them any more, so both have
+been taken out of the library. The flow's tie insertion also uses tie_1 for both levels. Like
+them, tie_1 has no timing arc, and signoff's ``logic`` check found HI and LO at their rails
 at tt, ss and ff on the extracted cell, in the run on the Liberty of commit a559685 that is named
 with inv_2's leakage.
 
