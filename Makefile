@@ -49,9 +49,9 @@ build/lef/.stamp: $(VENV)/.installed $(SOURCES)
 
 # copies the built views into the committed ones; run by hand after a change, never by CI
 views: lef char verilog
-	cp build/lef/*.lef lef/
+	cp build/lef/brick7_site.lef $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
 	cp build/lib/*.lib lib/
-	cp build/verilog/*.v verilog/
+	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) verilog/
 
 extract: build/extracted/.stamp
 build/extracted/.stamp: build/gds/.stamp $(SCHEMATICS) signoff/brick7.toml $(LIMITS)

@@ -8,6 +8,6 @@ module brick7__buf_1 (X, A);
     buf (X, A);
 
     specify
-        (A => X) = (0.1711, 0.1956);
+        (A => X) = (0.1697, 0.1823);
     endspecify
 endmodule
