@@ -62,7 +62,8 @@ Floorplan and results
 
 The die is 60 by 48.08 um, and the core 49.68 by 35.70 um (108 sites by 15 rows) from
 (5.06, 7.14). ``OR_SEED`` is 7, and ``NUM_CORES`` is the machine's number of cores.
-``make block`` ran on 2026-12-20 in 66 s of wall time on 8 cores and gave:
+``make block`` ran on 2026-12-21 at commit 79cc84e in 37 s of wall time on 2 cores
+(``NUM_CORES=2``) and gave:
 
 .. list-table::
    :header-rows: 1
@@ -71,13 +72,15 @@ The die is 60 by 48.08 um, and the core 49.68 by 35.70 um (108 sites by 15 rows)
    * - Master
      - Instances
    * - ``brick7__inv_1``
-     - 4
+     - 2
+   * - ``brick7__inv_2``
+     - 2
    * - ``brick7__buf_1``
-     - 4
-   * - ``brick7__tiehi``
-     - 4
-   * - ``brick7__tielo``
-     - 4
+     - 2
+   * - ``brick7__buf_2``
+     - 2
+   * - ``brick7__tie_1``
+     - 8
    * - ``brick7__dly2_1``
      - 2
    * - ``brick7__dly2_2``
@@ -87,15 +90,17 @@ The die is 60 by 48.08 um, and the core 49.68 by 35.70 um (108 sites by 15 rows)
    * - ``brick7__tap_1``
      - 25
    * - ``brick7__fill_1``
-     - 33
+     - 31
    * - ``brick7__fill_2``
-     - 27
+     - 25
    * - ``brick7__fill_4``
-     - 35
+     - 24
    * - ``brick7__fill_8``
-     - 141
+     - 133
 
-The design area is 290 um2, 16 % of the core, and the routed signal wire is 167 um, from the
-flow's report and detailed routing log. signoff's ``routed`` check in the run of 2026-12-20 found
+The netlist has one tie_1 a channel. The flow's tie repair gives every tie connection a cell of
+its own, so the routed block has eight. The design area is 415 um2, 23 % of the core, and the
+routed signal wire is 200 um, from the flow's report and detailed routing log. signoff's ``routed``
+check in the run of 2026-12-20 on the earlier netlist found
 every row cell used as now drawn, 172 devices matched in LVS, and no violation in Magic's or
 KLayout's DRC.

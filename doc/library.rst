@@ -114,9 +114,10 @@ Balance
 -------
 
 The balance bench (``benches/balance.sp``) loads each cell with four brick7 inverters and drives it
-with a ramp of 0.1 ns. The figures below come from the signoff run of ``.ci/run`` at commit 86f9120 on two cores (2026-12-21) (``signoff run signoff/brick7.toml``, extracted netlists). inv_1 and buf_1 read
-the same to the figures shown in ``.ci/run`` at commit 8b1ef29 (2026-12-20). The limits are a
-mismatch of at most 5 % at tt, the sizing corner, and at most 25 % at every corner.
+with a ramp of 0.1 ns. The figures below come from ``signoff sim signoff/brick7.toml balance`` at
+each corner at commit 79cc84e (2026-12-21, extracted netlists). The limits are a mismatch of at
+most 5 % at tt, the sizing corner, and at most 25 % at every corner, from the lock for inv_1, buf_1
+and cel2_1 and from rows of the project's own for inv_2 and buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -144,19 +145,19 @@ mismatch of at most 5 % at tt, the sizing corner, and at most 25 % at every corn
      - 20.41
    * - buf_1
      - tt
-     - 134.7
-     - 133.8
-     - 0.66
+     - 133.3
+     - 134.3
+     - 0.72
    * - buf_1
      - ss
-     - 199.0
-     - 199.9
-     - 0.44
+     - 194.6
+     - 195.2
+     - 0.33
    * - buf_1
      - ff
-     - 107.7
-     - 102.5
-     - 5.03
+     - 107.3
+     - 107.1
+     - 0.20
    * - cel2_1
      - tt
      - 231.4
@@ -172,6 +173,36 @@ mismatch of at most 5 % at tt, the sizing corner, and at most 25 % at every corn
      - 169.6
      - 175.2
      - 3.22
+   * - inv_2
+     - tt
+     - 61.7
+     - 60.7
+     - 1.77
+   * - inv_2
+     - ss
+     - 76.4
+     - 90.6
+     - 16.91
+   * - inv_2
+     - ff
+     - 54.9
+     - 46.0
+     - 17.62
+   * - buf_2
+     - tt
+     - 109.8
+     - 112.3
+     - 2.26
+   * - buf_2
+     - ss
+     - 160.6
+     - 159.7
+     - 0.54
+   * - buf_2
+     - ff
+     - 85.5
+     - 90.5
+     - 5.73
 
 inv_1 falls more slowly than it rises at ss and more quickly at ff, by about 20 % each way, which
 stays within the 25 % limit. cel2_1 was resized for speed after the first release and takes
@@ -226,536 +257,6 @@ Liberty passed both cells, and its ``arcs`` check reproduced each leakage state 
 
 .. list-table:: Leakage (nW)
    :header-rows: 1
-   :widths: 25 25 25 25
-
-   * - Cell
-     - tt
-     - ss
-     - ff
-   * - inv_2
-     - 0.005371
-     - 0.003942
-     - 0.01830
-   * - tie_1
-     - 0
-     - 2.220e-08
-     - 6.765e-08
-
-inv_2 leaks twice what inv_1 does at tt and ff. At ss its A-low state reads 0.001251 nW against
-inv_1's 0.001562 nW. The channels of the two off nfets account for only about 1.3e-4 nW there
-(twice one ngspice operating point of a lone 0.42/0.16 nfet at ss and 100 C, drain at 1.6 V), so
-other currents set that state and the number of nfets hardly shows. tie_1's figures are numerical noise.
-
-The kit's ``sky130_fd_sc_hd__inv_2`` is three sites on its 2.72 um row, 3.754 um2 (LEF SIZE), so
-brick7's inv_2 takes 1.46 times its area. The kit's cell has two hvt pfets of 1.0 and two nfets of
-0.65, a width ratio of 1.5. brick7 balances its inverters at tt, which takes a ratio of about 4.3,
-and the 2.38 um row allows a pfet finger of at most 0.895, so the four fingers take five sites.
-
-Tie cell of both levels
------------------------
-
-``brick7__tie_1`` gives HI = 1 and LO = 0 in three sites, 3.2844 um2. A pfet of 0.6/0.15 from VPWR
-drives HI and is gated by LO, and an nfet of 0.42/0.15 to VGND drives LO and is gated by HI. Each
-output therefore reaches its rail through a transistor, never by metal alone. HI is the pfet's
-drain in the left contact column and LO the nfet's drain in the right one. Each gate contact is
-placed in the band next to the side edge, under or over the drain that holds it, so HI and LO are
-each a straight li1 pin, HI over the vertical track at x = 0.23 and LO over the one at x = 1.15.
-The devices are those of the two tie cells of the earlier releases, tiehi and tielo.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 25 45
-
-   * - Cell
-     - Area (um2)
-     - Levels
-   * - ``brick7__tie_1``
-     - 3.2844
-     - HI and LO
-   * - ``brick7__tiehi`` and ``brick7__tielo`` (earlier releases)
-     - 5.474 each, 10.948 together
-     - HI, LO
-   * - ``sky130_fd_sc_hd__conb_1``
-     - 3.7536
-     - HI and LO, each through a poly resistor
-
-tie_1 replaces tiehi and tielo in the block, which needs neither of them any more, so both have
-been taken out of the library. The flow's tie insertion also uses tie_1 for both levels. Like
-them, tie_1 has no timing arc, and signoff's ``logic`` check found HI and LO at their rails
-at tt, ss and ff on the extracted cell, in the run on the Liberty of commit a559685 that is named
-with inv_2's leakage.
-
-Delay cell
-----------
-
-``brick7__dly2_1`` and ``brick7__dly2_2`` are the bias-starved delay element of "Proposal of
-Adaptive Filtering of Transient Pulses for the Protection of Integrated Circuits under Radiation
-Effects" (section 3.1, Figure 3.2), with the starving set by a 2-bit code as in the digitally
-configured element of its section 5.1. Y follows A after a delay set by S1 and S0. The two drives
-differ in their output stage and their limiter lengths. The capacitances below are those of
-``reports/datasheet.txt`` at tt (Liberty of commit 86f9120).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 14 44 30
-
-   * - Pin
-     - Direction
-     - Function
-     - Capacitance (fF), dly2_1 / dly2_2
-   * - A
-     - input
-     - data
-     - 11.89 / 11.97
-   * - S0
-     - input
-     - code, low bit
-     - 7.37 / 7.42
-   * - S1
-     - input
-     - code, high bit
-     - 11.98 / 12.06
-   * - Y
-     - output
-     - A after the delay of the code
-     - -
-
-The first stage drives the inner node N through five legs in parallel. Each leg has a pfet and
-an nfet gated by A at the rails (the switches) and, between each switch and N, a limiter whose
-gate never sees A. The limiter sets the leg's current, and the code turns a leg on or off at the
-limiter's gate. Every leg runs from the rail through the switch and the limiter to N, because a
-limiter gated at a rail and placed next to the rail holds about half its channel's charge on the
-node between the two devices and dumps it onto N (Design review, row 28).
-
-.. list-table:: Legs
-   :header-rows: 1
-   :widths: 18 30 26 26
-
-   * - Leg
-     - On at
-     - n limiter gated by
-     - p limiter gated by
-   * - base
-     - every code
-     - H
-     - L
-   * - leg 3, half a
-     - S0 = 0 (codes 0 and 2)
-     - S0B
-     - S0
-   * - leg 3, half b
-     - S1 = 0 (codes 0 and 1)
-     - S1B
-     - S1
-   * - leg 2
-     - S1 = 0 (codes 0 and 1)
-     - S1B
-     - S1
-   * - leg 1
-     - S1 = S0 = 0 (code 0)
-     - S1B and S0B, two limiters in series
-     - S1 and S0, two limiters in series
-
-.. list-table:: Codes
-   :header-rows: 1
-   :widths: 12 10 10 68
-
-   * - Code
-     - S1
-     - S0
-     - Legs that drive N
-   * - 0
-     - 0
-     - 0
-     - base, leg 1, leg 2 and both halves of leg 3 (shortest delay)
-   * - 1
-     - 0
-     - 1
-     - base, leg 2 and half b of leg 3
-   * - 2
-     - 1
-     - 0
-     - base and half a of leg 3
-   * - 3
-     - 1
-     - 1
-     - base alone (longest delay)
-
-The legs are thermometer-coded, so no leg is the increment of two steps (Design review, row 27).
-Leg 3 is on unless S1 = S0 = 1. It is drawn as two equal halves with their own switches, one on
-while S0 = 0 and the other while S1 = 0, so that each limiter gate takes a single code bit. One
-half conducts at codes 1 and 2, and both conduct at code 0. Going from code 3 towards code 0, half
-of leg 3 is added at code 2, and leg 2 at code 1, where half b takes the place of the equal half a.
-Leg 1 and the second half of leg 3 are added at code 0.
-
-The base leg's limiters are gated by H and L, which a tie pair in the cell holds at VPWR and VGND
-as in the tie cells. A pfet gated by L pulls H up, and an nfet gated by H pulls L down. Two
-internal inverters make S0B and S1B. A restoring inverter on N gives Y. It is an nfet of 0.42/0.15
-and two pfets of 0.895/0.15 in dly2_1, and twice that in dly2_2. Every pfet is the hvt device
-0.895 wide, the widest single finger that the template allows, and every nfet is 0.42 wide. The
-switches and the devices of the inverters and the tie are 0.15 long, so the legs are set by the
-lengths of their limiters alone. The schematics are ``cells/brick7__dly2_1/brick7__dly2_1.spice``
-and its drive 2 twin.
-
-Sizes
-~~~~~
-
-``python -m char.sizing --drive 1 --drive 2 --targets 615 850 1400 2040`` sizes the limiters on
-the extracted cell. For each trial size ``src/brick7/dly2.py`` draws the cell, ``signoff extract``
-extracts it, and ngspice runs the extracted netlist at tt with four extracted inv_1 loads and a
-ramp of 0.1 ns on A. The targets are the delays of codes 0 to 3. Each leg is sized at the code that
-adds it, in the order base leg at code 3, leg 3 at code 2, leg 2 at code 1 and leg 1 at code 0.
-The n and p lengths of a leg are bisected together on a 0.01 um grid from 0.15 to 4.0 um, the n
-length towards the target on the rise of Y and the p length on its fall. The first pass runs each
-leg at its shortest limiters to check that the target can be reached, raises the target to that
-delay when it cannot, and then takes 10 steps. The second pass takes 6 steps within a factor of
-1.5 of the first pass's lengths. The drawn lengths are exactly those of the script, with no change
-by hand. The script writes ``reports/brick7__dly2_1_sizing.txt`` and
-``reports/brick7__dly2_2_sizing.txt``, and both report every leg at its target and every code
-within 3 % at tt.
-
-.. list-table:: Limiter lengths, n / p (um)
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Leg
-     - dly2_1
-     - dly2_2
-   * - base
-     - 3.47 / 0.97
-     - 3.42 / 0.91
-   * - leg 3, each half
-     - 2.71 / 0.73
-     - 2.79 / 0.74
-   * - leg 2
-     - 1.49 / 0.4
-     - 1.54 / 0.39
-   * - leg 1, each of the two in series
-     - 0.38 / 0.15
-     - 0.43 / 0.15
-
-Leg 1 sets the shortest delay the cell can have. Its p side is three hvt pfets in series, the
-switch and two limiters, and it is the weakest path of the cell. At its shortest limiters leg 1
-gave a code 0 of 526 ps rise and 610 ps fall in dly2_1 and 505 and 600 ps in dly2_2 (first pass of
-the two reports). The targets were therefore placed around that floor, with uneven steps of 235,
-550 and 640 ps that keep the step ratio under 3. Two earlier runs of the script, with targets of
-560, 810, 1250 and 1880 ps and of 600, 850, 1350 and 2040 ps, were not taken. Leg 1 could not reach
-the code 0 target of 560 ps (it gave 584 ps), and a step ratio of 2.98 left no margin to the limit
-of 3. Their lengths are not drawn and only the final reports are committed.
-
-Layout
-~~~~~~
-
-``src/brick7/dly2.py`` places the cell column by column (``src/brick7/columns.py``) on the ``run`` PCell. A
-poly licon can only lie from y = 0.845 to 1.015, 0.19 above the nfet diffusion (licon.14) and 0.11
-below psdm (licon.9), so every gate contact shares that band. From left to right the columns hold
-the S0 inverter, half a of leg 3, leg 1, leg 2, half b of leg 3 and the S1 inverter, then the base
-leg, the output inverter, and the tie pair at the right end. Each leg's switches and limiters are
-gate columns of their own, and the legs meet N at three N contacts. The pins (A, S0, S1, Y) are
-li1 over a vertical track.
-
-.. list-table:: met1 tracks
-   :header-rows: 1
-   :widths: 15 15 70
-
-   * - Net
-     - y (um)
-     - Reach
-   * - S0B, S0
-     - 0.51, 1.53
-     - left of leg 1, from the S0 inverter to half a of leg 3 and leg 1's first limiters
-   * - S1B, S1
-     - 1.19, 1.53
-     - right of leg 1, from leg 1's second limiters through leg 2 and half b to the S1 inverter
-   * - A
-     - 0.85
-     - every switch column
-   * - N
-     - 1.87
-     - the three N contacts, with li1 through the band on to the output gate, across the
-       output's rail contact
-   * - H, L
-     - 1.53, 0.51
-     - from the base leg's limiters to the tie at the right end
-   * - Y
-     - 1.87
-     - the two output contacts of dly2_2
-
-Each N contact has room beside it (``Spans.room()`` in ``src/brick7/columns.py``), so that N's landing on 1.87
-keeps 0.38 between centres from a p limiter's landing on 1.53 in the next column and the two keep
-the met1 spacing of 0.14. Without it the landings were 0.11 apart (Design review, row 31). The
-tie's H contact and its gate pad are too close to stand apart on li1, so they are joined.
-
-dly2_1 is 56 sites, 25.76 um wide (61.31 um2), and dly2_2 59 sites, 27.14 um wide (64.59 um2). The
-first release's cells were 24 and 28 sites (26.275 and 30.654 um2), so the redrawn cells are 2.3 and
-2.1 times larger, and far above the 12 um2 goal of the plan (Design review, row 17). The base nfet
-limiter alone is about 3.5 um long, and each leg has its own switch columns.
-
-Figures
-~~~~~~~
-
-The figures below come from the signoff run of ``.ci/run`` at commit 86f9120 on two cores (2026-12-21)
-(``signoff run signoff/brick7.toml``), on the extracted netlists with four brick7 inverter loads and
-a ramp of 0.1 ns. The limits are a mismatch of at most 5 % at tt and 25 % at every corner, a span
-(code 3 over code 0) of at least 3 with a stretch goal of 4.5, a smallest step of at least 15 % of
-code 0, and a largest step over the smallest of at most 3.
-
-.. list-table:: dly2_1
-   :header-rows: 1
-   :widths: 15 15 20 20 30
-
-   * - Code
-     - Corner
-     - Rise (ps)
-     - Fall (ps)
-     - Mismatch (%)
-   * - 0
-     - tt
-     - 613.3
-     - 622.0
-     - 1.42
-   * - 1
-     - tt
-     - 848.4
-     - 848.9
-     - 0.05
-   * - 2
-     - tt
-     - 1394.2
-     - 1387.8
-     - 0.45
-   * - 3
-     - tt
-     - 2012.8
-     - 2054.3
-     - 2.04
-   * - 0
-     - ss
-     - 1061.6
-     - 955.2
-     - 10.55
-   * - 1
-     - ss
-     - 1486.1
-     - 1319.1
-     - 11.91
-   * - 2
-     - ss
-     - 2449.0
-     - 2203.9
-     - 10.53
-   * - 3
-     - ss
-     - 3532.7
-     - 3213.9
-     - 9.45
-   * - 0
-     - ff
-     - 390.2
-     - 456.2
-     - 15.61
-   * - 1
-     - ff
-     - 524.4
-     - 607.4
-     - 14.67
-   * - 2
-     - ff
-     - 832.9
-     - 959.8
-     - 14.16
-   * - 3
-     - ff
-     - 1192.3
-     - 1379.5
-     - 14.56
-
-.. list-table:: dly2_2
-   :header-rows: 1
-   :widths: 15 15 20 20 30
-
-   * - Code
-     - Corner
-     - Rise (ps)
-     - Fall (ps)
-     - Mismatch (%)
-   * - 0
-     - tt
-     - 615.9
-     - 613.3
-     - 0.43
-   * - 1
-     - tt
-     - 849.2
-     - 846.7
-     - 0.29
-   * - 2
-     - tt
-     - 1404.8
-     - 1399.2
-     - 0.40
-   * - 3
-     - tt
-     - 2038.5
-     - 2060.0
-     - 1.05
-   * - 0
-     - ss
-     - 1077.7
-     - 940.0
-     - 13.65
-   * - 1
-     - ss
-     - 1495.2
-     - 1316.2
-     - 12.73
-   * - 2
-     - ss
-     - 2464.3
-     - 2216.9
-     - 10.57
-   * - 3
-     - ss
-     - 3570.2
-     - 3113.6
-     - 13.66
-   * - 0
-     - ff
-     - 383.6
-     - 448.0
-     - 15.47
-   * - 1
-     - ff
-     - 517.6
-     - 603.1
-     - 15.26
-   * - 2
-     - ff
-     - 834.3
-     - 968.8
-     - 14.93
-   * - 3
-     - ff
-     - 1205.2
-     - 1400.0
-     - 14.95
-
-.. list-table:: Spacing of the codes
-   :header-rows: 1
-   :widths: 15 15 20 25 25
-
-   * - Cell
-     - Corner
-     - Span
-     - Smallest step (% of code 0)
-     - Largest step over smallest
-   * - dly2_1
-     - tt
-     - 3.29
-     - 37.4
-     - 2.78
-   * - dly2_1
-     - ss
-     - 3.35
-     - 39.1
-     - 2.66
-   * - dly2_1
-     - ff
-     - 3.04
-     - 33.7
-     - 2.73
-   * - dly2_2
-     - tt
-     - 3.33
-     - 38.0
-     - 2.77
-   * - dly2_2
-     - ss
-     - 3.31
-     - 39.3
-     - 2.52
-   * - dly2_2
-     - ff
-     - 3.13
-     - 34.8
-     - 2.78
-
-Every dly2 row is met at every corner. The stretch span of 4.5 is not, at 3.04 to 3.35. At ss the
-rise is the slower edge by 9.45 to 13.66 %, and at ff the fall by 14.16 to 15.61 %, within the
-limit of 25 %.
-
-Against the first release's delay cell with hvt pfets (signoff run of commit c45a995,
-2026-12-20), dly2_1's mean delay at tt grew from 192.7 to 617.6 ps at code 0 and from 840.6 to
-2033.5 ps at code 3. Its span fell from 4.36 to 3.29 and its step ratio from 13.96 to 2.78. The
-cell is about three times slower at code 0, which puts the slower codes out of reach of the SET
-filter bench's glitch source (SET filter, section Limits of the glitch source).
-
-Hand check
-~~~~~~~~~~
-
-``tests/test_delay_hand.py`` checks the code 3 rise by hand. At code 3 only the base leg pulls N
-down, so the delay is C_N x VDD/2 over the base leg's limiter current, plus inv_1's own rise delay
-from an input as slow as N. The current is one ngspice operating point of the base leg's switch and
-limiter with N held at VDD/2. C_N is the extracted wiring on N, the output gates, and the junctions
-and overlaps on N from the kit's tt model cards, plus half the limiter's channel, which is in
-triode as N falls. inv_1's delay is read from its typical Liberty table and, past the table's
-largest slew of 1 ns, continued along its last two points. With the committed Liberty the test
-gives 1771 ps by hand against 1996 ps read from the table at 0.06 ns for dly2_1 (C_N 20.1 fF,
-limiter current 14.2 uA), and 1991 ps against 2027 ps for dly2_2. It holds them within a factor
-of 1.5.
-
-Liberty and energy
-~~~~~~~~~~~~~~~~~~
-
-The Liberty files have one A to Y arc for each code, with ``when`` on S1 and S0, and a default
-arc equal to code 3, the slowest. S0 and S1 have a capacitance and no arc. The delay cells settle
-for 16 ns per edge in the characteriser (Characterisation, section Method).
-
-The energy per cycle below comes from ``reports/datasheet.txt`` (Liberty of commit 86f9120) and
-leaves out the load's C*V^2. It is largest at code 0, where every leg switches and the long
-limiters' channels charge and discharge on every cycle. The first release's dly2_1 took 39.00 fJ at
-code 0 and 48.89 fJ at code 3 at tt (Liberty of commit 01b9a22).
-
-.. list-table:: Energy per cycle (fJ), tt / ss / ff
-   :header-rows: 1
-   :widths: 16 42 42
-
-   * - Code
-     - dly2_1
-     - dly2_2
-   * - 0
-     - 200.34 / 160.52 / 230.56
-     - 217.37 / 173.73 / 251.16
-   * - 1
-     - 148.15 / 118.83 / 170.57
-     - 164.11 / 130.99 / 190.49
-   * - 2
-     - 136.68 / 109.26 / 158.11
-     - 154.67 / 122.22 / 182.33
-   * - 3
-     - 94.57 / 75.21 / 110.57
-     - 114.56 / 88.57 / 140.24
-
-The leakage of both cells is in the table of the next section.
-
-Leakage
--------
-
-Leakage is ``cell_leakage_power``, the mean over the input states, characterised with
-``.option gmin=1e-15`` in the leakage deck. ngspice's default gmin of 1e-12 alone puts
-VDD^2 x 1e-12 = 3.24 pW on a node held at 1.8 V, far above the 0.020 pW that the hvt inverter
-leaks with A low. ``tests/test_leakage.py`` holds that A-low figure of inv_1 within a factor of 3
-of VDD times the off current of its one off nfet (one ngspice operating point of a lone 0.42/0.165
-nfet), and under a tenth of the gmin floor.
-
-The hvt figures are those of the Liberty of commit 86f9120, as ``reports/datasheet.txt`` gives
-them. inv_1, buf_1 and the tie cells read the same as in the Liberty of commit 01b9a22
-(``make views``, 2026-12-20). The standard-pfet figures come from ``make char`` at commit 13bb734,
-run with the three corners and gmin 1e-15 on 2026-12-20. The ratio is standard over hvt, as the
-datasheet gives it.
-
-.. list-table:: Leakage (nW)
-   :header-rows: 1
    :widths: 16 12 24 24 24
 
    * - Cell
@@ -780,19 +281,19 @@ datasheet gives it.
      - 2.974
    * - buf_1
      - tt
-     - 0.005403
+     - 0.004065
      - 0.3099
-     - 57.36
+     - 76.24
    * - buf_1
      - ss
-     - 0.007634
+     - 0.004977
      - 2.414
-     - 316.3
+     - 485.1
    * - buf_1
      - ff
-     - 0.0183
+     - 0.01373
      - 0.05441
-     - 2.974
+     - 3.964
    * - dly2_1
      - tt
      - 0.006946
@@ -838,43 +339,58 @@ datasheet gives it.
      - 0.02277
      - 0.01134
      - 0.4981
-   * - tiehi
+   * - inv_2
+     - tt
+     - 0.005371
+     - none
+     - none
+   * - inv_2
+     - ss
+     - 0.003942
+     - none
+     - none
+   * - inv_2
+     - ff
+     - 0.0183
+     - none
+     - none
+   * - buf_2
+     - tt
+     - 0.008519
+     - none
+     - none
+   * - buf_2
+     - ss
+     - 0.01386
+     - none
+     - none
+   * - buf_2
+     - ff
+     - 0.02746
+     - none
+     - none
+   * - tie_1
      - tt
      - 0
-     - 2.498e-08
-     - noise
-   * - tiehi
+     - none
+     - none
+   * - tie_1
      - ss
-     - -1.11e-08
-     - 1.11e-08
-     - noise
-   * - tiehi
+     - 2.22e-08
+     - none
+     - none
+   * - tie_1
      - ff
      - 6.765e-08
-     - 6.765e-08
-     - noise
-   * - tielo
-     - tt
-     - -2.576e-08
-     - 7.806e-10
-     - noise
-   * - tielo
-     - ss
-     - 3.192e-08
-     - 2.359e-08
-     - noise
-   * - tielo
-     - ff
-     - 6.258e-08
-     - 7.442e-08
-     - noise
+     - none
+     - none
 
 The hvt pfets lower inv_1's leakage 58 times at tt and 496 times at ss, and 3.0 times at ff.
 The standard-pfet figures of dly2_1, dly2_2 and cel2_1 are those of the first release's circuits,
 which have since been redrawn, so their ratios do not compare the pfets alone. cel2_1 leaks 2.0
 times more at ff than the standard-pfet release (0.02277 against 0.01134 nW). Its main nfets are
 now 0.15 long, where they were 0.25 in that release, and nfet leakage dominates at ff.
-The tie cells' figures, of either sign and below 1e-7 nW, are numerical noise in both releases.
+tie_1's figures, below 1e-7 nW, are numerical noise, as were those of tiehi and tielo.
 The tap and fill cells have no transistors and state no leakage.
 
 Datasheet

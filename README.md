@@ -1,6 +1,6 @@
 # bricklint and brick7
 
-bricklint is a Python QA kit for standard-cell libraries, built on klayout.db. brick7 is the dense SKY130 library that proves it: a row of 2.38 um (seven met1 pitches of 0.34 um) on a site of 0.46 um, with cells drawn by the project's own generators from one rule file, `rules/brick7.toml`: an inverter, a buffer, tie cells, a 2-bit delay cell in two drives, a Muller C-element, a tap and fill cells. Every pfet is the kit's high-threshold device, `sky130_fd_pr__pfet_01v8_hvt`. The library is characterised at three corners: tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C).
+bricklint is a Python QA kit for standard-cell libraries, built on klayout.db. brick7 is the dense SKY130 library that proves it: a row of 2.38 um (seven met1 pitches of 0.34 um) on a site of 0.46 um, with cells drawn by the project's own generators from one rule file, `rules/brick7.toml`: an inverter and a buffer in two drives each, a tie cell of both levels, a 2-bit delay cell in two drives, a Muller C-element, a tap and fill cells. Every pfet is the kit's high-threshold device, `sky130_fd_pr__pfet_01v8_hvt`. The library is characterised at three corners: tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C).
 
 ## Commands
 
