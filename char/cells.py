@@ -4,7 +4,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SENSES = ("positive_unate", "negative_unate")
+SENSES = ("positive_unate", "negative_unate", "non_unate")
+TIMING_TYPES = ("combinational", "rising_edge")
 
 
 @dataclass
@@ -15,6 +16,7 @@ class Arc:
     when: str | None = None
     default: bool = False
     edge: str | None = None     # "rise" or "fall": the one input edge of the arc, for a state-holding cell
+    type: str = "combinational"
 
 
 @dataclass
@@ -29,6 +31,8 @@ class CellSpec:
     drive: int = 1
     settle: float = 1e-9
     statetable: dict | None = None
+    ff: dict | None = None
+    constraints: list = field(default_factory=list)
 
 
 def subckt_ports(path, name):
@@ -57,9 +61,23 @@ def load(name, netlist=None):
             raise ValueError(f"{path}: arc {entry.get('from')} to {entry.get('to')} needs a sense of {SENSES}")
         if entry.get("edge") not in (None, "rise", "fall"):
             raise ValueError(f"{path}: arc {entry.get('from')} to {entry.get('to')} has an edge of rise or fall")
+        if entry.get("type", "combinational") not in TIMING_TYPES:
+            raise ValueError(f"{path}: arc {entry.get('from')} to {entry.get('to')} needs a type of {TIMING_TYPES}")
         spec.arcs.append(Arc(entry["from"], entry["to"], entry["sense"], entry.get("when"), bool(entry.get("default")),
-                             entry.get("edge")))
+                             entry.get("edge"), entry.get("type", "combinational")))
     spec.statetable = data.get("statetable")
+    spec.ff = data.get("ff")
+    if spec.ff is not None:
+        missing = [key for key in ("clocked_on", "next_state", "internal", "internal_negated", "state_nodes") if key not in spec.ff]
+        if missing:
+            raise ValueError(f"{path}: [ff] needs {', '.join(missing)}")
+        for pin in (spec.ff["clocked_on"], spec.ff["next_state"]):
+            if pin not in spec.inputs:
+                raise ValueError(f"{path}: [ff] names {pin}, which is no input")
+    for entry in data.get("constraint", []):
+        if spec.ff is None or entry.get("related") != spec.ff["clocked_on"] or entry.get("pin") != spec.ff["next_state"]:
+            raise ValueError(f"{path}: a constraint must be of [ff]'s next_state against its clocked_on")
+        spec.constraints.append((entry["pin"], entry["related"]))
     for pin in spec.inputs + spec.outputs:
         if pin not in ports:
             raise ValueError(f"{path}: pin {pin} is not a port of {name}")

@@ -2,6 +2,7 @@ from dataclasses import dataclass, field
 
 DELAY_TEMPLATE = "delay_7x7"
 POWER_TEMPLATE = "energy_7x7"
+CONSTRAINT_TEMPLATE = "constraint_3x3"
 
 
 @dataclass
@@ -34,6 +35,17 @@ class Timing:
     rise_power: Table | None = None
     fall_power: Table | None = None
     when: str | None = None
+    type: str = "combinational"
+
+
+@dataclass
+class Constraint:
+    """Setup or hold of a pin against a clock edge: rows follow the clock's transition, columns the pin's."""
+
+    related: str
+    type: str           # "setup_rising" or "hold_rising"
+    rise: Table
+    fall: Table
 
 
 @dataclass
@@ -46,6 +58,8 @@ class Pin:
     function: str | None = None
     max_capacitance: float | None = None
     timing: list = field(default_factory=list)
+    constraints: list = field(default_factory=list)
+    clock: bool = False
 
 
 @dataclass
@@ -56,6 +70,7 @@ class Cell:
     leakage: list = field(default_factory=list)
     physical: bool = False
     statetable: dict | None = None
+    ff: dict | None = None
 
     @property
     def cell_leakage(self):
@@ -102,6 +117,10 @@ def _cell(cell):
         for when, value in cell.leakage:
             lines += ["    leakage_power () {", f"      when : \"{when}\";", f"      value : {_number(value)};", "    }"]
     lines += _pg_pins()
+    if cell.ff:
+        ff = cell.ff
+        lines += [f"    ff (\"{ff['internal']}\", \"{ff['internal_negated']}\") {{",
+                  f"      clocked_on : \"{ff['clocked_on']}\";", f"      next_state : \"{ff['next_state']}\";", "    }"]
     if cell.statetable:
         table = cell.statetable
         lines += [f"    statetable (\"{table['inputs']}\", \"{table['internal']}\") {{",
@@ -109,6 +128,8 @@ def _cell(cell):
     for pin in cell.pins:
         lines += [f"    pin (\"{pin.name}\") {{", f"      direction : \"{pin.direction}\";",
                   "      related_power_pin : \"VPWR\";", "      related_ground_pin : \"VGND\";"]
+        if pin.clock:
+            lines.append("      clock : true;")
         if pin.direction == "input":
             lines += [f"      capacitance : {_number(pin.capacitance)};",
                       f"      rise_capacitance : {_number(pin.rise_capacitance)};",
@@ -117,11 +138,17 @@ def _cell(cell):
             lines += [f"      internal_node : \"{pin.function}\";", f"      state_function : \"{pin.function}\";"]
         elif pin.function:
             lines.append(f"      function : \"{pin.function}\";")
+        for constraint in pin.constraints:
+            lines += ["      timing () {", f"        related_pin : \"{constraint.related}\";",
+                      f"        timing_type : \"{constraint.type}\";"]
+            lines += _table("rise_constraint", CONSTRAINT_TEMPLATE, constraint.rise, 8)
+            lines += _table("fall_constraint", CONSTRAINT_TEMPLATE, constraint.fall, 8)
+            lines.append("      }")
         if pin.max_capacitance is not None:
             lines.append(f"      max_capacitance : {_number(pin.max_capacitance)};")
         for timing in pin.timing:
             lines += ["      timing () {", f"        related_pin : \"{timing.related}\";",
-                      f"        timing_sense : \"{timing.sense}\";", "        timing_type : \"combinational\";"]
+                      f"        timing_sense : \"{timing.sense}\";", f"        timing_type : \"{timing.type}\";"]
             if timing.when:
                 lines += [f"        when : \"{timing.when}\";", f"        sdf_cond : \"{timing.when}\";"]
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
@@ -188,6 +215,12 @@ def write(path, name, corner, cells, generator):
         "    variable_2 : total_output_net_capacitance;",
         f"    index_1 (\"{index}\");",
         f"    index_2 (\"{index}\");",
+        "  }",
+        f"  lu_table_template (\"{CONSTRAINT_TEMPLATE}\") {{",
+        "    variable_1 : related_pin_transition;",
+        "    variable_2 : constrained_pin_transition;",
+        "    index_1 (\"1, 2, 3\");",
+        "    index_2 (\"1, 2, 3\");",
         "  }",
         f"  power_lut_template (\"{POWER_TEMPLATE}\") {{",
         "    variable_1 : input_transition_time;",

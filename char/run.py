@@ -8,7 +8,7 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import cells, liberty, spice, workers
+from . import cells, liberty, sequential, spice, workers
 from .measure import MeasureError, monotonic_in_load, settled
 
 ROOT = cells.ROOT
@@ -68,8 +68,16 @@ def when_of(state):
 def arc_job(name, corner, number, folder):
     spec = cells.load(name, netlist(name))
     arc = spec.arcs[number]
-    deck, names = spice.arc_deck(spec, corner, netlist(name), arc, sides_of(spec, arc), SLEWS, loads_of(spec))
+    if spec.ff is not None:
+        deck, names = sequential.clocked_deck(spec, corner, netlist(name), spec.ff, arc, SLEWS, loads_of(spec))
+    else:
+        deck, names = spice.arc_deck(spec, corner, netlist(name), arc, sides_of(spec, arc), SLEWS, loads_of(spec))
     return spice.run(deck, names, folder)
+
+
+def constraint_job(name, corner, folder):
+    spec = cells.load(name, netlist(name))
+    return sequential.constraints(spec, corner, netlist(name), spec.ff, folder)[0]
 
 
 def capacitance_job(name, corner, pin, folder):
@@ -82,6 +90,11 @@ def capacitance_job(name, corner, pin, folder):
 
 def leakage_job(name, corner, folder):
     spec = cells.load(name, netlist(name))
+    if spec.ff is not None:
+        states = list(sequential.states_of(spec, spec.ff))
+        deck, names = sequential.leakage_deck(spec, corner, netlist(name), spec.ff, states)
+        values = spice.run(deck, names, folder)
+        return [(sequential.when_of(spec, state), values[f"leak_{number}"] * 1e9) for number, state in enumerate(states)]
     states = list(states_of(spec))
     deck, names = spice.leakage_deck(spec, corner, netlist(name), states)
     values = spice.run(deck, names, folder)
@@ -124,7 +137,7 @@ def tables(spec, corner, arc, values):
         made[f"{edge}_transition"] = monotonic_in_load(grid("t", edge), f"{label}: {edge}_transition")
         made[f"{edge}_power"] = energy(edge)
     return liberty.Timing(arc.related, arc.sense, **{key: liberty.Table(SLEWS, loads, value) for key, value in made.items()},
-                          when=arc.when)
+                          when=arc.when, type=arc.type)
 
 
 def output_edges(arc):
@@ -217,7 +230,11 @@ def characterise(names, work, processes):
                     jobs[corner.name, name, number] = pool.submit(timed, arc_job, name, corner, number, folder)
                 jobs[corner.name, name, "leakage"] = pool.submit(timed, leakage_job, name, corner,
                                                                  work / corner.name / name / "leakage")
-                related = {arc.related for arc in spec.arcs}
+                if spec.constraints:
+                    jobs[corner.name, name, "constraints"] = pool.submit(timed, constraint_job, name, corner,
+                                                                         work / corner.name / name / "constraints")
+                # a flip-flop's arcs start from a stored level, so every input's capacitance has a deck of its own
+                related = {arc.related for arc in spec.arcs} if spec.ff is None else set()
                 for pin in spec.inputs:
                     if pin not in related:
                         folder = work / corner.name / name / f"capacitance_{pin}"
@@ -236,6 +253,16 @@ def characterise(names, work, processes):
                 pins |= {pin: liberty.Pin(pin, "output", function=spec.function.get(pin),
                                           max_capacitance=loads_of(spec)[-1]) for pin in spec.outputs}
                 cell.statetable = spec.statetable
+                cell.ff = spec.ff
+                if spec.ff is not None:
+                    pins[spec.ff["clocked_on"]].clock = True
+                    found = results[corner.name, name, "constraints"]
+                    for pin, related in spec.constraints:
+                        for kind in ("setup", "hold"):
+                            pins[pin].constraints.append(liberty.Constraint(
+                                related, f"{kind}_rising",
+                                *(liberty.Table(sequential.CONSTRAINT_SLEWS, sequential.CONSTRAINT_SLEWS, found[kind, edge])
+                                  for edge in ("rise", "fall"))))
                 measured = {}
                 for number, arc in enumerate(spec.arcs):
                     values = results[corner.name, name, number]
@@ -244,7 +271,8 @@ def characterise(names, work, processes):
                     # the arc a tool takes when no state is known: the slowest code's tables again, without when
                     if arc.default:
                         pins[arc.pin].timing.append(dataclasses.replace(timing, when=None))
-                    measured.setdefault(arc.related, []).append(capacitance(spec, corner, arc, values))
+                    if spec.ff is None:
+                        measured.setdefault(arc.related, []).append(capacitance(spec, corner, arc, values))
                 for pin in spec.inputs:
                     if pin not in measured:
                         measured[pin] = [results[corner.name, name, pin]]

@@ -161,8 +161,9 @@ def leakage_deck(spec, corner, netlist, states):
     return "\n".join(lines) + "\n", names
 
 
-def run(deck, names, folder):
-    """One ngspice process on one thread, in a folder of its own; the named values, or MeasureError."""
+def run(deck, names, folder, text=False):
+    """One ngspice process on one thread, in a folder of its own; the named values, or MeasureError,
+    and ngspice's output as well when text is true."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
@@ -170,4 +171,5 @@ def run(deck, names, folder):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     (folder / "ngspice.out").write_text(done.stdout + done.stderr)
-    return read(done.stdout, [name.lower() for name in names])
+    values = read(done.stdout, [name.lower() for name in names])
+    return (values, done.stdout) if text else values

@@ -55,11 +55,12 @@ def _table(block, kind, needed=True):
 
 
 def read_cells(text):
-    """{cell: {"capacitance": {pin: pF}, "arcs": [(pin, related, when, cell_rise, cell_fall)]}} of a Liberty file."""
+    """{cell: {"capacitance": {pin: pF}, "arcs": [(pin, related, when, cell_rise, cell_fall, type)],
+    "constraints": [(pin, related, type, rise_constraint, fall_constraint)]}} of a Liberty file."""
     found = {}
     for match in re.finditer(r'\bcell\s*\(\s*"?([\w$]+)"?\s*\)', text):
         body = _block(text, match.start())
-        cell = {"capacitance": {}, "arcs": []}
+        cell = {"capacitance": {}, "arcs": [], "constraints": []}
         for pin_match in re.finditer(r'\bpin\s*\(\s*"?(\w+)"?\s*\)', body):
             pin_body = _block(body, pin_match.start())
             capacitance = re.search(r"^\s*capacitance\s*:\s*([^;]+);", pin_body, re.M)
@@ -71,10 +72,16 @@ def read_cells(text):
                 if not related:
                     raise LibertyError(f"{match.group(1)} pin {pin_match.group(1)}: timing without related_pin")
                 when = re.search(r'\bwhen\s*:\s*"([^"]+)"', timing_body)
+                kind = re.search(r'timing_type\s*:\s*"?(\w+)"?', timing_body)
+                kind = kind.group(1) if kind else "combinational"
+                if kind in ("setup_rising", "hold_rising"):
+                    rise, fall = _table(timing_body, "rise_constraint"), _table(timing_body, "fall_constraint")
+                    cell["constraints"].append((pin_match.group(1), related.group(1), kind, rise, fall))
+                    continue
                 rise, fall = _table(timing_body, "cell_rise", False), _table(timing_body, "cell_fall", False)
                 if rise is None and fall is None:
                     raise LibertyError(f"{match.group(1)} pin {pin_match.group(1)}: timing without cell_rise or cell_fall")
-                cell["arcs"].append((pin_match.group(1), related.group(1), when.group(1) if when else None, rise, fall))
+                cell["arcs"].append((pin_match.group(1), related.group(1), when.group(1) if when else None, rise, fall, kind))
         found[match.group(1)] = cell
     if not found:
         raise LibertyError("no cell")
@@ -95,13 +102,37 @@ def condition(when):
 
 def specify(cell, load):
     lines = []
-    for pin, related, when, rise, fall in cell["arcs"]:
+    for pin, related, when, rise, fall, kind in cell["arcs"]:
         # an arc of one edge gives that edge's delay to both
         rise, fall = rise or fall, fall or rise
         row, column = nearest(rise[0], TARGET_SLEW), nearest(rise[1], load)
         delays = f"({rise[2][row][column]:.4f}, {fall[2][row][column]:.4f})"
-        path = f"({related} => {pin}) = {delays};"
+        if kind == "rising_edge":
+            data = next((constrained for constrained, clock, *_ in cell["constraints"] if clock == related), None)
+            if data is None:
+                raise LibertyError(f"{related} to {pin}: an edge arc needs the setup of its data pin")
+            path = f"(posedge {related} => ({pin} +: {data})) = {delays};"
+        elif kind == "combinational":
+            path = f"({related} => {pin}) = {delays};"
+        else:
+            raise LibertyError(f"{related} to {pin}: no Verilog for timing_type {kind}")
         lines.append(f"        if ({condition(when)}) {path}" if when else f"        {path}")
+    lines += setuphold(cell)
+    return lines
+
+
+def setuphold(cell):
+    """One $setuphold for each data pin and clock: the larger of the two data edges' constraints, each
+    at the entry nearest the target transition on both axes."""
+    limits = {}
+    for pin, related, kind, rise, fall in cell["constraints"]:
+        row, column = nearest(rise[0], TARGET_SLEW), nearest(rise[1], TARGET_SLEW)
+        limits.setdefault((pin, related), {})[kind] = max(rise[2][row][column], fall[2][row][column])
+    lines = []
+    for (pin, related), found in limits.items():
+        if set(found) != {"setup_rising", "hold_rising"}:
+            raise LibertyError(f"{pin} against {related}: needs both setup_rising and hold_rising")
+        lines.append(f"        $setuphold(posedge {related}, {pin}, {found['setup_rising']:.4f}, {found['hold_rising']:.4f});")
     return lines
 
 

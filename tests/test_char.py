@@ -74,7 +74,7 @@ def liberty_text(folder):
 
 def test_written_table_rows_follow_index_1(tmp_path):
     cells = verilog.read_cells(liberty_text(tmp_path))
-    _, related, _, rise, _ = cells["probe_inv"]["arcs"][0]
+    _, related, _, rise, _, _ = cells["probe_inv"]["arcs"][0]
     assert related == "A"
     assert rise[0] == [0.01, 0.1, 1.0] and rise[1] == [0.001, 0.01]
     # row 2 (slew 1.0), column 1 (load 0.01) holds 10 * 2 + 1
