@@ -23,6 +23,15 @@ xcel_l2 cel_y 0 0 vdd vdd cel_o2 brick7__inv_1
 xcel_l3 cel_y 0 0 vdd vdd cel_o3 brick7__inv_1
 xcel_l4 cel_y 0 0 vdd vdd cel_o4 brick7__inv_1
 
+* dff_1, on a clock of its own: the edge at 1 ns clears Q, the edge at 3 ns raises it and the one at 5 ns lowers it
+vdff_clk dff_clk 0 pwl(0 0 1n 0 1.1n {vdd} 2n {vdd} 2.1n 0 3n 0 3.1n {vdd} 4n {vdd} 4.1n 0 5n 0 5.1n {vdd} 6n {vdd} 6.1n 0)
+vdff_d dff_d 0 pwl(0 0 2n 0 2.1n {vdd} 4n {vdd} 4.1n 0)
+xdff dff_clk dff_d dff_q 0 0 vdd vdd brick7__dff_1
+xdff_l1 dff_q 0 0 vdd vdd dff_o1 brick7__inv_1
+xdff_l2 dff_q 0 0 vdd vdd dff_o2 brick7__inv_1
+xdff_l3 dff_q 0 0 vdd vdd dff_o3 brick7__inv_1
+xdff_l4 dff_q 0 0 vdd vdd dff_o4 brick7__inv_1
+
 .tran 1p 7n
 .meas tran inv_fall trig v(a) val={vdd/2} rise=1 targ v(inv_y) val={vdd/2} fall=1
 .meas tran inv_rise trig v(a) val={vdd/2} fall=1 targ v(inv_y) val={vdd/2} rise=1
@@ -39,4 +48,9 @@ xcel_l4 cel_y 0 0 vdd vdd cel_o4 brick7__inv_1
 .meas tran cel2_1_rise_ps param='cel_rise*1e12'
 .meas tran cel2_1_fall_ps param='cel_fall*1e12'
 .meas tran cel2_1_mismatch_pct param='200*abs(cel_rise-cel_fall)/(cel_rise+cel_fall)'
+.meas tran dff_rise trig v(dff_clk) val={vdd/2} rise=2 targ v(dff_q) val={vdd/2} rise=1 td=3n
+.meas tran dff_fall trig v(dff_clk) val={vdd/2} rise=3 targ v(dff_q) val={vdd/2} fall=1 td=5n
+.meas tran dff_1_rise_ps param='dff_rise*1e12'
+.meas tran dff_1_fall_ps param='dff_fall*1e12'
+.meas tran dff_1_mismatch_pct param='200*abs(dff_rise-dff_fall)/(dff_rise+dff_fall)'
 .end
