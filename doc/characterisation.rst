@@ -73,6 +73,53 @@ lone 0.42/0.165 nfet at tt).
 Every delay and transition table is checked to be monotonic in load before it is written, and a
 table that falls anywhere stops the run.
 
+Flip-flops
+----------
+
+A flip-flop has an ``[ff]`` table in ``cell.toml`` (``clocked_on``, ``next_state``, the internal
+state names and the nets that hold the stored level), an arc of ``type = "rising_edge"`` from the
+clock to the output, and a ``[[constraint]]`` of the data pin against the clock. The Liberty file
+then holds an ``ff`` group, ``clock : true`` on the clock pin, the CLK to Q arc as
+``rising_edge`` and ``non_unate``, and on the data pin a ``setup_rising`` and a ``hold_rising``
+group, each with a ``rise_constraint`` and a ``fall_constraint`` table for the two edges of D.
+
+Each point of the CLK to Q grid starts with a setting edge of CLK (ramp 0.05 ns) that stores the
+level opposite to the one measured. D then moves while CLK is high, CLK falls, and 1 ns later the
+measured edge, with the point's slew, stores the new level. Delay, transition, energy and the
+settling check are those of the other arcs, over the measured edge's window. The capacitance of
+both inputs comes from decks of their own (see Method), with the other input low.
+
+Leakage is written for every level of CLK and D with either stored level, eight states, whose
+``when`` names Q for the stored level. Each state is a copy of the cell on its own supply in one
+operating point, with ``.nodeset`` on Q and on the slave's inner net S to hold the level.
+
+Setup and hold
+~~~~~~~~~~~~~~
+
+A constraint is the least offset between the 50 % points of D and CLK at which CLK to Q is at most
+10 % above its delay at the easy end of the search, and Q ends within 10 % of the level it should
+store. Setup moves D before CLK and stores the new level. Hold moves D after CLK, which must store
+the level D had, so Q starts at the other level. Every trial stores the starting level with a
+setting edge first, as above, and Q carries 0.004 pF.
+
+The search runs from -0.6 ns (hard end) to 1.0 ns (easy end). The easy end gives the reference
+delay and must capture D, and the hard end must fail, otherwise the search stops with an error
+and returns no value. Ten bisection steps follow, so the result lies at most 1.5625 ps above the
+edge. The tables are 3 by 3, with the CLK transition (``index_1``) and the D transition
+(``index_2``) at 0.01, 0.12 and 0.5 ns. All 36 points of a corner run together, one ngspice
+process for each step.
+
+signoff's ``arcs`` check simulates one point of each table and requires the cell to store the
+level at the value and to be disturbed (a glitch, a lost level or over 1 % push-out) 30 % short of
+it, so a 10 % push-out lies between the two. ``tests/test_constraint_search.py`` holds the search
+to a synthetic flip-flop whose push-out grows by 1 ps for each ps short of a 150 ps edge from a
+delay of 200 ps. By hand the setup is then 150 - 0.1 x 200 = 130 ps, and the search must give
+130 to 131.6 ps. The test also gives each edge of D a window of its own for setup and hold in
+both orders, and fails a search whose interval lies wholly inside or wholly outside the window.
+
+The Verilog model gives the arc as an edge path, ``(posedge CLK => (Q +: D))``, and one
+``$setuphold`` with the larger of the two edges' constraints at 0.12 ns on both axes.
+
 Grid
 ----
 

@@ -32,6 +32,119 @@ VPWR drives HI, and an nfet of 0.42/0.15 gated by HI holds the pfet's gate low. 
 image. Their sizes are those of the standard-pfet release, because a tie cell has no timing to
 balance.
 
+Flip-flop
+---------
+
+``brick7__dff_1`` is a rising-edge D flip-flop (Q takes D at the rising edge of CLK), master-slave
+with transmission gates. It is 18 sites wide, 19.7064 um2, 1.6 % below the kit's
+``sky130_fd_sc_hd__dfxtp_1`` (20.02 um2). It has no reset and powers up with Q low in its
+Verilog model and in signoff's ``logic`` check (``start`` in ``signoff/brick7.toml``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 44 30
+
+   * - Pin
+     - Direction
+     - Function
+     - Capacitance at tt (fF)
+   * - CLK
+     - input
+     - clock, rising edge
+     - 8.01
+   * - D
+     - input
+     - data
+     - 7.45
+   * - Q
+     - output
+     - D stored at the last rising edge of CLK
+     - -
+
+CLK drives the gates directly beside its inverse CKB, which a two-finger inverter makes. The
+master gate passes D to M while CLK is low, and a clocked inverter from MB holds M while CLK is
+high. The slave gate passes MB to S while CLK is high, and a clocked inverter from Q holds S while
+CLK is low. The output inverter drives Q from S, so Q also feeds the slave's feedback. The
+schematic is ``cells/brick7__dff_1/brick7__dff_1.spice``.
+
+.. list-table:: Devices (um)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Stage
+     - nfet
+     - pfet
+   * - clock inverter, two fingers
+     - 0.42/0.15
+     - 0.895/0.15
+   * - master and slave gates, master inverter
+     - 0.42/0.15
+     - 0.895/0.15
+   * - clocked feedback, two in series
+     - 0.42/0.15
+     - 0.43/0.15
+   * - output inverter
+     - 0.42/0.16
+     - 0.895/0.15
+
+Q falls when S rises through the slave gate, whose pfet opens only once CKB has fallen, so the fall
+is the slower edge. One output pfet finger and the nfet lengthened to 0.16 balance it at tt. With
+two output pfet fingers the schematic rose in 126 ps and fell in 174 ps.
+
+The cell is one diffusion run placed by columns (``src/brick7/columns.py``). Gates of the two
+clock phases that differ between the rows sit in columns of their own, and where a gate of CKB
+or CLK lies next to one of the same net across a contact, the two share a pad through the band
+(``layout.py``). M and S run on the first free met1 track, CLK on the second, CKB on the third,
+and MB and Q on the fourth. D and Q lie at the cell's ends off the vertical tracks, and their
+pins widen outwards over the next track's access point. The CLK pin is the slave gate's nfet
+pad, reaching the fourth track just past the end of MB's wire.
+
+The figures below come from ``signoff sim signoff/brick7.toml balance`` at commit ecc622c on the
+extracted netlist, with four brick7 inverter loads and a ramp of 0.1 ns on CLK.
+
+.. list-table:: CLK to Q
+   :header-rows: 1
+   :widths: 20 25 25 30
+
+   * - Corner
+     - Rise (ps)
+     - Fall (ps)
+     - Mismatch (%)
+   * - tt
+     - 223.7
+     - 223.6
+     - 0.06
+   * - ss
+     - 329.9
+     - 362.9
+     - 9.52
+   * - ff
+     - 183.3
+     - 158.2
+     - 14.64
+
+The setup and hold of the Liberty files (Characterisation, section Setup and hold) at 0.12 ns on
+both axes are given below, from ``make char JOBS=2`` on the sources of commit ecc622c. The Verilog model's
+``$setuphold`` takes the larger of the two D edges at tt, 154.7 ps and -15.6 ps. The balance bench
+does not print a setup or hold yet, so those two rows stand pending.
+
+.. list-table:: Setup and hold (ps), D rising / D falling
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - Setup
+     - Hold
+   * - tt
+     - 154.7 / 89.1
+     - -15.6 / -25.0
+   * - ss
+     - 200.0 / 117.2
+     - 6.2 / -12.5
+   * - ff
+     - 129.7 / 85.9
+     - -14.1 / -31.2
+
 Balance
 -------
 
