@@ -108,6 +108,9 @@ build/block.stamp: $(BLOCK_INPUTS)
 	cp build/block/results/brick7/brick7_block/base/6_final.odb build/block/results/brick7/brick7_block/base/6_final.gds build/block/
 	BLOCK_ODB=build/block/6_final.odb openroad -no_init -exit block/report.tcl | grep -E "^master|^Design area"
 	grep "^Total wire length = " build/block/logs/brick7/brick7_block/base/5_2_route.log
+	cp build/block/results/brick7/brick7_block/base/6_final.spef build/block/results/brick7/brick7_block/base/6_final.sdc build/block/
+	BLOCK_ODB=build/block/6_final.odb BLOCK_LIB=lib/brick7__tt_025C_1v80.lib BLOCK_SDC=build/block/6_final.sdc \
+		BLOCK_SPEF=build/block/6_final.spef openroad -no_init -exit block/sta.tcl | tee build/block/sta.txt | grep "^worst slack"
 	touch $@
 
 # the kit's library in place, and its access points against OpenROAD's committed pin access;

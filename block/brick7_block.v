@@ -1,14 +1,16 @@
 // four filter channels, one for each delay code: an inverter drives the node X, which feeds a
 // C-element directly and through a delay cell whose code comes from a tie cell; a buffer drives
-// each output. Channels 2 and 3, whose delay cells are of drive 2, use the inverter and buffer of
-// drive 2.
-module brick7_block (x, y);
+// a flip-flop, which registers the channel's output on clk. Channels 2 and 3, whose delay cells
+// are of drive 2, use the inverter and buffer of drive 2.
+module brick7_block (clk, x, y);
+    input        clk;
     input  [3:0] x;
     output [3:0] y;
 
     wire [3:0] node;
     wire [3:0] delayed;
     wire [3:0] filtered;
+    wire [3:0] buffered;
     wire [3:0] hi;
     wire [3:0] lo;
 
@@ -17,26 +19,30 @@ module brick7_block (x, y);
     brick7__inv_1  inv0 (.A(x[0]), .Y(node[0]));
     brick7__dly2_1 dly0 (.A(node[0]), .S0(lo[0]), .S1(lo[0]), .Y(delayed[0]));
     brick7__cel2_1 cel0 (.A(node[0]), .B(delayed[0]), .Y(filtered[0]));
-    brick7__buf_1  buf0 (.A(filtered[0]), .X(y[0]));
+    brick7__buf_1  buf0 (.A(filtered[0]), .X(buffered[0]));
+    brick7__dff_1  reg0 (.CLK(clk), .D(buffered[0]), .Q(y[0]));
 
     // channel 1: code 1
     brick7__tie_1  tie1 (.HI(hi[1]), .LO(lo[1]));
     brick7__inv_1  inv1 (.A(x[1]), .Y(node[1]));
     brick7__dly2_1 dly1 (.A(node[1]), .S0(hi[1]), .S1(lo[1]), .Y(delayed[1]));
     brick7__cel2_1 cel1 (.A(node[1]), .B(delayed[1]), .Y(filtered[1]));
-    brick7__buf_1  buf1 (.A(filtered[1]), .X(y[1]));
+    brick7__buf_1  buf1 (.A(filtered[1]), .X(buffered[1]));
+    brick7__dff_1  reg1 (.CLK(clk), .D(buffered[1]), .Q(y[1]));
 
     // channel 2: code 2
     brick7__tie_1  tie2 (.HI(hi[2]), .LO(lo[2]));
     brick7__inv_2  inv2 (.A(x[2]), .Y(node[2]));
     brick7__dly2_2 dly2 (.A(node[2]), .S0(lo[2]), .S1(hi[2]), .Y(delayed[2]));
     brick7__cel2_1 cel2 (.A(node[2]), .B(delayed[2]), .Y(filtered[2]));
-    brick7__buf_2  buf2 (.A(filtered[2]), .X(y[2]));
+    brick7__buf_2  buf2 (.A(filtered[2]), .X(buffered[2]));
+    brick7__dff_1  reg2 (.CLK(clk), .D(buffered[2]), .Q(y[2]));
 
     // channel 3: code 3
     brick7__tie_1  tie3 (.HI(hi[3]), .LO(lo[3]));
     brick7__inv_2  inv3 (.A(x[3]), .Y(node[3]));
     brick7__dly2_2 dly3 (.A(node[3]), .S0(hi[3]), .S1(hi[3]), .Y(delayed[3]));
     brick7__cel2_1 cel3 (.A(node[3]), .B(delayed[3]), .Y(filtered[3]));
-    brick7__buf_2  buf3 (.A(filtered[3]), .X(y[3]));
+    brick7__buf_2  buf3 (.A(filtered[3]), .X(buffered[3]));
+    brick7__dff_1  reg3 (.CLK(clk), .D(buffered[3]), .Q(y[3]));
 endmodule

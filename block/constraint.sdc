@@ -1,6 +1,6 @@
-# the block has no clock of its own; a virtual clock times the paths from its pins to its pins
-create_clock -name vclk -period 5.0
-set_input_delay 0.5 -clock vclk [all_inputs]
-set_output_delay 0.5 -clock vclk [all_outputs]
+# the four flip-flops take the filtered outputs on clk; the inputs are timed against the same clock
+create_clock -name clk -period 5.0 [get_ports clk]
+set_input_delay 0.5 -clock clk [delete_from_list [all_inputs] [get_ports clk]]
+set_output_delay 0.5 -clock clk [all_outputs]
 set_driving_cell -lib_cell brick7__inv_1 -pin Y [all_inputs]
 set_load 0.008 [all_outputs]

@@ -100,12 +100,18 @@ def input_energy(library, name, pin, edge, slew):
     return total
 
 
+CONSTRAINTS = ("setup_", "hold_", "recovery_", "removal_")
+
+
 def arcs(library, cell, load):
     """(label, edge) -> (delay ns, transition ns, energy pJ) for every timing group of the cell."""
     found = {}
     for pin in cell.all("pin"):
         powers = pin.all("internal_power")
         for timing in pin.all("timing"):
+            # setup and hold are constraints on the pin, with no delay or energy of their own
+            if timing.attrs.get("timing_type", "").startswith(CONSTRAINTS):
+                continue
             related, when = timing.attrs.get("related_pin"), timing.attrs.get("when")
             label = f"{related} to {pin.args[0]}" + (f" when {when}" if when else "")
             matches = [g for g in powers if g.attrs.get("related_pin") == related and g.attrs.get("when") == when]

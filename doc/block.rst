@@ -5,7 +5,8 @@ Routed block
 OpenROAD-flow-scripts, so that signoff's ``routed`` check can judge the cells in a real layout.
 It has four temporal filter channels, one for each delay code. In each, an inverter drives the
 node X, which feeds ``brick7__cel2_1`` directly and through a delay cell; ``brick7__tie_1`` gives
-the delay cell its code, and a buffer drives the output. Channels 0 and 1 use ``brick7__inv_1``,
+the delay cell its code, and a buffer drives ``brick7__dff_1``, which registers the output on
+``clk``. Channels 0 and 1 use ``brick7__inv_1``,
 ``brick7__dly2_1`` and ``brick7__buf_1``, channels 2 and 3 the cells of drive 2,
 ``brick7__inv_2``, ``brick7__dly2_2`` and ``brick7__buf_2``.
 
@@ -16,12 +17,15 @@ the delay cell its code, and a buffer drives the output. Channels 0 and 1 use ``
    * - Port
      - Direction
      - Use
+   * - ``clk``
+     - input
+     - the clock of the four flip-flops
    * - ``x[3:0]``
      - input
      - the input of each channel's inverter, which drives its node X
    * - ``y[3:0]``
      - output
-     - the filtered node, through the channel's buffer
+     - the filtered node, through the channel's buffer and flip-flop
 
 Platform
 --------
@@ -40,8 +44,8 @@ built GDS, the files of ``block/platform/`` and a track file written from the ru
    * - File
      - Content
    * - ``config.mk``
-     - ``PLACE_SITE`` brick7_site, fill cells, tap cell, and the delay cells and C-element on
-       the don't-use list
+     - ``PLACE_SITE`` brick7_site, fill cells, tap cell, tie_1 for both tie levels, buf_2 for the
+       clock tree, and the delay cells, the C-element and the flip-flop on the don't-use list
    * - ``make_tracks.tcl``
      - li1 and met2 on the site pitch of 0.46 um, met1 on seven tracks a row of 2.38 um, and the
        kit's tracks of met3 to met5, written by ``block/tracks.py`` from the ``[tracks]`` tables
@@ -54,15 +58,16 @@ built GDS, the files of ``block/platform/`` and a track file written from the ru
 The netlist is structural already, so it is handed to the flow as its synthesis result
 (``SYNTH_NETLIST_FILES``). ``block/config.mk`` keeps every instance as it is: the flow buffers no
 port, the repair steps remove no buffer, and placement is not timing driven, because that starts
-by removing buffers. The block's SDC has only a virtual clock, so there is no clock tree. The
-block's timing is not signed off; signoff's ``routed`` check judges its cells, DRC and LVS.
+by removing buffers. The SDC puts a clock of 5 ns on ``clk`` with input and output delays of
+0.5 ns, and the flow builds a clock tree of buf_2. Hold is not repaired, because repair is off.
+The block's timing is not signed off; signoff's ``routed`` check judges its cells, DRC and LVS.
 
 Floorplan and results
 ---------------------
 
 The die is 60 by 48.08 um, and the core 49.68 by 35.70 um (108 sites by 15 rows) from
 (5.06, 7.14). ``OR_SEED`` is 7, and ``NUM_CORES`` is the machine's number of cores.
-``make block`` ran on 2026-12-21 at commit 79cc84e in 37 s of wall time on 2 cores
+``make block`` ran on 2026-12-21 at commit COMMIT in about 1 min of wall time on 2 cores
 (``NUM_CORES=2``) and gave:
 
 .. list-table::
@@ -78,7 +83,7 @@ The die is 60 by 48.08 um, and the core 49.68 by 35.70 um (108 sites by 15 rows)
    * - ``brick7__buf_1``
      - 2
    * - ``brick7__buf_2``
-     - 2
+     - 5
    * - ``brick7__tie_1``
      - 8
    * - ``brick7__dly2_1``
@@ -87,20 +92,34 @@ The die is 60 by 48.08 um, and the core 49.68 by 35.70 um (108 sites by 15 rows)
      - 2
    * - ``brick7__cel2_1``
      - 4
+   * - ``brick7__dff_1``
+     - 4
    * - ``brick7__tap_1``
      - 25
    * - ``brick7__fill_1``
-     - 31
+     - 23
    * - ``brick7__fill_2``
-     - 25
+     - 23
    * - ``brick7__fill_4``
-     - 24
+     - 23
    * - ``brick7__fill_8``
-     - 133
+     - 123
 
 The netlist has one tie_1 a channel. The flow's tie repair gives every tie connection a cell of
-its own, so the routed block has eight. The design area is 415 um2, 23 % of the core, and the
-routed signal wire is 200 um, from the flow's report and detailed routing log. signoff's ``routed``
-check in the run of 2026-12-20 on the earlier netlist found
+its own, so the routed block has eight. Three of the five buf_2 are the clock tree's. The design
+area is 520 um2, 29 % of the core, and the routed signal wire is 341 um, from the flow's report and
+detailed routing log.
+
+Timing
+------
+
+``make block`` ends with ``block/sta.tcl``, which reads ``6_final.odb``, the typical Liberty, the
+final SDC and the SPEF that the flow's RC extraction writes (``6_final.spef``), propagates the
+clock, and writes its reports to ``build/block/sta.txt``. In the run above the worst setup slack
+was 2.103 ns (from ``x[3]`` through the code-3 channel to ``reg3``) and the worst hold slack
+0.669 ns (from ``x[2]`` to ``reg2``), both met at tt. Not checked: the ss and ff corners, RC
+corners other than the flow's one, and the delay cells' code pins, which tie cells hold constant.
+
+signoff's ``routed`` check in the run of 2026-12-20 on the earlier netlist found
 every row cell used as now drawn, 172 devices matched in LVS, and no violation in Magic's or
 KLayout's DRC.

@@ -300,3 +300,13 @@ def test_a_garbled_comparison_fails(tmp_path, text):
 def test_a_missing_comparison_fails(tmp_path):
     with pytest.raises(compare.CompareError, match="make compare"):
         datasheet.read_comparison(tmp_path / "figures.json")
+
+
+def test_setup_and_hold_are_not_arcs(libraries):
+    # the flip-flop's D pin holds setup_rising and hold_rising groups against CLK, which have no energy
+    library = libraries["tt"]
+    cell = library.named("cell", "brick7__dff_1")
+    types = {timing.attrs.get("timing_type") for pin in cell.all("pin") for timing in pin.all("timing")}
+    assert {"setup_rising", "hold_rising"} <= types
+    found = datasheet.arcs(library, cell, 0.0124)
+    assert sorted(found) == [("CLK to Q", "fall"), ("CLK to Q", "rise")]

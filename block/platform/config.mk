@@ -6,11 +6,12 @@ export SC_LEF = $(PLATFORM_DIR)/lef/brick7.lef
 export LIB_FILES = $(PLATFORM_DIR)/lib/brick7__tt_025C_1v80.lib
 export GDS_FILES = $(wildcard $(PLATFORM_DIR)/gds/*.gds)
 
-# the delay cells and the C-element are never used to map logic
-export DONT_USE_CELLS = brick7__dly2_1 brick7__dly2_2 brick7__cel2_1
+# the delay cells, the C-element and the flip-flop are never used to map logic
+export DONT_USE_CELLS = brick7__dly2_1 brick7__dly2_2 brick7__cel2_1 brick7__dff_1
 export FILL_CELLS = brick7__fill_1 brick7__fill_2 brick7__fill_4 brick7__fill_8
 
 export MIN_BUF_CELL_AND_PORTS = brick7__buf_1 A X
+export CTS_BUF_CELL = brick7__buf_2
 export ABC_DRIVER_CELL = brick7__buf_1
 export TIEHI_CELL_AND_PORT = brick7__tie_1 HI
 export TIELO_CELL_AND_PORT = brick7__tie_1 LO
