@@ -67,7 +67,7 @@ Floorplan and results
 
 The die is 60 by 48.08 um, and the core 49.68 by 35.70 um (108 sites by 15 rows) from
 (5.06, 7.14). ``OR_SEED`` is 7, and ``NUM_CORES`` is the machine's number of cores.
-``make block`` ran on 2026-12-21 at commit COMMIT in about 1 min of wall time on 2 cores
+``make block`` ran on 2026-12-21 at commit acc4c06 in about 1 min of wall time on 2 cores
 (``NUM_CORES=2``) and gave:
 
 .. list-table::
