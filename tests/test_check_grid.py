@@ -227,7 +227,7 @@ def test_kit_technology_lef_gives_its_sites(rules):
     ("SITE s\n  CLASS CORE ;\nEND t\n", "site.lef:3: END t inside SITE s"),
     ("SITE s t\nEND s\n", "site.lef:1: SITE needs one name"),
     ("SITE s\nEND s\nSITE s\nEND s\n", "site.lef:3: SITE s is defined twice"),
-    ("PROPERTYDEFINITIONS\n  MACRO kind STRING ;\n", "site.lef: PROPERTYDEFINITIONS has no END"),
+    ("PROPERTYDEFINITIONS\n  MACRO kind STRING ;\n", "site.lef:1: PROPERTYDEFINITIONS has no END"),
     ("VERSION 5.7 ;\nEND LIBRARY\n", "site.lef: defines no MACRO and no SITE"),
 ])
 def test_garbled_site_lef_is_error(rules, tmp_path, text, words):

@@ -92,6 +92,7 @@ def test_garbled_gds_is_error(capsys, inverter, fake_checks):
 @pytest.mark.parametrize("case, words", [
     ("garbled.lef", "garbled.lef:5: garbled SIZE"),
     ("unclosed.lef", "unclosed.lef:11: END LIBRARY inside MACRO brick7__inv_1"),
+    ("lef/unknown_macro.lef", "unknown_macro.lef:6: unknown statement DRIVE in MACRO case_unknown"),
 ])
 def test_garbled_lef_is_error_with_line(capsys, inverter, fake_checks, case, words):
     fake_checks("first", passing)

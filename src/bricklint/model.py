@@ -46,6 +46,7 @@ class Pin:
     use: str | None = None
     direction: str | None = None
     shapes: dict = field(default_factory=dict)
+    ports: list = field(default_factory=list)
 
 
 @dataclass
@@ -62,6 +63,10 @@ class Macro:
     pins: dict = field(default_factory=dict)
     obs: dict = field(default_factory=dict)
     line: int = 0
+    foreign: tuple | None = None
+    properties: dict = field(default_factory=dict)
+    obs_layers: tuple = ()
+    obs_vias: tuple = ()
 
 
 @dataclass

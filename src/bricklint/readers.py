@@ -2,7 +2,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .model import Cell, Library, Macro, Pin, ReadError, Site
+from .lefheader import read_lef_text
+from .model import Cell, Library, Pin, ReadError
 
 PIN_PROPERTY = "bricklint_pin"
 
@@ -60,136 +61,11 @@ def read_gds(rules, paths, names=None):
     return cells
 
 
-def _lines(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise ReadError(f"{path}: cannot read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise ReadError(f"{path}: not a text file") from None
-    for number, line in enumerate(text.splitlines(), 1):
-        tokens = line.split("#", 1)[0].replace(";", " ; ").split()
-        if tokens:
-            yield number, tokens
-
-
-def _statement(path, number, tokens):
-    """The words of a header statement, which must end with ';'."""
-    if tokens[-1] != ";" or tokens.count(";") != 1:
-        raise ReadError(f"{path}:{number}: garbled {tokens[0]} statement: {' '.join(tokens)}")
-    return tokens[1:-1]
-
-
-def _size(path, number, tokens):
-    words = _statement(path, number, tokens)
-    try:
-        if len(words) != 3 or words[1] != "BY":
-            raise ValueError
-        return float(words[0]), float(words[2])
-    except ValueError:
-        raise ReadError(f"{path}:{number}: garbled SIZE: {' '.join(tokens)}") from None
-
-
-def _site_field(path, number, tokens, site):
-    head = tokens[0]
-    if head == "CLASS":
-        site.cls = " ".join(_statement(path, number, tokens))
-    elif head == "SYMMETRY":
-        site.symmetry = tuple(_statement(path, number, tokens))
-    elif head == "SIZE":
-        site.size = _size(path, number, tokens)
-
-
 def read_lef_file(path):
-    """MACRO header fields (CLASS, SITE, SYMMETRY, SIZE, ORIGIN, pin USE and DIRECTION) and SITE
-    definitions (CLASS, SYMMETRY, SIZE), which klayout.db does not expose, as (macros, sites)."""
-    macros, sites = {}, {}
-    macro = pin = site = None
-    nested = 0
-    skipping = False
-    for number, tokens in _lines(path):
-        head = tokens[0]
-        if nested:
-            nested -= tokens == ["END"]
-            continue
-        if skipping:
-            skipping = tokens != ["END", "PROPERTYDEFINITIONS"]
-            continue
-        if site is not None:
-            if head == "END":
-                if tokens[1:] != [site.name]:
-                    raise ReadError(f"{path}:{number}: {' '.join(tokens)} inside SITE {site.name}")
-                sites[site.name] = site
-                site = None
-            else:
-                _site_field(path, number, tokens, site)
-            continue
-        if macro is None:
-            # property names may be those of macros, so their definitions are passed over
-            if head == "PROPERTYDEFINITIONS":
-                skipping = True
-            elif head == "SITE":
-                if len(tokens) != 2:
-                    raise ReadError(f"{path}:{number}: SITE needs one name")
-                if tokens[1] in sites:
-                    raise ReadError(f"{path}:{number}: SITE {tokens[1]} is defined twice")
-                site = Site(tokens[1], str(path), line=number)
-            elif head == "MACRO":
-                if len(tokens) != 2:
-                    raise ReadError(f"{path}:{number}: MACRO needs one name")
-                macro = Macro(tokens[1], str(path), line=number)
-            continue
-        if head == "MACRO":
-            raise ReadError(f"{path}:{number}: MACRO {tokens[1:2]} inside MACRO {macro.name}")
-        if pin is not None:
-            if head == "END":
-                if tokens[1:] != [pin.name]:
-                    raise ReadError(f"{path}:{number}: {' '.join(tokens)} inside PIN {pin.name}")
-                macro.pins[pin.name] = pin
-                pin = None
-            elif head == "PORT":
-                nested = 1
-            elif head in ("DIRECTION", "USE"):
-                words = _statement(path, number, tokens)
-                if len(words) != 1:
-                    raise ReadError(f"{path}:{number}: garbled {head}: {' '.join(tokens)}")
-                setattr(pin, head.lower(), words[0])
-            continue
-        if head == "END":
-            if tokens[1:] != [macro.name]:
-                raise ReadError(f"{path}:{number}: {' '.join(tokens)} inside MACRO {macro.name}")
-            macros[macro.name] = macro
-            macro = None
-        elif head == "PIN":
-            if len(tokens) != 2:
-                raise ReadError(f"{path}:{number}: PIN needs one name")
-            pin = Pin(tokens[1])
-        elif head == "OBS":
-            nested = 1
-        elif head == "CLASS":
-            macro.cls = " ".join(_statement(path, number, tokens))
-        elif head == "SITE":
-            words = _statement(path, number, tokens)
-            macro.site = words[0] if len(words) == 1 else None
-        elif head == "SYMMETRY":
-            macro.symmetry = tuple(_statement(path, number, tokens))
-        elif head == "SIZE":
-            macro.size = _size(path, number, tokens)
-        elif head == "ORIGIN":
-            words = _statement(path, number, tokens)
-            try:
-                if len(words) != 2:
-                    raise ValueError
-                macro.origin = (float(words[0]), float(words[1]))
-            except ValueError:
-                raise ReadError(f"{path}:{number}: garbled ORIGIN: {' '.join(tokens)}") from None
-    if macro is not None:
-        raise ReadError(f"{path}:{macro.line}: MACRO {macro.name} has no END")
-    if site is not None:
-        raise ReadError(f"{path}:{site.line}: SITE {site.name} has no END")
-    if skipping:
-        raise ReadError(f"{path}: PROPERTYDEFINITIONS has no END")
-    return macros, sites
+    """MACRO header fields (CLASS, SITE, SYMMETRY, SIZE, ORIGIN, FOREIGN, PROPERTY, pin USE and DIRECTION)
+    and SITE definitions, which klayout.db does not expose, as (macros, sites)."""
+    lef = read_lef_text(path)
+    return lef.macros, lef.sites
 
 
 def read_lef_headers(path):
@@ -217,7 +93,8 @@ def read_lef(rules, paths):
         options = db.LoadLayoutOptions()
         config = options.lefdef_config
         config.pin_property_name = PIN_PROPERTY
-        config.produce_via_geometry = False
+        config.produce_via_geometry = True
+        config.via_geometry_suffix = ".VIA"
         layout = _read_layout(path, options)
         scale = db.ICplxTrans(layout.dbu / rules.dbu)
         for name, macro in headers.items():
@@ -232,9 +109,9 @@ def read_lef(rules, paths):
                     continue
                 layer, purpose = info.name.rsplit(".", 1)
                 if purpose == "OBS":
-                    region = db.Region(cell.begin_shapes_rec(index)).transformed(scale)
+                    region = db.Region(cell.shapes(index)).transformed(scale)
                     if not region.is_empty():
-                        macro.obs[layer] = region.merged()
+                        macro.obs[layer] = region
                 elif purpose == "PIN":
                     for shape in cell.shapes(index).each():
                         pin_name = shape.property(PIN_PROPERTY)
@@ -242,10 +119,52 @@ def read_lef(rules, paths):
                             raise ReadError(f"{path}: a pin shape of {name} on {layer} has no pin name")
                         pin = macro.pins.setdefault(pin_name, Pin(pin_name))
                         pin.shapes.setdefault(layer, db.Region()).insert(shape.polygon.transformed(scale))
+            place_vias(rules, path, macro, cell, scale)
             for pin in macro.pins.values():
                 pin.shapes = {layer: region.merged() for layer, region in pin.shapes.items()}
+            macro.obs = {layer: region.merged() for layer, region in macro.obs.items()}
             macros[name] = macro
     return macros, sites
+
+
+def place_vias(rules, path, macro, cell, scale):
+    """Via geometry of OBS and ports, which klayout.db places as cells of their own; the header reader's
+    places tell the OBS vias from those of each pin."""
+    owners, lines = {}, {}
+    for pin in macro.pins.values():
+        for _, vias in pin.ports:
+            for via, x, y, line in vias:
+                owners[(via, rules.to_dbu(x), rules.to_dbu(y))] = pin
+                lines.setdefault((via, rules.to_dbu(x), rules.to_dbu(y)), line)
+    for via, x, y, line in macro.obs_vias:
+        owners.setdefault((via, rules.to_dbu(x), rules.to_dbu(y)), None)
+        lines.setdefault((via, rules.to_dbu(x), rules.to_dbu(y)), line)
+    placed = set()
+    for instance in cell.each_inst():
+        name = instance.cell.name.removeprefix("VIA_")
+        place = instance.dcplx_trans.disp
+        key = (name, rules.to_dbu(place.x), rules.to_dbu(place.y))
+        if key not in owners:
+            raise ReadError(f"{path}: klayout.db places {instance.cell.name} at ({place.x:g}, {place.y:g}) in "
+                            f"{macro.name}, where the LEF has no VIA {name}")
+        placed.add(key)
+        owner = owners[key]
+        layout = cell.layout()
+        for index in layout.layer_indexes():
+            layer, _, purpose = layout.get_info(index).name.rpartition(".")
+            if purpose != "VIA":
+                continue
+            region = db.Region(instance.cell.begin_shapes_rec(index)).transformed(instance.cplx_trans).transformed(scale)
+            if region.is_empty():
+                continue
+            shapes = macro.obs if owner is None else owner.shapes
+            shapes.setdefault(layer, db.Region()).insert(region)
+
+    # klayout.db leaves out a via whose definition the file lacks
+    missing = sorted(set(owners) - placed, key=lines.get)
+    if missing:
+        raise ReadError(f"{path}:{lines[missing[0]]}: VIA {missing[0][0]} in {macro.name} gives no geometry, "
+                        f"because the file does not define it")
 
 
 def read_library(rules, gds_paths, lef_paths, names=None):
