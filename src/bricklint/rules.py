@@ -34,13 +34,14 @@ SCHEMA = {
     **{f"layers.{name}": LAYER for name in LAYER_NAMES},
     "lef.nwell": TEXT,
     "lef.pwell": TEXT,
+    "lef.local_interconnect": TEXT,
+    "lef.first_metal": TEXT,
     "site.name": TEXT,
     "site.width": POSITIVE,
     "site.height": POSITIVE,
     "site.symmetry": TEXT,
     "site.class": TEXT,
-    "rails.met1_width": POSITIVE,
-    "rails.li1_width": POSITIVE,
+    "rails.layers": TEXTS,
     "rails.mcon_pitch": POSITIVE,
     "rails.mcon_offset": LENGTH,
     "tracks.horizontal_layer": TEXT,
@@ -104,15 +105,21 @@ PROFILE_EXTRA = ("hvtp",)
 PROFILE_CLASSES = ("core", "tap")
 
 # access reads the met1 wire width, and the tracks, wire and GDS layer of the metals above met1
-# only for a pin drawn on them, so a rule file may leave out what its cells never need
+# only for a pin drawn on them, so a rule file may leave out what its cells never need; lef.upper_metals
+# gives the LEF names of these metals in this order
 ACCESS_METALS = ("met2", "met3", "met4", "met5")
 OPTIONAL.update({
     "access.met1_width": POSITIVE,
+    "lef.upper_metals": TEXTS,
     **{f"layers.{metal}": LAYER for metal in ACCESS_METALS},
     **{f"tracks.{metal}.direction": TEXT for metal in ACCESS_METALS},
     **{f"tracks.{metal}.{name}": POSITIVE for metal in ACCESS_METALS for name in ("pitch", "width")},
     **{f"tracks.{metal}.{name}": LENGTH for metal in ACCESS_METALS for name in ("offset", "spacing")},
 })
+
+# rails run on li1, met1 or both, with a width for each rail layer
+RAIL_LAYERS = ("li1", "met1")
+OPTIONAL.update({f"rails.{layer}_width": POSITIVE for layer in RAIL_LAYERS})
 
 # device rules that the PCells and the layout generators draw to; a rule file that is only checked
 # needs none of them
@@ -192,6 +199,22 @@ def _unknown(data):
     return walk(data, "")
 
 
+def _check_rails(data):
+    layers = _lookup(data, "rails.layers")
+    if len(set(layers)) != len(layers):
+        raise RuleError(f"key 'rails.layers': a layer is named twice, got {layers!r}")
+    for layer in layers:
+        if layer not in RAIL_LAYERS:
+            raise RuleError(f"key 'rails.layers': no rail is known on {layer}, only on {', '.join(RAIL_LAYERS)}")
+        if layer not in data.get("layers", {}):
+            raise RuleError(f"key 'rails.layers': names {layer}, which has no key 'layers.{layer}'")
+        if f"{layer}_width" not in data["rails"]:
+            raise RuleError(f"key 'rails.layers': names {layer}, which has no key 'rails.{layer}_width'")
+    for layer in RAIL_LAYERS:
+        if f"{layer}_width" in data["rails"] and layer not in layers:
+            raise RuleError(f"key 'rails.{layer}_width': {layer} is not in key 'rails.layers'")
+
+
 def check_kit(rules):
     """The kit the rule file names must be a folder of $PDK_ROOT."""
     kit = rules.get("process.kit")
@@ -228,9 +251,9 @@ def _check_template(rules):
         if rules.get(f"tap.{kind}_top") <= rules.get(f"tap.{kind}_bottom"):
             raise RuleError(f"key 'tap.{kind}_top': must lie above tap.{kind}_bottom")
 
-    # a free track keeps half a pitch clear of the rail's met1
+    # a free track keeps half a pitch clear of the widest rail
     pitch = rules.get("tracks.horizontal_pitch")
-    clear = rules.get("rails.met1_width") / 2 + pitch / 2
+    clear = max(rules.get(f"rails.{layer}_width") for layer in rules.rail_layers) / 2 + pitch / 2
     for free in rules.get("tracks.horizontal_free"):
         steps = (free - rules.get("tracks.horizontal_offset")) / pitch
         if not math.isclose(steps, round(steps), abs_tol=1e-6):
@@ -271,6 +294,16 @@ class Rules:
 
     def layer(self, name):
         return tuple(self.get(f"layers.{name}"))
+
+    @property
+    def rail_layers(self):
+        return tuple(self.get("rails.layers"))
+
+    def lef_layers(self):
+        """LEF layer names by the rule file's own names: li1, met1 and the metals of lef.upper_metals."""
+        names = {"li1": self.get("lef.local_interconnect"), "met1": self.get("lef.first_metal")}
+        names.update(zip(ACCESS_METALS, self.data["lef"].get("upper_metals", [])))
+        return names
 
     def profile_layers(self, cls):
         """Layers whose bands the edge profile of a cell class names: nsdm, psdm and any of PROFILE_EXTRA."""
@@ -328,6 +361,11 @@ def validate(data, path="<rules>"):
                     _lookup(data, f"layers.{layer}")
                 except RuleError:
                     raise RuleError(f"key 'profile.{cls}.{layer}': names {layer}, which has no key 'layers.{layer}'") from None
+        _check_rails(data)
+        upper = data["lef"].get("upper_metals", [])
+        if len(upper) > len(ACCESS_METALS) or len(set(upper)) != len(upper):
+            raise RuleError(f"key 'lef.upper_metals': expected up to {len(ACCESS_METALS)} distinct LEF layers "
+                            f"for {', '.join(ACCESS_METALS)}, got {upper!r}")
         for where, known in (("side", KEEPOUT_LAYERS), ("end", END_KEEPOUT_LAYERS)):
             unknown = set(_lookup(data, f"keepout.{where}")) - set(known)
             if unknown:

@@ -35,6 +35,9 @@ boundary = [235, 4]
 [lef]
 nwell = "nwell"
 pwell = "pwell"
+local_interconnect = "li1"
+first_metal = "met1"
+upper_metals = ["met2", "met3", "met4", "met5"]
 
 [site]
 name = "brick7_site"
@@ -45,6 +48,7 @@ class = "CORE"
 
 # rails are centred on the bottom (VGND) and top (VPWR) edges, shared with the flipped row
 [rails]
+layers = ["met1", "li1"]
 met1_width = 0.48
 li1_width = 0.17
 mcon_pitch = 0.46

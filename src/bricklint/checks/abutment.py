@@ -9,9 +9,8 @@ from . import finding, is_row_cell, missing_input
 from ..model import Result
 
 # rails merge across every seam, so their bands are left out of the judgement;
-# the rail mcons sit inside the li1 rail and take its band
-RAIL_BANDS = {"met1": "rails.met1_width", "li1": "rails.li1_width", "mcon": "rails.li1_width"}
-RAILS = ("met1", "li1")
+# the rail mcons sit inside the li1 rail and take the band of the narrower rail
+RAIL_CUTS = {"mcon": ("li1", "met1")}
 
 # elements of one NumPy comparison of end profiles
 CHUNK = 1 << 21
@@ -33,6 +32,7 @@ class Setup:
     height: int
     side: dict
     end: dict
+    rails: tuple
     bands: dict
 
 
@@ -74,8 +74,17 @@ def _setup(rules):
         height=to_dbu(rules.height),
         side={layer: to_dbu(value) for layer, value in rules.get("keepout.side").items()},
         end={layer: to_dbu(value) for layer, value in rules.get("keepout.end").items()},
-        bands={layer: to_dbu(rules.get(key)) for layer, key in RAIL_BANDS.items()},
+        rails=rules.rail_layers,
+        bands=rail_bands(rules),
     )
+
+
+def rail_bands(rules):
+    bands = {layer: rules.to_dbu(rules.get(f"rails.{layer}_width")) for layer in rules.rail_layers}
+    for cut, joined in RAIL_CUTS.items():
+        if all(layer in bands for layer in joined):
+            bands[cut] = min(bands[layer] for layer in joined)
+    return bands
 
 
 # cell frames
@@ -112,7 +121,7 @@ def _judged(setup, cell, box, layer):
 def _rail_findings(library, setup, cell, box):
     """Each rail must cover its band where it meets a side edge, one grid step deep."""
     found = []
-    for layer in RAILS:
+    for layer in setup.rails:
         width = setup.bands[layer]
         region = cell.region(layer)
         for y in _rail_heights(setup, box):
@@ -629,7 +638,7 @@ def run(library, cells):
         if reason is None and cell.macro.size is None:
             reason = f"{name} has no SIZE in its LEF"
         if reason is None:
-            absent = [layer for layer in RAILS if cell.region(layer).is_empty()]
+            absent = [layer for layer in setup.rails if cell.region(layer).is_empty()]
             if absent:
                 reason = f"{name} has no {' or '.join(absent)} shapes, which its rails need"
         if reason:

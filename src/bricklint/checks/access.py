@@ -3,11 +3,9 @@ import math
 import klayout.db as db
 
 from ..model import Result
-from ..rules import RuleError
+from ..rules import ACCESS_METALS, RuleError
 from . import finding, judgeable
 
-METALS = ("li1", "met1", "met2", "met3", "met4", "met5")
-UPPER_METALS = METALS[2:]
 POWER_USES = ("POWER", "GROUND")
 
 # DEF orientation, mirrored in x, mirrored in y, SYMMETRY the macro needs
@@ -113,6 +111,9 @@ class Template:
         }
         self.spacing = {"li1": self.li1_space, "met1": self.met1_space}
 
+        # LEF layer names by the rule file's own names of li1, met1 and the metals above
+        self.lef = rules.lef_layers()
+
     def length_of(self, value):
         return SCALE * self.library.to_dbu(value)
 
@@ -134,8 +135,8 @@ class Template:
         """The reach of a pin on metal, read from the rule file the first time a pin needs it."""
         if metal not in self.reaches:
             direction, own = self.metal_tracks(metal)
-            index = UPPER_METALS.index(metal)
-            other = UPPER_METALS[index + 1] if index + 1 < len(UPPER_METALS) else UPPER_METALS[index - 1]
+            index = ACCESS_METALS.index(metal)
+            other = ACCESS_METALS[index + 1] if index + 1 < len(ACCESS_METALS) else ACCESS_METALS[index - 1]
             other_direction, fixed = self.metal_tracks(other)
             if other_direction == direction:
                 raise RuleError(f"keys 'tracks.{metal}.direction' and 'tracks.{other}.direction' must differ")
@@ -234,7 +235,7 @@ class PinAccess:
 
     def __init__(self, template, pin, drawing):
         self.template = template
-        self.shapes = {layer: scaled(pin.shapes[layer]) for layer in METALS if layer in pin.shapes}
+        self.shapes = {layer: scaled(pin.shapes[name]) for layer, name in template.lef.items() if name in pin.shapes}
         self.others = {layer: region.not_interacting(self.shapes[layer]) if layer in self.shapes else region
                        for layer, region in drawing.items()}
         self.reaches = [template.reach(layer) for layer in self.shapes]
@@ -356,8 +357,8 @@ def drawing(template, cell, signals):
     """The cell's drawing of every metal a pin is judged against, or the reason it cannot be judged."""
     layers = {"met1"}
     for pin in signals:
-        for layer in pin.shapes:
-            if layer in METALS and template.drawn(layer):
+        for layer, name in template.lef.items():
+            if name in pin.shapes and template.drawn(layer):
                 layers.add(layer)
     lacking = sorted(layer for layer in layers if cell.region(layer).is_empty())
     if lacking:
@@ -391,12 +392,13 @@ def judge_cell(library, template, cell):
     findings = []
     for name, placements in verdicts.items():
         pin = signals[name]
-        layers = "/".join(layer for layer in METALS if layer in pin.shapes) or "/".join(sorted(pin.shapes))
+        routed = [name for name in template.lef.values() if name in pin.shapes]
+        layers = "/".join(routed) or "/".join(sorted(pin.shapes))
         failed = {}
         for label, (count, reasons) in placements.items():
             if count >= template.min_points:
                 continue
-            if not any(layer in METALS for layer in pin.shapes):
+            if not routed:
                 why = "it has no shape on a routing metal"
             else:
                 why = describe(template, reasons, count + len(reasons))

@@ -126,6 +126,7 @@ class Nets:
 
 def check_pins(library, cell):
     macro = cell.macro
+    lef = library.rules.lef_layers()
     findings = []
     nets = Nets(cell)
 
@@ -141,7 +142,7 @@ def check_pins(library, cell):
     # lef pins on the drawn metal that carries their label
     for name, pin in sorted(macro.pins.items()):
         for layer in METALS:
-            shapes = pin.shapes.get(layer)
+            shapes = pin.shapes.get(lef[layer])
             if shapes is None or shapes.is_empty():
                 continue
             drawn = nets.metal(name, layer)
@@ -163,18 +164,19 @@ def check_pins(library, cell):
             pin = macro.pins.get(name)
             if pin is None:
                 message = f"GDS pin {name} is not in the LEF"
-            elif layer in pin.shapes:
-                off = region - pin.shapes[layer]
+            elif lef[layer] in pin.shapes:
+                off = region - pin.shapes[lef[layer]]
                 if off.is_empty():
                     continue
                 message = f"GDS pin {name} reaches {area(library, off)} um2 off LEF pin {name}"
             else:
                 joined = nets.under(layer, region)
-                others = [other for other in METALS if other in pin.shapes]
-                if others and all((pin.shapes[other] - nets.metal(name, other, joined)).is_empty() for other in others):
+                others = [other for other in METALS if lef[other] in pin.shapes]
+                if others and all((pin.shapes[lef[other]] - nets.metal(name, other, joined)).is_empty()
+                                  for other in others):
                     continue
-                lef = ", ".join(sorted(pin.shapes)) or "none"
-                message = f"GDS pin {name} on {layer} is not joined to LEF pin {name} (LEF: {lef})"
+                listed = ", ".join(sorted(pin.shapes)) or "none"
+                message = f"GDS pin {name} on {layer} is not joined to LEF pin {name} (LEF: {listed})"
             findings.append(finding(library, "lefgds.pin", layer, point.x, point.y, message,
                                     value=area(library, region), box=region.bbox()))
 
@@ -252,14 +254,15 @@ def check_wells(library, cell):
 
 def check_obstructions(library, cell):
     macro = cell.macro
+    lef = library.rules.lef_layers()
     findings = []
     for layer in METALS:
         covered = db.Region()
-        if layer in macro.obs:
-            covered += macro.obs[layer]
+        if lef[layer] in macro.obs:
+            covered += macro.obs[lef[layer]]
         for pin in macro.pins.values():
-            if layer in pin.shapes:
-                covered += pin.shapes[layer]
+            if lef[layer] in pin.shapes:
+                covered += pin.shapes[lef[layer]]
         outside = cell.region(layer) - covered
         pieces = sorted(outside.merged().each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
         for polygon in pieces:
@@ -284,8 +287,8 @@ def run(library, cells):
         for layer in ["boundary", "poly", "licon", "mcon", "nwell"] + [metal + purpose for metal in METALS + WELLS
                                                       for purpose in ("", "_pin", "_label") if metal + purpose != "pwell"]:
             library.rules.layer(layer)
-        for well in WELLS:
-            library.rules.get(f"lef.{well}")
+        for role in WELLS + ("local_interconnect", "first_metal"):
+            library.rules.get(f"lef.{role}")
     except RuleError as error:
         return {name: Result.failed_to_run(f"lefgds: rule file: {error}") for name in cells}
 

@@ -7,7 +7,6 @@ from ..model import Result
 
 # only nsdm and psdm exclude each other at an edge, because hvtp lies over psdm
 IMPLANTS = ("nsdm", "psdm")
-RAILS = ("met1", "li1")
 
 
 @dataclass
@@ -21,6 +20,7 @@ class Spec:
     limit: int
     rule: str
     others: dict
+    rail: bool = False
 
     def inside(self, bottom, top):
         return any(low <= bottom and top <= high for low, high in self.bands)
@@ -30,7 +30,7 @@ class Spec:
         for name, bands in self.others.items():
             if any(low <= bottom and top <= high for low, high in bands):
                 return f"wells.{self.layer} in {name} band", f"{self.layer} inside a {name} band"
-        if self.layer in RAILS:
+        if self.rail:
             return f"wells.{self.layer} outside rails", f"{self.layer} off the rails"
         return f"wells.{self.layer} outside band", f"{self.layer} outside its bands"
 
@@ -67,11 +67,11 @@ def specs(rules, cls, height):
         result.append(Spec(name, bands[name], 0, depth, -depth, f"wells.{name} edge", others))
 
     # rails run to the edge, and no other shape may touch it
-    for name in RAILS:
+    for name in rules.rail_layers:
         rail = dbu(rules.get(f"rails.{name}_width"))
         low = -(rail // 2)
         rails = stacked([(low, low + rail), (row + low, row + low + rail)], rows, row)
-        result.append(Spec(name, rails, 0, dbu(rules.keepout(name)), -1, f"wells.{name} rail edge", {}))
+        result.append(Spec(name, rails, 0, dbu(rules.keepout(name)), -1, f"wells.{name} rail edge", {}, rail=True))
     return result
 
 
@@ -207,7 +207,7 @@ def judge(library, cell):
     if cell.macro.size is None:
         return Result.failed_to_run(f"{cell.name} has no SIZE in {cell.macro.path}")
     cls = profile(cell)
-    layers = ("nwell",) + library.rules.profile_layers(cls) + RAILS
+    layers = ("nwell",) + library.rules.profile_layers(cls) + library.rules.rail_layers
     absent = [layer for layer in layers if cell.region(layer).is_empty()]
     if absent:
         return Result.failed_to_run(f"{cell.name} has no {' or '.join(absent)} shapes in {cell.gds_path}")
