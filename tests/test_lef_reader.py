@@ -54,7 +54,8 @@ def test_bus_and_divider_characters(rules):
 def test_comments_and_quoted_strings():
     lef = read_lef_text(CASES / "comments_strings.lef")
     macro = lef.macros["case_strings"]
-    assert macro.properties == {"note": "a # here is no comment ; nor is this the end"}
+    assert macro.properties == {"note": "a # here is no comment ; nor is this the end",
+                                "wrapped": "a string\n    over two lines ;"}
     assert macro.size == (0.46, 2.72)
     assert macro.symmetry == ("X", "Y")
     assert (lef.version, lef.busbitchars, lef.dividerchar) == ("5.8", "[]", "/")
@@ -158,6 +159,8 @@ def test_unknown_or_garbled_construct_is_error_with_line(rules, case, words):
     ('"CLASS" CORE ;\n', "lef.lef:1: unknown statement CLASS in the library"),
     ("BEGINEXT \"tag\"\n  anything ;\n", "lef.lef:1: BEGINEXT \"tag\" has no ENDEXT"),
     ("END MACROS\n", "lef.lef:1: END MACROS outside any block"),
+    ('MACRO m\n  PROPERTY p "a\nb" ;\n  DRIVE 1 ;\nEND m\n', "lef.lef:4: unknown statement DRIVE in MACRO m"),
+    ('MACRO m\n  PROPERTY p "a\n  b ;\nEND m\n', "lef.lef:2: quoted string has no closing quote"),
 ])
 def test_garbled_statement_is_error(tmp_path, text, words):
     path = tmp_path / "lef.lef"
@@ -193,3 +196,10 @@ def test_hdll_lef_reads_whole():
     assert inverter.foreign == ("sky130_fd_sc_hdll__inv_1", 0.0, 0.0)
     assert set(inverter.properties) == {"maskLayoutSubType", "prCellType", "originalViewName"}
     assert all(macro.obs_layers for macro in macros.values())
+
+
+@pytest.mark.parametrize("case", ["property_definitions.lef", "bus_divider.lef", "comments_strings.lef",
+                                  "macro_header.lef", "ports.lef", "obs_via.lef"])
+def test_every_macro_case_has_its_geometry_read(rules, case):
+    macros, _ = read_lef(rules, [CASES / case])
+    assert sorted(macros) == sorted(read_lef_text(CASES / case).macros)

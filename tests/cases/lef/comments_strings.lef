@@ -5,6 +5,7 @@ DIVIDERCHAR "/" ;
 
 PROPERTYDEFINITIONS
   MACRO note STRING ;
+  MACRO wrapped STRING ;
 END PROPERTYDEFINITIONS
 
 MACRO case_strings # the name ends before this comment
@@ -12,6 +13,8 @@ MACRO case_strings # the name ends before this comment
   SIZE 0.46
     BY 2.72 ;
   PROPERTY note "a # here is no comment ; nor is this the end" ;
+  PROPERTY wrapped "a string
+    over two lines ;" ;
   Symmetry X Y ;
 END case_strings
 
