@@ -343,6 +343,23 @@ def test_double_height_cell_meets_the_rows_at_its_own_top(rules):
     assert [item.rule for item in results["tall"].findings] == ["abutment.end.poly"]
 
 
+def test_cells_above_a_double_height_cell_meet_it_unflipped(rules):
+    # the tall cell ends on its VGND rail at the top, so only a bottom edge or another double-height top meets it
+    middle = [("met1", db.Box(0, HEIGHT - 240, 920, HEIGHT + 240)), ("li1", db.Box(0, HEIGHT - 85, 920, HEIGHT + 85))]
+    gate = ("poly", db.Box(300, 2 * HEIGHT - 290, 450, 2 * HEIGHT - 90))
+    tall = row_cell("tall", 2, middle + [gate], height=2 * HEIGHT)
+    low = row_cell("low", 2, [("poly", db.Box(300, 110, 450, 310))])
+    high = row_cell("high", 2, [at_top(300, 110)])
+    results = check(library_of(rules, tall, low, high))
+
+    assert results["high"].status == PASS
+    found = only(results["low"], "abutment.end.poly")
+    assert found.value == pytest.approx(0.2)
+    assert "low in the row above tall, offset +0.00" in found.message
+    assert found.y == pytest.approx(0.01)
+    assert only(results["tall"], "abutment.end.poly").value == pytest.approx(0.18)
+
+
 # screening against every placement
 
 @pytest.mark.parametrize("seed", [1, 2, 3, 4])

@@ -45,6 +45,7 @@ class Edge:
     flipped: bool
     trans: db.Trans
     strips: dict = field(default_factory=dict)
+    rail: str = ""
 
 
 @dataclass
@@ -144,11 +145,14 @@ def _side_edges(name, box):
             Edge(name, "right", False, db.Trans(db.Trans.M90, box.right, -box.bottom))]
 
 
-def _end_edges(name, box):
-    return [Edge(name, "top", False, db.Trans(db.Trans.R90, box.top, -box.left)),
-            Edge(name, "top", True, db.Trans(db.Trans.M135, box.top, box.right)),
-            Edge(name, "bottom", False, db.Trans(db.Trans.M45, -box.bottom, -box.left)),
-            Edge(name, "bottom", True, db.Trans(db.Trans.R270, -box.bottom, box.right))]
+def _end_edges(name, box, rows=1):
+    """Top and bottom edges, each with the rail it lies on: a cell of an even number of rows ends on its
+    bottom rail at the top too, so the cell above it meets that edge unflipped."""
+    top = "top" if rows % 2 else "bottom"
+    return [Edge(name, "top", False, db.Trans(db.Trans.R90, box.top, -box.left), rail=top),
+            Edge(name, "top", True, db.Trans(db.Trans.M135, box.top, box.right), rail=top),
+            Edge(name, "bottom", False, db.Trans(db.Trans.M45, -box.bottom, -box.left), rail="bottom"),
+            Edge(name, "bottom", True, db.Trans(db.Trans.R270, -box.bottom, box.right), rail="bottom")]
 
 
 def _cut(edges, regions, keepouts):
@@ -554,10 +558,10 @@ def _owners(setup, intruding, layer):
 def _judge_ends(library, setup, edges, report):
     intruding_edges = set()
     judged = flagged = confirmed = 0
-    for side in ("top", "bottom"):
-        frames = [edge for edge in edges if edge.side == side]
+    for rail in ("top", "bottom"):
+        frames = [edge for edge in edges if edge.rail == rail]
         intruding = _intruding_ends(setup, frames)
-        intruding_edges.update((frames[index].cell, side) for index in intruding)
+        intruding_edges.update((frames[index].cell, frames[index].side) for index in intruding)
         judged += _count_judged(setup, frames, intruding)
 
         for layer, keepout in setup.end.items():
@@ -593,7 +597,6 @@ def _judge_ends(library, setup, edges, report):
             confirmed += len(confirmer.cache)
 
             rule = f"abutment.end.{layer}"
-            where = "above" if side == "top" else "below"
             for number, (worst, (own, other, offset)) in found.items():
                 if number < count:
                     upper = frames[groups[other].members[0]]
@@ -607,7 +610,9 @@ def _judge_ends(library, setup, edges, report):
                               (place * frames[member].trans).inverted()) for member in groups[number - count].members]
                 for lower, upper, shift, frame, to_cell in pairs:
                     partner = upper if frame is lower else lower
-                    placement = (f"{upper.cell}{' mirrored' if upper.flipped else ''} in the flipped row {where} "
+                    where = "above" if lower.side == "top" else "below"
+                    row = "flipped row" if lower.side == upper.side else "row"
+                    placement = (f"{upper.cell}{' mirrored' if upper.flipped else ''} in the {row} {where} "
                                  f"{lower.cell}, offset {library.um((offset + shift) * setup.site):+.2f}")
                     message = (f"{library.um(worst[0]):.4f} from {partner.cell} with {placement}, "
                                f"where {library.um(spacing):.3f} is needed")
@@ -656,7 +661,7 @@ def run(library, cells):
     _cut(sides, regions, setup.side)
     intruding, flagged, confirmed = _judge_sides(library, setup, sides, report)
 
-    ends = [edge for name in row for edge in _end_edges(name, boxes[name])]
+    ends = [edge for name in row for edge in _end_edges(name, boxes[name], round(boxes[name].height() / setup.height))]
     _cut(ends, regions, setup.end)
     end_intruding, end_judged, end_flagged, end_confirmed = _judge_ends(library, setup, ends, report)
 
