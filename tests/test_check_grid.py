@@ -297,6 +297,15 @@ def test_pin_on_a_busy_track_only(rules):
     assert found.value == pytest.approx(0.51 - 0.3)
 
 
+@pytest.mark.parametrize("bottom, top, value", [(3.5, 3.65, None), (3.6, 3.8, 0.03), (2.4, 2.8, 0.09)])
+def test_pin_in_the_upper_row_of_a_double_height_cell(rules, bottom, top, value):
+    # the upper row is flipped, so its free tracks lie at 4.76 - y: 2.89, 3.23, 3.57, 3.91 and 4.25
+    pins = signal({"li1": box(0.145, bottom, 0.435, top)})
+    result = judge(rules, make_cell(rules, pins=pins, size=(1.38, 4.76)))
+    found = [item for item in result.findings if item.rule == "grid.pin horizontal track"]
+    assert [item.value for item in found] == ([] if value is None else [pytest.approx(value)])
+
+
 @pytest.mark.parametrize("left, right", [(0.27, 0.75), (0.29, 0.73)])
 def test_nearest_track_of_two_shapes(rules, left, right):
     # one shape 0.04 um and the other 0.06 um from a track, in both orders

@@ -123,7 +123,12 @@ def pins(library, cell):
     rules = library.rules
     offset = rules.to_dbu(rules.get("tracks.vertical_offset"))
     pitch = rules.to_dbu(rules.get("tracks.vertical_pitch"))
+    row = rules.to_dbu(rules.height)
     free = [rules.to_dbu(y) for y in rules.get("tracks.horizontal_free")]
+
+    # a cell of several rows has the free tracks of each, every other row flipped as placed
+    rows = max(1, round(rules.to_dbu(cell.macro.size[1]) / row))
+    free = sorted((index + 1) * row - y if index % 2 else index * row + y for index in range(rows) for y in free)
     findings = []
     for name, pin in sorted(cell.macro.pins.items()):
         if (pin.use or "SIGNAL").upper() in SUPPLIES:
