@@ -27,6 +27,10 @@ BRICKLINT := $(PY) -m bricklint.cli
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_INPUTS := --rules rules/sky130_fd_sc_hd.toml --gds $(HD)/gds/sky130_fd_sc_hd.gds \
 	--lef $(HD)/lef/sky130_fd_sc_hd.lef $(HD)/lef/sky130_ef_sc_hd.lef $(HD)/techlef/sky130_fd_sc_hd__nom.tlef
+# sky130_fd_sc_hdll has no technology LEF, and its cells name the site unithd of the hd one
+HDLL := $(PDK_ROOT)/sky130_fd_sc_hdll
+HDLL_INPUTS := --rules rules/sky130_fd_sc_hdll.toml --gds $(HDLL)/gds/sky130_fd_sc_hdll.gds \
+	--lef $(HDLL)/lef/sky130_fd_sc_hdll_merged.lef $(HD)/techlef/sky130_fd_sc_hd__nom.tlef
 
 all: gds lef extract char verilog lint block signoff
 
@@ -110,18 +114,20 @@ build/block.stamp: $(BLOCK_INPUTS)
 	grep "^Total wire length = " build/block/logs/brick7/brick7_block/base/5_2_route.log
 	touch $@
 
-# the kit's library in place, and its access points against OpenROAD's committed pin access;
-# passes only when both equal the committed reports
+# the kit's libraries hd and hdll in place, and hd's access points against OpenROAD's committed pin access;
+# passes only when all equal the committed reports
 ACCESS_INPUTS := --openroad reports/sky130_fd_sc_hd_pin_access.txt --report reports/sky130_fd_sc_hd_access_agreement.txt
 
 survey: $(VENV)/.installed
 	$(PY) -m bricklint.survey $(HD_INPUTS) --report reports/sky130_fd_sc_hd.txt
 	$(PY) -m survey.compare_access $(HD_INPUTS) $(ACCESS_INPUTS)
+	$(PY) -m bricklint.survey $(HDLL_INPUTS) --report reports/sky130_fd_sc_hdll.txt
 
 # rewrites the committed reports, by hand after a change to bricklint or the rule file
 survey-report: $(VENV)/.installed
 	$(PY) -m bricklint.survey $(HD_INPUTS) --report reports/sky130_fd_sc_hd.txt --write
 	$(PY) -m survey.compare_access $(HD_INPUTS) $(ACCESS_INPUTS) --write
+	$(PY) -m bricklint.survey $(HDLL_INPUTS) --report reports/sky130_fd_sc_hdll.txt --write
 
 # OpenROAD's pin access on every kit cell in every orientation, 16 to 30 min on one core, so never in CI;
 # rewrites reports/sky130_fd_sc_hd_pin_access.txt and then the agreement. jemalloc, where installed,
@@ -155,7 +161,7 @@ compare-report: $(COMPARE_INPUTS)
 	$(PY) -m char.datasheet --write
 
 benchmark: $(VENV)/.installed
-	$(PY) -m bricklint.benchmark $(HD_INPUTS)
+	$(PY) -m bricklint.benchmark $(HD_INPUTS) $(HDLL_INPUTS)
 
 # the verdict depends on every tracked file, since signoff's faults rebuild a copy of the project;
 # a run that ends in SIGNOFF FAIL leaves no stamp and runs again
