@@ -2,9 +2,10 @@ bricklint
 =========
 
 bricklint holds a standard-cell library to the template of one rule file. It reads the cells'
-GDS with klayout.db, the LEF geometry with klayout.db's own LEF reader, and the LEF header fields
-that reader does not expose (CLASS, SITE, SYMMETRY, SIZE, ORIGIN, pin USE and DIRECTION) with a
-small reader of its own. It then runs five checks and gives one verdict for each cell and check.
+GDS with klayout.db, the LEF geometry with klayout.db's own LEF reader, and every LEF statement
+with a reader of its own, which gives the fields klayout.db does not expose (CLASS, SITE,
+SYMMETRY, SIZE, ORIGIN, FOREIGN, PROPERTY, pin USE and DIRECTION). It then runs five checks and
+gives one verdict for each cell and check.
 
 Verdicts
 --------
@@ -58,6 +59,11 @@ other crash prints one line with the exception and exits with 2, never with the 
 ``python -m bricklint.survey`` and ``python -m bricklint.benchmark`` read the rule file the same
 way and exit with 2 on the same faults.
 
+``python -m bricklint.benchmark`` takes ``--rules``, ``--gds`` and ``--lef`` once for each library
+and times the libraries one after the other on one core. For each it prints the time klayout.db
+alone takes to read the GDS and the ``.lef`` files, bricklint's reading and checks beside it, the
+abutment check's counts and the peak memory so far.
+
 ``--json`` writes the verdicts and findings as JSON. Each finding has its point (``x``, ``y``)
 and its box (``box``, left, bottom, right and top in um), which is the box the finding names or
 else a square of 0.02 um on its point. ``--markers`` writes a KLayout marker database with the
@@ -69,6 +75,57 @@ only one. It opens in KLayout's marker browser over the cell's GDS.
 LEF ``lef/brick7_site.lef``, and writes
 ``reports/brick7.txt``, ``build/lint/brick7.json`` and ``build/lint/brick7.lyrdb``. CI runs it
 and fails on exit 1 or 2.
+
+LEF reader
+----------
+
+The reader follows the LEF 5.8 grammar of the blocks it knows and reads every statement of them:
+
+* VERSION, BUSBITCHARS, DIVIDERCHAR, MANUFACTURINGGRID, UNITS and PROPERTYDEFINITIONS,
+* SITE with CLASS, SYMMETRY and SIZE,
+* LAYER, VIA, VIARULE, NONDEFAULTRULE and SPACING of a technology LEF, whose statements are
+  passed to klayout.db,
+* MACRO with CLASS, FOREIGN, ORIGIN, SIZE, SYMMETRY, SITE and PROPERTY, its pins with any number
+  of PORTs, and OBS with LAYER, RECT, POLYGON, PATH and VIA,
+* comments, and quoted strings that hold ``#`` or ``;`` or run over several lines.
+
+Keywords are read in any case, and a BEGINEXT block is passed over whole. A statement the reader
+does not know in its block, a statement without its ``;``, an END that does not close its block
+and a quoted string that is never closed are errors naming the file and line, so a construct is
+never skipped unread. Vias placed in an OBS or a PORT are read as geometry of that OBS or pin. A
+VIA that the file does not define gives no geometry in klayout.db and is therefore an error, as is
+VIA ITERATE. A pin given twice in one macro, as in some pad cells of the kit, adds its ports to the
+first. The reader reads every LEF file of the kit and of OpenROAD-flow-scripts' platforms on this
+machine. The cases under ``tests/cases/lef/`` hold one construct each.
+
+Layer roles
+-----------
+
+The checks name no LEF layer. The table ``[lef]`` of the rule file gives the LEF layer of each
+role, and the checks look up pin and OBS geometry under those names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Key
+     - Role
+   * - ``lef.nwell``
+     - the well, carrying VPB
+   * - ``lef.pwell``
+     - the substrate, carrying VNB
+   * - ``lef.local_interconnect``
+     - the layer of ``layers.li1``
+   * - ``lef.first_metal``
+     - the layer of ``layers.met1``
+   * - ``lef.upper_metals``
+     - the metals described by ``[tracks.met2]`` to ``[tracks.met5]``, in that order (optional)
+
+``rails.layers`` names the layers of ``[layers]`` that carry VGND and VPWR, li1 and met1 or
+either alone, and each needs its ``rails.LAYER_width``. The abutment check leaves these rail
+bands out of the side keep-out and holds each rail to both side edges, and the wells check holds
+them at the edge. A library whose LEF calls its layers by other names, or whose rails run on met1
+only, therefore needs a rule file of its own and no change to bricklint.
 
 Device rules and PCells
 -----------------------
@@ -100,10 +157,11 @@ origin at the lower left corner of the cell's LEF SIZE.
    * - ``abutment``
      - Every ordered pair of row cells, each unflipped or mirrored about its vertical axis (four
        placements a pair), has no two shapes of one layer of ``[keepout.side]`` closer across
-       the seam than twice that layer's keep-out, outside the rail bands of li1, mcon and met1.
-       Each met1 and li1 rail reaches both side edges at its width. The top and bottom edges
-       are held to ``[keepout.end]`` against every cell mirrored about the shared rail, at every
-       site offset and in both x flips.
+       the seam than twice that layer's keep-out, outside the rail bands of ``rails.layers`` and
+       of the mcon between li1 and met1 rails. Each rail reaches both side edges at its width.
+       The top and bottom edges are held to ``[keepout.end]`` against every edge on the same
+       rail, at every site offset and in both x flips. A cell of an even number of rows ends on
+       VGND at the top, so its top edge meets bottom edges and the tops of such cells.
      - ``abutment.side.LAYER``, ``abutment.end.LAYER``, ``abutment.rail.met1``,
        ``abutment.rail.li1``, one finding for each cell and rule with the worst spacing as
        value, naming the other cell and the placement
@@ -137,7 +195,8 @@ origin at the lower left corner of the cell's LEF SIZE.
        number of sites wide and ``site.height`` tall, with ORIGIN 0 0 and SITE ``site.name``.
        That site is defined in a LEF file given, with SIZE ``site.width`` BY ``site.height``,
        the SYMMETRY ``site.symmetry`` and the CLASS ``site.class``. Each signal pin is crossed
-       by a vertical track and by a free horizontal track.
+       by a vertical track and by a free horizontal track of any of the cell's rows, every
+       other row flipped.
      - ``grid.vertex``, ``grid.width``, ``grid.height``, ``grid.origin``, ``grid.site``,
        ``grid.pin vertical track``, ``grid.pin horizontal track``
      - no LEF or GDS

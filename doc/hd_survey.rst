@@ -21,10 +21,12 @@ each failing cell, check and rule, with the first finding and the number of furt
 ends with the number of cells for each rule. ``make survey`` also compares the access check pin by
 pin with OpenROAD's pin access, as described under access below.
 
-``make benchmark`` timed the whole survey on one core on 2026-12-21. Reading took 1.2 s and all
-checks 8.5 s, 9.8 s in all, at a peak memory of 149 MB. The abutment check placed 792,100 ordered
-side placements and 20,372,100 top and bottom placements. No edge intruded on its keep-out, so no
-pair was left to judge after screening.
+``make benchmark`` timed the whole survey on one core on 2026-12-21, in the run that also timed
+sky130_fd_sc_hdll. Reading took 1.3 s, where klayout.db alone reads the GDS and LEF in 0.13 s,
+and all checks 7.3 s, 8.7 s in all, at a peak memory of 159 MB. The abutment check placed 792,100
+ordered side placements and 20,372,100 top and bottom placements. No edge intruded on its
+keep-out, so no pair was left to judge after screening. ``make survey`` also surveys
+sky130_fd_sc_hdll, which has a document of its own.
 
 Below, cells of sky130_fd_sc_hd are named without their prefix ``sky130_fd_sc_hd__``, and cells of
 sky130_ef_sc_hd keep their full name.

@@ -131,7 +131,8 @@ def body_pin(kit):
           f"among them {', '.join(lacking[:4])}")
     labels = kit.labels("clkbuf_1", "nwell_label")
     squares = kit.boxes("clkbuf_1", "nwell_pin")
-    print(f"  GDS nwell labels {labels}, nwell pin squares {len(squares)}")
+    print(f"  GDS nwell labels {[(text, um(x), um(y)) for text, x, y in labels]}, nwell pin squares "
+          f"{'; '.join(box_text(box) for box in squares)}")
 
 
 def outline(kit):
