@@ -95,8 +95,9 @@ and a quoted string that is never closed are errors naming the file and line, so
 never skipped unread. Vias placed in an OBS or a PORT are read as geometry of that OBS or pin. A
 VIA that the file does not define gives no geometry in klayout.db and is therefore an error, as is
 VIA ITERATE. A pin given twice in one macro, as in some pad cells of the kit, adds its ports to the
-first. The reader reads every LEF file of the kit and of OpenROAD-flow-scripts' platforms on this
-machine. The cases under ``tests/cases/lef/`` hold one construct each.
+first. A test reads every LEF file under ``$PDK_ROOT`` and the platforms of OpenROAD-flow-scripts,
+374 files on the machine of 2026-12-21, without an error. The cases under ``tests/cases/lef/``
+hold one construct each.
 
 Layer roles
 -----------

@@ -1,3 +1,4 @@
+import functools
 import os
 from pathlib import Path
 
@@ -203,3 +204,21 @@ def test_hdll_lef_reads_whole():
 def test_every_macro_case_has_its_geometry_read(rules, case):
     macros, _ = read_lef(rules, [CASES / case])
     assert sorted(macros) == sorted(read_lef_text(CASES / case).macros)
+
+
+@functools.cache
+def machine_lef_files():
+    roots = [PDK, Path(os.environ.get("FLOW_HOME", "/nonexistent")) / "platforms"]
+    return sorted(path for root in roots if root.is_dir() for path in root.rglob("*")
+                  if path.suffix in (".lef", ".tlef") and path.is_file())
+
+
+@pytest.mark.skipif(not machine_lef_files(), reason="no kit or flow platforms installed")
+def test_every_lef_file_of_the_kits_and_platforms_reads():
+    failed = []
+    for path in machine_lef_files():
+        try:
+            read_lef_text(path)
+        except ReadError as error:
+            failed.append(str(error))
+    assert failed == []
