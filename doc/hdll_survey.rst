@@ -22,8 +22,20 @@ bricklint.survey`` on the inputs above and passes only when the findings equal
 ``reports/sky130_fd_sc_hdll.txt``, which ``make survey-report`` writes. The report has the form of
 the hd report, one line for each failing cell, check and rule with its first finding. The
 evidence quoted below was printed by ``python -m survey.spot_check --drc build/spot_check``, which
-reads the library's GDS and LEF with klayout.db and bricklint's LEF reader. Cells are named below
-without their prefix ``sky130_fd_sc_hdll__``.
+reads the library's GDS and LEF with klayout.db and bricklint's LEF reader. It spot-checks these
+findings:
+
+* abutment.end.poly, by the poly of every macro near its top and bottom edges and by the kit's DRC
+  deck on a placed pair,
+* the two GDS top cells with no LEF macro,
+* access.min_points of pin X of probe_p_8 and of VPB of clkbuf_1,
+* lefgds.size of muxb8to1_4,
+* wells.li1 rail edge of a32oi_1, ebufn_1 and o31ai_1,
+* lefgds.well of muxb4to1_2 and muxb16to1_2,
+* lefgds.pin, for all 262 labels without a pin square,
+* wells.psdm edge, by the start of psdm at every side edge.
+
+Cells are named below without their prefix ``sky130_fd_sc_hdll__``.
 
 Verdicts by check
 -----------------
