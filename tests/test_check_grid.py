@@ -227,7 +227,7 @@ def test_kit_technology_lef_gives_its_sites(rules):
     ("SITE s\n  CLASS CORE ;\nEND t\n", "site.lef:3: END t inside SITE s"),
     ("SITE s t\nEND s\n", "site.lef:1: SITE needs one name"),
     ("SITE s\nEND s\nSITE s\nEND s\n", "site.lef:3: SITE s is defined twice"),
-    ("PROPERTYDEFINITIONS\n  MACRO kind STRING ;\n", "site.lef: PROPERTYDEFINITIONS has no END"),
+    ("PROPERTYDEFINITIONS\n  MACRO kind STRING ;\n", "site.lef:1: PROPERTYDEFINITIONS has no END"),
     ("VERSION 5.7 ;\nEND LIBRARY\n", "site.lef: defines no MACRO and no SITE"),
 ])
 def test_garbled_site_lef_is_error(rules, tmp_path, text, words):
@@ -295,6 +295,15 @@ def test_pin_on_a_busy_track_only(rules):
     [found] = judge(rules, make_cell(rules, pins=signal({"li1": box(0.145, 0.1, 0.435, 0.3)}))).findings
     assert found.rule == "grid.pin horizontal track"
     assert found.value == pytest.approx(0.51 - 0.3)
+
+
+@pytest.mark.parametrize("bottom, top, value", [(3.5, 3.65, None), (3.6, 3.8, 0.03), (2.4, 2.8, 0.09)])
+def test_pin_in_the_upper_row_of_a_double_height_cell(rules, bottom, top, value):
+    # the upper row is flipped, so its free tracks lie at 4.76 - y: 2.89, 3.23, 3.57, 3.91 and 4.25
+    pins = signal({"li1": box(0.145, bottom, 0.435, top)})
+    result = judge(rules, make_cell(rules, pins=pins, size=(1.38, 4.76)))
+    found = [item for item in result.findings if item.rule == "grid.pin horizontal track"]
+    assert [item.value for item in found] == ([] if value is None else [pytest.approx(value)])
 
 
 @pytest.mark.parametrize("left, right", [(0.27, 0.75), (0.29, 0.73)])

@@ -9,9 +9,8 @@ from . import finding, is_row_cell, missing_input
 from ..model import Result
 
 # rails merge across every seam, so their bands are left out of the judgement;
-# the rail mcons sit inside the li1 rail and take its band
-RAIL_BANDS = {"met1": "rails.met1_width", "li1": "rails.li1_width", "mcon": "rails.li1_width"}
-RAILS = ("met1", "li1")
+# the rail mcons sit inside the li1 rail and take the band of the narrower rail
+RAIL_CUTS = {"mcon": ("li1", "met1")}
 
 # elements of one NumPy comparison of end profiles
 CHUNK = 1 << 21
@@ -33,6 +32,7 @@ class Setup:
     height: int
     side: dict
     end: dict
+    rails: tuple
     bands: dict
 
 
@@ -45,6 +45,7 @@ class Edge:
     flipped: bool
     trans: db.Trans
     strips: dict = field(default_factory=dict)
+    rail: str = ""
 
 
 @dataclass
@@ -74,8 +75,17 @@ def _setup(rules):
         height=to_dbu(rules.height),
         side={layer: to_dbu(value) for layer, value in rules.get("keepout.side").items()},
         end={layer: to_dbu(value) for layer, value in rules.get("keepout.end").items()},
-        bands={layer: to_dbu(rules.get(key)) for layer, key in RAIL_BANDS.items()},
+        rails=rules.rail_layers,
+        bands=rail_bands(rules),
     )
+
+
+def rail_bands(rules):
+    bands = {layer: rules.to_dbu(rules.get(f"rails.{layer}_width")) for layer in rules.rail_layers}
+    for cut, joined in RAIL_CUTS.items():
+        if all(layer in bands for layer in joined):
+            bands[cut] = min(bands[layer] for layer in joined)
+    return bands
 
 
 # cell frames
@@ -112,7 +122,7 @@ def _judged(setup, cell, box, layer):
 def _rail_findings(library, setup, cell, box):
     """Each rail must cover its band where it meets a side edge, one grid step deep."""
     found = []
-    for layer in RAILS:
+    for layer in setup.rails:
         width = setup.bands[layer]
         region = cell.region(layer)
         for y in _rail_heights(setup, box):
@@ -135,11 +145,14 @@ def _side_edges(name, box):
             Edge(name, "right", False, db.Trans(db.Trans.M90, box.right, -box.bottom))]
 
 
-def _end_edges(name, box):
-    return [Edge(name, "top", False, db.Trans(db.Trans.R90, box.top, -box.left)),
-            Edge(name, "top", True, db.Trans(db.Trans.M135, box.top, box.right)),
-            Edge(name, "bottom", False, db.Trans(db.Trans.M45, -box.bottom, -box.left)),
-            Edge(name, "bottom", True, db.Trans(db.Trans.R270, -box.bottom, box.right))]
+def _end_edges(name, box, rows=1):
+    """Top and bottom edges, each with the rail it lies on: a cell of an even number of rows ends on its
+    bottom rail at the top too, so the cell above it meets that edge unflipped."""
+    top = "top" if rows % 2 else "bottom"
+    return [Edge(name, "top", False, db.Trans(db.Trans.R90, box.top, -box.left), rail=top),
+            Edge(name, "top", True, db.Trans(db.Trans.M135, box.top, box.right), rail=top),
+            Edge(name, "bottom", False, db.Trans(db.Trans.M45, -box.bottom, -box.left), rail="bottom"),
+            Edge(name, "bottom", True, db.Trans(db.Trans.R270, -box.bottom, box.right), rail="bottom")]
 
 
 def _cut(edges, regions, keepouts):
@@ -545,10 +558,10 @@ def _owners(setup, intruding, layer):
 def _judge_ends(library, setup, edges, report):
     intruding_edges = set()
     judged = flagged = confirmed = 0
-    for side in ("top", "bottom"):
-        frames = [edge for edge in edges if edge.side == side]
+    for rail in ("top", "bottom"):
+        frames = [edge for edge in edges if edge.rail == rail]
         intruding = _intruding_ends(setup, frames)
-        intruding_edges.update((frames[index].cell, side) for index in intruding)
+        intruding_edges.update((frames[index].cell, frames[index].side) for index in intruding)
         judged += _count_judged(setup, frames, intruding)
 
         for layer, keepout in setup.end.items():
@@ -584,7 +597,6 @@ def _judge_ends(library, setup, edges, report):
             confirmed += len(confirmer.cache)
 
             rule = f"abutment.end.{layer}"
-            where = "above" if side == "top" else "below"
             for number, (worst, (own, other, offset)) in found.items():
                 if number < count:
                     upper = frames[groups[other].members[0]]
@@ -598,7 +610,9 @@ def _judge_ends(library, setup, edges, report):
                               (place * frames[member].trans).inverted()) for member in groups[number - count].members]
                 for lower, upper, shift, frame, to_cell in pairs:
                     partner = upper if frame is lower else lower
-                    placement = (f"{upper.cell}{' mirrored' if upper.flipped else ''} in the flipped row {where} "
+                    where = "above" if lower.side == "top" else "below"
+                    row = "flipped row" if lower.side == upper.side else "row"
+                    placement = (f"{upper.cell}{' mirrored' if upper.flipped else ''} in the {row} {where} "
                                  f"{lower.cell}, offset {library.um((offset + shift) * setup.site):+.2f}")
                     message = (f"{library.um(worst[0]):.4f} from {partner.cell} with {placement}, "
                                f"where {library.um(spacing):.3f} is needed")
@@ -629,7 +643,7 @@ def run(library, cells):
         if reason is None and cell.macro.size is None:
             reason = f"{name} has no SIZE in its LEF"
         if reason is None:
-            absent = [layer for layer in RAILS if cell.region(layer).is_empty()]
+            absent = [layer for layer in setup.rails if cell.region(layer).is_empty()]
             if absent:
                 reason = f"{name} has no {' or '.join(absent)} shapes, which its rails need"
         if reason:
@@ -647,7 +661,7 @@ def run(library, cells):
     _cut(sides, regions, setup.side)
     intruding, flagged, confirmed = _judge_sides(library, setup, sides, report)
 
-    ends = [edge for name in row for edge in _end_edges(name, boxes[name])]
+    ends = [edge for name in row for edge in _end_edges(name, boxes[name], round(boxes[name].height() / setup.height))]
     _cut(ends, regions, setup.end)
     end_intruding, end_judged, end_flagged, end_confirmed = _judge_ends(library, setup, ends, report)
 
