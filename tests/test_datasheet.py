@@ -48,8 +48,6 @@ def test_the_record_holds_the_standard_pfet_run(before):
     assert "commit 13bb734 (standard pfets)" in lines[1] and "gmin 1e-15" in lines[1]
 
 
-@pytest.mark.xfail(strict=True, reason="the committed Liberty in lib/ has no brick7__tie_1, because make views "
-                                        "has not been run since tie_1 joined the cell list")
 def test_a_record_is_read_back_exactly(tmp_path, libraries):
     # the committed Liberty stands in for a before run; zero and negative tie cell figures included
     path = tmp_path / "record.txt"
@@ -140,8 +138,6 @@ def test_a_figure_just_above_noise_has_a_ratio(standard, hvt):
     assert datasheet.ratio(standard, hvt) == pytest.approx(standard / hvt)
 
 
-@pytest.mark.xfail(strict=True, reason="the committed Liberty in lib/ has no brick7__tie_1, because make views "
-                                        "has not been run since tie_1 joined the cell list")
 def test_a_cell_drawn_later_has_no_standard_pfet_figure(libraries, before):
     text = datasheet.report(libraries, before, UNPAIRED)
     section = text.split("## brick7__tie_1\n")[1].splitlines()
