@@ -76,7 +76,8 @@ build/verilog/.stamp: build/lib/.stamp char/verilog.py $(FUNCTIONS)
 # the built GDS against the committed LEF; exits 1 on a finding and 2 on a check that cannot run
 lint: gds
 	mkdir -p build/lint reports
-	$(BRICKLINT) check --rules rules/brick7.toml --gds build/gds/*.gds --lef lef/brick7_site.lef lef/brick7__*.lef \
+	$(BRICKLINT) check --rules rules/brick7.toml --gds $(foreach cell,$(CELLS),build/gds/$(cell).gds) \
+		--lef lef/brick7_site.lef $(foreach cell,$(CELLS),lef/$(cell).lef) \
 		--json build/lint/brick7.json --markers build/lint/brick7.lyrdb | tee build/lint/brick7.txt
 	cmp -s build/lint/brick7.txt reports/brick7.txt || cp build/lint/brick7.txt reports/brick7.txt
 
