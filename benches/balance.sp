@@ -37,6 +37,18 @@ xbuf2_l2 buf2_x 0 0 vdd vdd buf2_o2 brick7__inv_1
 xbuf2_l3 buf2_x 0 0 vdd vdd buf2_o3 brick7__inv_1
 xbuf2_l4 buf2_x 0 0 vdd vdd buf2_o4 brick7__inv_1
 
+* nand2_1, each input on the ramp with the other held high
+xnanda a vdd 0 0 vdd vdd nanda_y brick7__nand2_1
+xnanda_l1 nanda_y 0 0 vdd vdd nanda_o1 brick7__inv_1
+xnanda_l2 nanda_y 0 0 vdd vdd nanda_o2 brick7__inv_1
+xnanda_l3 nanda_y 0 0 vdd vdd nanda_o3 brick7__inv_1
+xnanda_l4 nanda_y 0 0 vdd vdd nanda_o4 brick7__inv_1
+xnandb vdd a 0 0 vdd vdd nandb_y brick7__nand2_1
+xnandb_l1 nandb_y 0 0 vdd vdd nandb_o1 brick7__inv_1
+xnandb_l2 nandb_y 0 0 vdd vdd nandb_o2 brick7__inv_1
+xnandb_l3 nandb_y 0 0 vdd vdd nandb_o3 brick7__inv_1
+xnandb_l4 nandb_y 0 0 vdd vdd nandb_o4 brick7__inv_1
+
 .tran 1p 7n
 .meas tran inv_fall trig v(a) val={vdd/2} rise=1 targ v(inv_y) val={vdd/2} fall=1
 .meas tran inv_rise trig v(a) val={vdd/2} fall=1 targ v(inv_y) val={vdd/2} rise=1
@@ -63,4 +75,16 @@ xbuf2_l4 buf2_x 0 0 vdd vdd buf2_o4 brick7__inv_1
 .meas tran buf_2_rise_ps param='buf2_rise*1e12'
 .meas tran buf_2_fall_ps param='buf2_fall*1e12'
 .meas tran buf_2_mismatch_pct param='200*abs(buf2_rise-buf2_fall)/(buf2_rise+buf2_fall)'
+.meas tran nanda_fall trig v(a) val={vdd/2} rise=1 targ v(nanda_y) val={vdd/2} fall=1
+.meas tran nanda_rise trig v(a) val={vdd/2} fall=1 targ v(nanda_y) val={vdd/2} rise=1
+.meas tran nandb_fall trig v(a) val={vdd/2} rise=1 targ v(nandb_y) val={vdd/2} fall=1
+.meas tran nandb_rise trig v(a) val={vdd/2} fall=1 targ v(nandb_y) val={vdd/2} rise=1
+.meas tran nand_a_slower param='nanda_rise+nanda_fall > nandb_rise+nandb_fall'
+.meas tran nand_rise param='nand_a_slower*nanda_rise+(1-nand_a_slower)*nandb_rise'
+.meas tran nand_fall param='nand_a_slower*nanda_fall+(1-nand_a_slower)*nandb_fall'
+.meas tran nand2_1_a_mean_ps param='(nanda_rise+nanda_fall)*0.5e12'
+.meas tran nand2_1_b_mean_ps param='(nandb_rise+nandb_fall)*0.5e12'
+.meas tran nand2_1_rise_ps param='nand_rise*1e12'
+.meas tran nand2_1_fall_ps param='nand_fall*1e12'
+.meas tran nand2_1_mismatch_pct param='200*abs(nand_rise-nand_fall)/(nand_rise+nand_fall)'
 .end

@@ -1,0 +1,6 @@
+module brick7__nand2_1 (Y, A, B);
+    output Y;
+    input A, B;
+
+    nand (Y, A, B);
+endmodule
