@@ -2,7 +2,7 @@
 // C-element directly and through a delay cell whose code comes from a tie cell; a buffer drives
 // each output. Channels 2 and 3, whose delay cells are of drive 2, use the inverter and buffer of
 // drive 2.
-module brick7_block (x, y);
+module brick7_block (x, y, en, code, dco);
     input  [3:0] x;
     output [3:0] y;
 
@@ -39,4 +39,18 @@ module brick7_block (x, y);
     brick7__dly2_2 dly3 (.A(node[3]), .S0(hi[3]), .S1(hi[3]), .Y(delayed[3]));
     brick7__cel2_1 cel3 (.A(node[3]), .B(delayed[3]), .Y(filtered[3]));
     brick7__buf_2  buf3 (.A(filtered[3]), .X(y[3]));
+
+    // DCO: a NAND2 closes a ring of four delay cells, each with its own two bits of the code word
+    input        en;
+    input  [7:0] code;
+    output       dco;
+
+    wire   [4:0] ring;
+
+    brick7__nand2_1 dco_nand (.A(en), .B(ring[4]), .Y(ring[0]));
+    brick7__dly2_1  dco_stage1 (.A(ring[0]), .S0(code[0]), .S1(code[1]), .Y(ring[1]));
+    brick7__dly2_1  dco_stage2 (.A(ring[1]), .S0(code[2]), .S1(code[3]), .Y(ring[2]));
+    brick7__dly2_1  dco_stage3 (.A(ring[2]), .S0(code[4]), .S1(code[5]), .Y(ring[3]));
+    brick7__dly2_1  dco_stage4 (.A(ring[3]), .S0(code[6]), .S1(code[7]), .Y(ring[4]));
+    brick7__buf_1   dco_buf (.A(ring[4]), .X(dco));
 endmodule
