@@ -23,6 +23,33 @@ the delay cell its code, and a buffer drives the output. Channels 0 and 1 use ``
      - output
      - the filtered node, through the channel's buffer
 
+The block also holds the DCO ring (DCO ring), a ``brick7__nand2_1`` and four ``brick7__dly2_1``
+cells with its output through ``brick7__buf_1``. Its enable, code word and output are false paths
+in the block's SDC. The ring is a combinational loop, and against the virtual clock the repair
+steps otherwise upsized three of its delay cells to dly2_2, inserted a buffer on ``ring[4]`` and
+swapped the NAND's inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Use
+   * - ``en``
+     - input
+     - input A of the NAND; the ring runs while it is 1
+   * - ``code[7:0]``
+     - input
+     - two bits for each delay cell, ``code[1:0]`` for the first
+   * - ``dco``
+     - output
+     - the fourth stage's output, through ``brick7__buf_1``
+
+The die and core were kept. With the DCO the design area is 670 um2, 38 % of the core, after
+``make block`` on two cores at commit 33178a3 (2026-12-21), which placed 6 dly2_1, 2 dly2_2,
+1 nand2_1, 3 buf_1 and 8 tie_1 instances and routed 422 um of signal wire.
+
 Platform
 --------
 

@@ -285,6 +285,56 @@ them, tie_1 has no timing arc, and signoff's ``logic`` check found HI and LO at 
 at tt, ss and ff on the extracted cell, in the run on the Liberty of commit a559685 that is named
 with inv_2's leakage.
 
+NAND
+----
+
+``brick7__nand2_1`` (Y = !(A & B)) is five sites wide, 5.474 um2. Its nfets are two of 0.42/0.15
+in series, A next to VGND and B next to Y, and each input has two hvt pfet fingers of 0.565/0.15.
+A's fingers lie either side of the VGND contact and B's either side of the stack's drain, and
+each pair is joined by poly across the band, with its gate contact on the outer finger. The
+middle p drain is strapped on li1 through the band and along the n contact row to the stack's
+drain, which makes the Y pin. The two outer p drains are joined to it on met1 along the track at
+1.87.
+
+B is the faster input, because the node between the nfets is already low when B switches. The
+balance rows are therefore held on A. The bench drives each input in turn with the other held high
+and reports the rise, fall and mismatch of whichever input has the larger mean delay. A was the
+slower input at every corner, by 3.7 ps at tt.
+
+A single pfet finger of 0.895 for each input was drawn first, in four sites. It balanced at tt
+only against nfets of 0.28, and the long stack then gave 0.48 % at tt, 24.79 % at ss and 30.38 %
+at ff, so the fast corner failed. Two fingers of 0.55, 0.565 and 0.58 with nfets of 0.15 gave
+5.22, 2.62 and 0.14 % at tt, 18.04, 21.36 and 24.48 % at ss and 19.66, 17.86 and 16.13 % at ff.
+0.565 is drawn, because it keeps tt within 3 % and both other corners furthest from 25 %. Every
+figure is from ``signoff sim signoff/brick7.toml balance`` on the extracted cell, and those below
+are of the cell as committed at 171363d (2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Corner
+     - Rise (ps)
+     - Fall (ps)
+     - Mismatch (%)
+   * - tt
+     - 137.5
+     - 133.9
+     - 2.62
+   * - ss
+     - 187.3
+     - 232.1
+     - 21.36
+   * - ff
+     - 109.5
+     - 91.5
+     - 17.86
+
+The NAND falls more slowly than it rises at ss and more quickly at ff, as the inverters do. The
+kit's ``sky130_fd_sc_hd__nand2_1`` is 3.754 um2, so brick7's nand2_1 takes 1.46 times its area.
+The hvt pfets need about 1.1 um of width for each input against a stack of two 0.42 nfets, which
+a single finger of at most 0.895 cannot give.
+
 Delay cell
 ----------
 

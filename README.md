@@ -43,10 +43,10 @@ The project uses the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayo
 | `rules/` | `brick7.toml`, the template and the device rules, and `sky130_fd_sc_hd.toml`, the kit's template as bricklint reads it |
 | `cells/NAME/` | the layout generator `layout.py`, the schematic `NAME.spice`, the logic `cell.toml` and the model `function.v` of each cell, imported as the package `cells.NAME`; `cells/cells.txt` is the list of cells |
 | `char/` | the characteriser, the Verilog model writer, the delay cell's sizing on its extracted layout, the Liberty reader, the comparison with the kit and the datasheet |
-| `benches/` | ngspice benches that signoff runs at every corner |
+| `benches/` | ngspice benches that signoff runs at every corner, and `dco_routed.py`, which simulates the DCO ring with the routed block's wire capacitances |
 | `block/` | the routed block: netlist, constraints, flow configuration, platform files and `tracks.py`, which writes the routing tracks from the rule file |
 | `lef/`, `lib/`, `verilog/` | committed views, written by `make views` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | reference manual: the template, the library, characterisation, the SET filter, the block, bricklint, the survey of the kit, the design review |
+| `doc/` | reference manual: the template, the library, characterisation, the SET filter, the DCO ring, the block, bricklint, the survey of the kit, the design review |
 | `reports/` | the last lint of brick7, the survey of the kit, the comparison with the kit, the datasheet, the delay cells' sizing reports and `leakage_standard_pfet.txt`, the leakage of the standard-pfet release at the three corners, which the datasheet prints beside brick7's |
 | `tests/` | pytest, with inputs in `tests/cases/` |
