@@ -49,8 +49,10 @@ def build(rules):
         track = min(usable, key=lambda track: abs(track - x))
         return min(x, track) - half, max(x, track) + half
 
-    cell.pin("A", "li1", *(lambda span: (span[0], band[0], span[1], band[1]))(reach(a0.x, -1)))
-    cell.pin("B", "li1", *(lambda span: (span[0], band[0], span[1], band[1]))(reach(b1.x, 1)))
+    left, right = reach(a0.x, -1)
+    cell.pin("A", "li1", left, band[0], right, band[1])
+    left, right = reach(b1.x, 1)
+    cell.pin("B", "li1", left, band[0], right, band[1])
 
     # Y: the middle p drain's strap through the band, then along the n contact row to the stack's drain
     bottom, top = spans.n_contact
