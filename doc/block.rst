@@ -26,8 +26,8 @@ the delay cell its code, and a buffer drives the output. Channels 0 and 1 use ``
 The block also holds the DCO ring (DCO ring), a ``brick7__nand2_1`` and four ``brick7__dly2_1``
 cells with its output through ``brick7__buf_1``. Its enable, code word and output are false paths
 in the block's SDC. The ring is a combinational loop, and against the virtual clock the repair
-steps otherwise upsized three of its delay cells to dly2_2, inserted a buffer on ``ring[4]`` and
-swapped the NAND's inputs.
+steps otherwise upsized three of its delay cells to dly2_2, put a buffer between ``ring[4]`` and
+the NAND and swapped the input pins of one instance.
 
 .. list-table::
    :header-rows: 1
