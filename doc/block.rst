@@ -29,9 +29,10 @@ the delay cell its code, and a buffer drives ``brick7__dff_1``, which registers 
 
 The block also holds the DCO ring (DCO ring), a ``brick7__nand2_1`` and four ``brick7__dly2_1``
 cells with its output through ``brick7__buf_1``. Its enable, code word and output are false paths
-in the block's SDC. The ring is a combinational loop, and against the virtual clock the repair
-steps otherwise upsized three of its delay cells to dly2_2, put a buffer between ``ring[4]`` and
-the NAND and swapped the input pins of one instance.
+in the block's SDC, because the ring is a combinational loop. In a run without them, against the
+virtual clock that the SDC had before the flip-flops, the repair steps upsized three of its delay
+cells to dly2_2, put a buffer between ``ring[4]`` and the NAND and swapped the input pins of one
+instance.
 
 .. list-table::
    :header-rows: 1
@@ -50,9 +51,7 @@ the NAND and swapped the input pins of one instance.
      - output
      - the fourth stage's output, through ``brick7__buf_1``
 
-The die and core were kept. With the DCO the design area is 670 um2, 38 % of the core, after
-``make block`` on two cores at commit 33178a3 (2026-12-21), which placed 6 dly2_1, 2 dly2_2,
-1 nand2_1, 3 buf_1 and 8 tie_1 instances and routed 422 um of signal wire.
+The die and core were kept for the DCO, whose cells are counted in the run below.
 
 Platform
 --------
@@ -94,8 +93,8 @@ Floorplan and results
 
 The die is 60 by 48.08 um, and the core 49.68 by 35.70 um (108 sites by 15 rows) from
 (5.06, 7.14). ``OR_SEED`` is 7, and ``NUM_CORES`` is the machine's number of cores.
-``make block`` ran on 2026-12-21 at commit acc4c06 in about 1 min of wall time on 2 cores
-(``NUM_CORES=2``) and gave:
+``make block`` ran on 2026-12-21 on the tree of the commit that follows b17d58b, in about 1 min of
+wall time on 2 cores (``NUM_CORES=2``), and gave:
 
 .. list-table::
    :header-rows: 1
@@ -108,13 +107,15 @@ The die is 60 by 48.08 um, and the core 49.68 by 35.70 um (108 sites by 15 rows)
    * - ``brick7__inv_2``
      - 2
    * - ``brick7__buf_1``
-     - 2
+     - 3
    * - ``brick7__buf_2``
      - 5
    * - ``brick7__tie_1``
      - 8
+   * - ``brick7__nand2_1``
+     - 1
    * - ``brick7__dly2_1``
-     - 2
+     - 6
    * - ``brick7__dly2_2``
      - 2
    * - ``brick7__cel2_1``
@@ -124,18 +125,18 @@ The die is 60 by 48.08 um, and the core 49.68 by 35.70 um (108 sites by 15 rows)
    * - ``brick7__tap_1``
      - 25
    * - ``brick7__fill_1``
-     - 23
+     - 26
    * - ``brick7__fill_2``
-     - 23
+     - 27
    * - ``brick7__fill_4``
-     - 23
+     - 30
    * - ``brick7__fill_8``
-     - 123
+     - 89
 
 The netlist has one tie_1 a channel. The flow's tie repair gives every tie connection a cell of
 its own, so the routed block has eight. Three of the five buf_2 are the clock tree's. The design
-area is 520 um2, 29 % of the core, and the routed signal wire is 341 um, from the flow's report and
-detailed routing log.
+area is 775 um2, 44 % of the core, and the routed signal wire is 531 um, from the flow's report
+and detailed routing log.
 
 Timing
 ------
@@ -143,7 +144,7 @@ Timing
 ``make block`` ends with ``block/sta.tcl``, which reads ``6_final.odb``, the typical Liberty, the
 final SDC and the SPEF that the flow's RC extraction writes (``6_final.spef``), propagates the
 clock, and writes its reports to ``build/block/sta.txt``. In the run above the worst setup slack
-was 2.103 ns (from ``x[3]`` through the code-3 channel to ``reg3``) and the worst hold slack
+was 2.108 ns (from ``x[3]`` through the code-3 channel to ``reg3``) and the worst hold slack
 0.669 ns (from ``x[2]`` to ``reg2``), both met at tt. Not checked: the ss and ff corners, RC
 corners other than the flow's one, and the delay cells' code pins, which tie cells hold constant.
 
