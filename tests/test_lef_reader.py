@@ -179,7 +179,6 @@ def test_keywords_in_any_case_and_extensions(tmp_path):
     assert (lef.version, lef.vias, lef.macros) == ("5.8", ["V1"], {})
 
 
-@pytest.mark.skipif(not HD_TLEF.is_file(), reason="the kit is not installed")
 def test_kit_technology_lef_reads_whole():
     lef = read_lef_text(HD_TLEF)
     assert lef.grid == 0.005
@@ -189,7 +188,6 @@ def test_kit_technology_lef_reads_whole():
     assert len(lef.layers) == 14 and len(lef.vias) == 25
 
 
-@pytest.mark.skipif(not HDLL_LEF.is_file(), reason="sky130_fd_sc_hdll is not installed")
 def test_hdll_lef_reads_whole():
     macros = read_lef_text(HDLL_LEF).macros
     assert len(macros) == 332
@@ -213,8 +211,9 @@ def machine_lef_files():
                   if path.suffix in (".lef", ".tlef") and path.is_file())
 
 
-@pytest.mark.skipif(not machine_lef_files(), reason="no kit or flow platforms installed")
 def test_every_lef_file_of_the_kits_and_platforms_reads():
+    # a machine without the kits fails here rather than passing on no file
+    assert machine_lef_files(), "no LEF file under $PDK_ROOT or $FLOW_HOME/platforms"
     failed = []
     for path in machine_lef_files():
         try:

@@ -6,8 +6,6 @@ import pytest
 
 from survey import spot_check
 
-pytestmark = pytest.mark.skipif(not (spot_check.HDLL / "gds" / "sky130_fd_sc_hdll.gds").is_file(),
-                                reason="sky130_fd_sc_hdll is not installed")
 
 
 @pytest.fixture(scope="module")
