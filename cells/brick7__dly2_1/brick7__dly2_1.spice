@@ -7,8 +7,10 @@ XS0N S0B S0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XS0P S0B S0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.895 l=0.15
 XS1N S1B S1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XS1P S1B S1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.895 l=0.15
-* H and L for the base leg's limiters, each held at its rail through the other
-XTN L H VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* H and L for the base leg's limiters: L reaches VGND through an nfet gated by F, which a diode-connected pfet
+* holds within a threshold of VPWR, and H reaches VPWR through a pfet gated by L, so neither waits on the other
+XTE F F VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.895 l=0.15
+XTN L F VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XTP H L VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.895 l=0.15
 * base leg, always on
 XBSN BN A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

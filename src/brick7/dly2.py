@@ -80,11 +80,13 @@ def columns_of(rules, size, drive):
         plan.add("rail6", "c", None, "VPWR")
     plan.add(None, "break")
 
-    # H and L, each held at its rail through the other, as in the tie cells
-    plan.add("tie", "c", "L", "H")
-    plan.add("tie_n", "g", "H", None, pad="n", li="up")
-    plan.add("tie_p", "g", None, "L", pad="p", li="down")
+    # H and L: L reaches VGND through an nfet gated by F, which a diode-connected pfet holds within a threshold
+    # of VPWR, and H reaches VPWR through a pfet gated by L
+    plan.add("tie", "c", "L", "F")
+    plan.add("tie_f", "g", "F", "F", pad="both", li="up")
     plan.add("rail7", "c", "VGND", "VPWR")
+    plan.add("tie_l", "g", None, "L", pad="p", li="down")
+    plan.add("tie_h", "c", None, "H")
     return plan
 
 
@@ -103,7 +105,7 @@ def draw(cell, plan, named, drive):
     stops = {
         "S0B": ["s0b", "n3a", "n1s0"], "S0": ["s0", "p3a"], "A": ["a3a", "a1", "a3b", "a4"],
         "S1B": ["n1s1", "n2", "n3b", "s1b"], "S1": ["p1s1", "p2", "s1"], "N": ["node0", "node1", "node2"],
-        "H": ["n4", "tie"], "L": ["p4", "tie", "tie_p"],
+        "H": ["n4", "tie_h"], "L": ["p4", "tie", "tie_l"],
     }
     if drive == 2:
         stops["Y"] = ["y0", "y1"]
@@ -117,9 +119,9 @@ def draw(cell, plan, named, drive):
     drawing.draw(cell, plan, lambda column: WIDTH, [(named[left], named[right]) for left, right in bridges],
                  routes, pins, stripped=("Y",))
 
-    # the tie's H contact and gate pad are too close to stand apart on li1, so they are joined
-    tie, tie_n = named["tie"], named["tie_n"]
-    cell.box("li1", tie.x - licon / 2, spans.p_contact[0], tie_n.x + licon / 2, pad_li["up"][1])
+    # the diode: F's contact and F's gate pad are joined on li1
+    tie, tie_f = named["tie"], named["tie_f"]
+    cell.box("li1", tie.x - licon / 2, spans.p_contact[0], tie_f.x + licon / 2, pad_li["up"][1])
 
     # N reaches the output gate on li1 through the band, across the output's rail contact
     cell.box("li1", named["node2"].x - licon / 2, pad_li["pad"][0], named["out0"].x + licon / 2, pad_li["pad"][1])

@@ -88,7 +88,7 @@ MACRO brick7__dly2_1
         RECT 14.935 0.085 15.105 0.595 ;
         RECT 16.235 0.085 16.405 0.595 ;
         RECT 22.360 0.085 22.530 0.595 ;
-        RECT 25.130 0.085 25.300 0.595 ;
+        RECT 24.650 0.085 24.820 0.595 ;
         RECT 0.175 0.265 0.345 2.030 ;
         RECT 5.295 0.265 5.465 2.030 ;
         RECT 10.585 0.265 10.755 2.030 ;
@@ -98,7 +98,7 @@ MACRO brick7__dly2_1
         RECT 2.860 0.425 3.030 1.095 ;
         RECT 5.985 0.425 6.155 1.095 ;
         RECT 21.215 0.425 21.385 1.095 ;
-        RECT 24.790 0.425 24.960 1.095 ;
+        RECT 24.990 0.425 25.160 1.095 ;
         RECT 1.160 0.765 1.330 1.095 ;
         RECT 4.790 0.765 4.960 1.615 ;
         RECT 6.520 0.765 6.690 1.615 ;
@@ -119,7 +119,8 @@ MACRO brick7__dly2_1
         RECT 22.360 1.360 22.530 2.295 ;
         RECT 23.575 1.360 23.745 2.295 ;
         RECT 24.095 1.360 24.480 1.615 ;
-        RECT 25.130 1.360 25.300 2.295 ;
+        RECT 24.650 1.360 24.820 2.295 ;
+        RECT 25.205 1.360 25.375 2.030 ;
         RECT 24.095 1.615 24.265 2.030 ;
         RECT 0.000 2.295 25.760 2.465 ;
       LAYER met1 ;
@@ -128,15 +129,15 @@ MACRO brick7__dly2_1
         RECT 5.925 0.395 6.215 0.440 ;
         RECT 21.155 0.395 21.445 0.440 ;
         RECT 24.035 0.395 24.325 0.440 ;
-        RECT 24.730 0.395 25.020 0.440 ;
+        RECT 24.930 0.395 25.220 0.440 ;
         RECT 0.115 0.440 6.215 0.580 ;
-        RECT 21.155 0.440 25.020 0.580 ;
+        RECT 21.155 0.440 25.220 0.580 ;
         RECT 0.115 0.580 0.405 0.625 ;
         RECT 2.800 0.580 3.090 0.625 ;
         RECT 5.925 0.580 6.215 0.625 ;
         RECT 21.155 0.580 21.445 0.625 ;
         RECT 24.035 0.580 24.325 0.625 ;
-        RECT 24.730 0.580 25.020 0.625 ;
+        RECT 24.930 0.580 25.220 0.625 ;
         RECT 1.100 0.735 1.390 0.780 ;
         RECT 7.530 0.735 7.820 0.780 ;
         RECT 14.660 0.735 14.950 0.780 ;
@@ -161,17 +162,17 @@ MACRO brick7__dly2_1
         RECT 10.145 1.415 10.435 1.460 ;
         RECT 15.265 1.415 15.555 1.460 ;
         RECT 18.725 1.415 19.015 1.460 ;
-        RECT 24.035 1.415 24.325 1.460 ;
+        RECT 25.145 1.415 25.435 1.460 ;
         RECT 0.545 1.460 5.020 1.600 ;
         RECT 6.460 1.460 15.555 1.600 ;
-        RECT 18.725 1.460 24.325 1.600 ;
+        RECT 18.725 1.460 25.435 1.600 ;
         RECT 0.545 1.600 0.835 1.645 ;
         RECT 4.730 1.600 5.020 1.645 ;
         RECT 6.460 1.600 6.750 1.645 ;
         RECT 10.145 1.600 10.435 1.645 ;
         RECT 15.265 1.600 15.555 1.645 ;
         RECT 18.725 1.600 19.015 1.645 ;
-        RECT 24.035 1.600 24.325 1.645 ;
+        RECT 25.145 1.600 25.435 1.645 ;
         RECT 5.235 1.755 5.525 1.800 ;
         RECT 10.525 1.755 10.815 1.800 ;
         RECT 21.780 1.755 22.070 1.800 ;
