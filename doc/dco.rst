@@ -53,8 +53,8 @@ Frequency against setting
 it raises EN at 1 ns, lets two periods pass and takes the mean of the next four, from the third to
 the seventh rising edge of the output at VDD/2. Each setting's window is 12 periods of the one
 before, so a setting that is more than about 1.5 times slower than the one before it fails the
-run. The figures below are those of ``signoff sim signoff/brick7.toml dco`` at each corner on the
-extracted netlists of commit df55b62 (2026-12-21).
+run. The figures below are those of the signoff run at commit 9f365c1 on eight cores (2026-12-21),
+on the extracted netlists.
 
 .. list-table:: Frequency (MHz)
    :header-rows: 1
@@ -69,13 +69,13 @@ extracted netlists of commit df55b62 (2026-12-21).
    * - 0
      - 0 0 0 0
      - 00000000
-     - 193.6
+     - 193.7
      - 116.0
-     - 287.7
+     - 287.8
    * - 1
      - 1 0 0 0
      - 00000001
-     - 177.5
+     - 177.6
      - 106.1
      - 265.7
    * - 2
@@ -83,11 +83,11 @@ extracted netlists of commit df55b62 (2026-12-21).
      - 00000101
      - 163.9
      - 97.8
-     - 246.7
+     - 246.8
    * - 3
      - 1 1 1 0
      - 00010101
-     - 152.1
+     - 152.2
      - 90.6
      - 230.3
    * - 4
@@ -101,7 +101,7 @@ extracted netlists of commit df55b62 (2026-12-21).
      - 01010110
      - 123.2
      - 73.1
-     - 189.1
+     - 189.2
    * - 6
      - 2 2 1 1
      - 01011010
@@ -111,9 +111,9 @@ extracted netlists of commit df55b62 (2026-12-21).
    * - 7
      - 2 2 2 1
      - 01101010
-     - 96.8
+     - 96.9
      - 57.3
-     - 150.7
+     - 150.8
    * - 8
      - 2 2 2 2
      - 10101010
@@ -135,13 +135,13 @@ extracted netlists of commit df55b62 (2026-12-21).
    * - 11
      - 3 3 3 2
      - 10111111
-     - 65.2
+     - 65.3
      - 38.3
-     - 103.6
+     - 103.7
    * - 12
      - 3 3 3 3
      - 11111111
-     - 60.2
+     - 60.3
      - 35.3
      - 96.0
 
@@ -161,14 +161,14 @@ period is not longer than the one before it.
      - ff
    * - ``range``
      - at least 3
-     - 3.214
-     - 3.287
+     - 3.213
+     - 3.286
      - 2.998
    * - ``step_max_pct``
      - at most 30
      - 15.60
      - 15.90
-     - 14.47
+     - 14.46
    * - ``reversals``
      - at most 0
      - 0
@@ -177,7 +177,7 @@ period is not longer than the one before it.
    * - ``start_ns``
      - none
      - 8.95
-     - 14.74
+     - 14.73
      - 5.96
 
 The largest step is the one from setting 4 to 5, where the first stage goes from code 1 to code 2,

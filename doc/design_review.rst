@@ -342,6 +342,12 @@ Findings
      - Room beside each N contact (``room()`` in ``cells/dly2.py``) keeps 0.38 between the
        centres of landings on neighbouring tracks.
      - drc of both delay cells in the run of ``.ci/run`` at commit 86f9120
+   * - 32
+     - H and L of the delay cells came from two devices gated by each other's output; cold, both
+       powered up off for microseconds.
+     - high
+     - L's nfet is gated by a diode-connected pfet, H's pfet by L.
+     - ``benches/powerup.sp``, rows ``dly2_N_powerup_*``
 
 Not covered yet
 ---------------

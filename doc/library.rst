@@ -487,7 +487,7 @@ Adaptive Filtering of Transient Pulses for the Protection of Integrated Circuits
 Effects" (section 3.1, Figure 3.2), with the starving set by a 2-bit code as in the digitally
 configured element of its section 5.1. Y follows A after a delay set by S1 and S0. The two drives
 differ in their output stage and their limiter lengths. The capacitances below are those of
-``reports/datasheet.txt`` at tt (Liberty of commit 86f9120).
+``reports/datasheet.txt`` at tt (Liberty of commit 9f365c1).
 
 .. list-table::
    :header-rows: 1
@@ -500,7 +500,7 @@ differ in their output stage and their limiter lengths. The capacitances below a
    * - A
      - input
      - data
-     - 11.89 / 11.97
+     - 11.90 / 11.97
    * - S0
      - input
      - code, low bit
@@ -582,12 +582,14 @@ half conducts at codes 1 and 2, and both conduct at code 0. Going from code 3 to
 of leg 3 is added at code 2, and leg 2 at code 1, where half b takes the place of the equal half a.
 Leg 1 and the second half of leg 3 are added at code 0.
 
-The base leg's limiters are gated by H and L, which a tie pair in the cell holds at VPWR and VGND
-as in the tie cells. A pfet gated by L pulls H up, and an nfet gated by H pulls L down. Two
-internal inverters make S0B and S1B. A restoring inverter on N gives Y. It is an nfet of 0.42/0.15
+The base leg's limiters are gated by H and L, which reach VPWR and VGND through a transistor each,
+as in the tie cells. A diode-connected pfet holds F within a threshold of VPWR, an nfet gated by F
+pulls L down, and a pfet gated by L pulls H up. None of the three is gated by its own output, so H
+and L come up with the supply, without waiting on leakage (see Power-up). Two internal inverters
+make S0B and S1B. A restoring inverter on N gives Y. It is an nfet of 0.42/0.15
 and two pfets of 0.895/0.15 in dly2_1, and twice that in dly2_2. Every pfet is the hvt device
 0.895 wide, the widest single finger that the template allows, and every nfet is 0.42 wide. The
-switches and the devices of the inverters and the tie are 0.15 long, so the legs are set by the
+switches and the devices of the inverters, H and L are 0.15 long, so the legs are set by the
 lengths of their limiters alone. The schematics are ``cells/brick7__dly2_1/brick7__dly2_1.spice``
 and its drive 2 twin.
 
@@ -644,7 +646,7 @@ Layout
 poly licon can only lie from y = 0.845 to 1.015, 0.19 above the nfet diffusion (licon.14) and 0.11
 below psdm (licon.9), so every gate contact shares that band. From left to right the columns hold
 the S0 inverter, half a of leg 3, leg 1, leg 2, half b of leg 3 and the S1 inverter, then the base
-leg, the output inverter, and the tie pair at the right end. Each leg's switches and limiters are
+leg, the output inverter, and the three devices of H and L at the right end. Each leg's switches and limiters are
 gate columns of their own, and the legs meet N at three N contacts. The pins (A, S0, S1, Y) are
 li1 over a vertical track.
 
@@ -670,7 +672,7 @@ li1 over a vertical track.
        output's rail contact
    * - H, L
      - 1.53, 0.51
-     - from the base leg's limiters to the tie at the right end
+     - from the base leg's limiters to the devices of H and L at the right end
    * - Y
      - 1.87
      - the two output contacts of dly2_2
@@ -678,7 +680,7 @@ li1 over a vertical track.
 Each N contact has room beside it (``Spans.room()`` in ``src/brick7/columns.py``), so that N's landing on 1.87
 keeps 0.38 between centres from a p limiter's landing on 1.53 in the next column and the two keep
 the met1 spacing of 0.14. Without it the landings were 0.11 apart (Design review, row 31). The
-tie's H contact and its gate pad are too close to stand apart on li1, so they are joined.
+diode's F contact and its gate pad are joined on li1.
 
 dly2_1 is 56 sites, 25.76 um wide (61.31 um2), and dly2_2 59 sites, 27.14 um wide (64.59 um2). The
 first release's cells were 24 and 28 sites (26.275 and 30.654 um2), so the redrawn cells are 2.3 and
@@ -688,7 +690,7 @@ limiter alone is about 3.5 um long, and each leg has its own switch columns.
 Figures
 ~~~~~~~
 
-The figures below come from the signoff run of ``.ci/run`` at commit 86f9120 on two cores (2026-12-21)
+The figures below come from the signoff run at commit 9f365c1 on eight cores (2026-12-21)
 (``signoff run signoff/brick7.toml``), on the extracted netlists with four brick7 inverter loads and
 a ramp of 0.1 ns. The limits are a mismatch of at most 5 % at tt and 25 % at every corner, a span
 (code 3 over code 0) of at least 3 with a stretch goal of 4.5, a smallest step of at least 15 % of
@@ -705,64 +707,64 @@ code 0, and a largest step over the smallest of at most 3.
      - Mismatch (%)
    * - 0
      - tt
-     - 613.3
+     - 613.1
      - 622.0
-     - 1.42
+     - 1.43
    * - 1
      - tt
-     - 848.4
-     - 848.9
-     - 0.05
+     - 848.3
+     - 848.8
+     - 0.07
    * - 2
      - tt
-     - 1394.2
-     - 1387.8
-     - 0.45
+     - 1393.9
+     - 1387.7
+     - 0.44
    * - 3
      - tt
-     - 2012.8
-     - 2054.3
-     - 2.04
+     - 2012.1
+     - 2054.0
+     - 2.06
    * - 0
      - ss
      - 1061.6
-     - 955.2
-     - 10.55
+     - 955.1
+     - 10.56
    * - 1
      - ss
-     - 1486.1
-     - 1319.1
-     - 11.91
+     - 1485.9
+     - 1319.0
+     - 11.90
    * - 2
      - ss
-     - 2449.0
-     - 2203.9
-     - 10.53
+     - 2448.5
+     - 2203.7
+     - 10.52
    * - 3
      - ss
-     - 3532.7
-     - 3213.9
-     - 9.45
+     - 3532.0
+     - 3213.5
+     - 9.44
    * - 0
      - ff
-     - 390.2
+     - 390.1
      - 456.2
-     - 15.61
+     - 15.62
    * - 1
      - ff
-     - 524.4
-     - 607.4
-     - 14.67
+     - 524.2
+     - 607.3
+     - 14.69
    * - 2
      - ff
-     - 832.9
-     - 959.8
-     - 14.16
+     - 832.6
+     - 959.7
+     - 14.18
    * - 3
      - ff
-     - 1192.3
-     - 1379.5
-     - 14.56
+     - 1191.8
+     - 1379.3
+     - 14.58
 
 .. list-table:: dly2_2
    :header-rows: 1
@@ -775,64 +777,64 @@ code 0, and a largest step over the smallest of at most 3.
      - Mismatch (%)
    * - 0
      - tt
-     - 615.9
+     - 615.8
      - 613.3
-     - 0.43
+     - 0.41
    * - 1
      - tt
-     - 849.2
-     - 846.7
-     - 0.29
+     - 849.0
+     - 846.6
+     - 0.28
    * - 2
      - tt
-     - 1404.8
-     - 1399.2
-     - 0.40
+     - 1404.5
+     - 1399.1
+     - 0.39
    * - 3
      - tt
-     - 2038.5
-     - 2060.0
-     - 1.05
+     - 2037.8
+     - 2059.8
+     - 1.08
    * - 0
      - ss
-     - 1077.7
+     - 1077.6
      - 940.0
-     - 13.65
+     - 13.64
    * - 1
      - ss
-     - 1495.2
-     - 1316.2
+     - 1495.0
+     - 1316.1
      - 12.73
    * - 2
      - ss
-     - 2464.3
-     - 2216.9
-     - 10.57
+     - 2463.9
+     - 2216.8
+     - 10.56
    * - 3
      - ss
-     - 3570.2
-     - 3113.6
-     - 13.66
+     - 3569.5
+     - 3113.4
+     - 13.65
    * - 0
      - ff
      - 383.6
      - 448.0
-     - 15.47
+     - 15.48
    * - 1
      - ff
-     - 517.6
+     - 517.5
      - 603.1
-     - 15.26
+     - 15.27
    * - 2
      - ff
-     - 834.3
+     - 834.0
      - 968.8
-     - 14.93
+     - 14.95
    * - 3
      - ff
-     - 1205.2
-     - 1400.0
-     - 14.95
+     - 1204.8
+     - 1399.9
+     - 14.98
 
 .. list-table:: Spacing of the codes
    :header-rows: 1
@@ -850,7 +852,7 @@ code 0, and a largest step over the smallest of at most 3.
      - 2.78
    * - dly2_1
      - ss
-     - 3.35
+     - 3.34
      - 39.1
      - 2.66
    * - dly2_1
@@ -872,10 +874,10 @@ code 0, and a largest step over the smallest of at most 3.
      - ff
      - 3.13
      - 34.8
-     - 2.78
+     - 2.77
 
-Every dly2 row is met at every corner. The stretch span of 4.5 is not, at 3.04 to 3.35. At ss the
-rise is the slower edge by 9.45 to 13.66 %, and at ff the fall by 14.16 to 15.61 %, within the
+Every dly2 row is met at every corner. The stretch span of 4.5 is not, at 3.04 to 3.34. At ss the
+rise is the slower edge by 9.44 to 13.65 %, and at ff the fall by 14.18 to 15.62 %, within the
 limit of 25 %.
 
 Against the first release's delay cell with hvt pfets (signoff run of commit c45a995,
@@ -883,6 +885,31 @@ Against the first release's delay cell with hvt pfets (signoff run of commit c45
 2033.5 ps at code 3. Its span fell from 4.36 to 3.29 and its step ratio from 13.96 to 2.78. The
 cell is about three times slower at code 0, which puts the slower codes out of reach of the SET
 filter bench's glitch source (SET filter, section Limits of the glitch source).
+
+Power-up
+~~~~~~~~
+
+``benches/powerup.sp`` powers both cells up from 0 V in 1 ns with every node discharged and no
+initial condition, at every code, with A held low, or held high with the supply, and moves A 1 us
+after the ramp. The code lines are 0 or the ramping supply, as a tie cell powered with it gives.
+Each case runs beside the same case started from its operating point, with Y on four brick7
+inverters, and ``benches/powerup.py`` reads the waveforms. A case is missed when Y is not on A's
+old side as A crosses half the supply, does not cross half the supply in A's direction after it,
+or does not end within a tenth of the supply of A's new rail. The rows ``dly2_N_powerup_missed``
+(at most 0 of the eight cases of a cell) and ``dly2_N_powerup_shift`` (the greatest change of a
+delay against the case started from its operating point, at most 10 %) are judged at -40 and
+100 C and at 1.6 and 1.95 V, at each of tt, ss and ff.
+
+In the signoff run at commit 9f365c1 (2026-12-21) no case of either cell was missed at any of the
+twelve points. The greatest change of a delay at a point ranged from 0.286 to 0.615 % in dly2_1
+(the most at ss, 1.6 V, -40 C) and from 0.292 to 0.616 % in dly2_2 (at ss, 1.6 V, 100 C). The same
+bench run
+at 36 points, -40, 0, 25 and 100 C and 1.6, 1.8 and 1.95 V at each corner (``signoff sim
+signoff/brick7.toml powerup --at temp=-40,0,25,100 --at vdd=1.6,1.8,1.95`` at commit 9f365c1),
+missed no case and gave the same greatest changes. The delays of the cases started from their
+operating point agree with the delay cell's own bench within 3 % at ss, 1.6 V, -40 C, where
+dly2_1's fall at code 0 takes about 1.7 times its rise, so a swapped edge shows
+(``tests/test_powerup.py``).
 
 Hand check
 ~~~~~~~~~~
@@ -905,7 +932,7 @@ The Liberty files have one A to Y arc for each code, with ``when`` on S1 and S0,
 arc equal to code 3, the slowest. S0 and S1 have a capacitance and no arc. The delay cells settle
 for 16 ns per edge in the characteriser (Characterisation, section Method).
 
-The energy per cycle below comes from ``reports/datasheet.txt`` (Liberty of commit 86f9120) and
+The energy per cycle below comes from ``reports/datasheet.txt`` (Liberty of commit 9f365c1) and
 leaves out the load's C*V^2. It is largest at code 0, where every leg switches and the long
 limiters' channels charge and discharge on every cycle. The first release's dly2_1 took 39.00 fJ at
 code 0 and 48.89 fJ at code 3 at tt (Liberty of commit 01b9a22).
@@ -918,17 +945,17 @@ code 0 and 48.89 fJ at code 3 at tt (Liberty of commit 01b9a22).
      - dly2_1
      - dly2_2
    * - 0
-     - 200.34 / 160.52 / 230.56
-     - 217.37 / 173.73 / 251.16
+     - 200.34 / 160.51 / 230.55
+     - 217.37 / 173.72 / 251.16
    * - 1
-     - 148.15 / 118.83 / 170.57
-     - 164.11 / 130.99 / 190.49
+     - 148.14 / 118.82 / 170.57
+     - 164.10 / 130.98 / 190.48
    * - 2
-     - 136.68 / 109.26 / 158.11
-     - 154.67 / 122.22 / 182.33
+     - 136.67 / 109.25 / 158.11
+     - 154.66 / 122.21 / 182.33
    * - 3
-     - 94.57 / 75.21 / 110.57
-     - 114.56 / 88.57 / 140.24
+     - 94.55 / 75.20 / 110.55
+     - 114.56 / 88.56 / 140.23
 
 The leakage of both cells is in the table of the next section.
 
@@ -943,7 +970,7 @@ of VDD times the off current of its one off nfet (one ngspice operating point of
 nfet), and under a tenth of the gmin floor.
 
 The hvt figures are those of the Liberty of commit 79cc84e, as ``reports/datasheet.txt`` gives
-them. inv_2, buf_2 and tie_1 were drawn after the standard-pfet release and have no figure of it,
+them, and for dly2_1 and dly2_2 those of the Liberty of commit 9f365c1. inv_2, buf_2 and tie_1 were drawn after the standard-pfet release and have no figure of it,
 and buf_1 has been redrawn since, so its ratio does not compare the pfets alone. The standard-pfet figures come from ``make char`` at commit 13bb734,
 run with the three corners and gmin 1e-15 on 2026-12-20. The ratio is standard over hvt, as the
 datasheet gives it.
@@ -989,34 +1016,34 @@ datasheet gives it.
      - 3.964
    * - dly2_1
      - tt
-     - 0.006946
-     - 0.9049
-     - 130.3
+     - 3.29
+     - 37.4
+     - 2.78
    * - dly2_1
      - ss
-     - 0.04383
-     - 5.59
-     - 127.5
+     - 3.34
+     - 39.1
+     - 2.66
    * - dly2_1
      - ff
-     - 0.02234
-     - 0.1982
-     - 8.871
+     - 3.04
+     - 33.7
+     - 2.73
    * - dly2_2
      - tt
-     - 0.009648
-     - 1.06
-     - 109.9
+     - 3.33
+     - 38.0
+     - 2.77
    * - dly2_2
      - ss
-     - 0.04587
-     - 6.795
-     - 148.1
+     - 3.31
+     - 39.3
+     - 2.52
    * - dly2_2
      - ff
-     - 0.03149
-     - 0.2254
-     - 7.157
+     - 3.13
+     - 34.8
+     - 2.77
    * - cel2_1
      - tt
      - 0.007344
@@ -1105,7 +1132,7 @@ so the Liberty delays are longer than the benches'.
 ``tests/test_compare.py`` reads the Liberty tables at 0.06 ns, the benches' own 20 % to 80 %
 transition, and at four inv_1 pin capacitances. It holds ten pairs of rise and fall delays within
 15 % of the benches' figures: inv_1 and buf_1 at tt, ss and ff from the sign-off run of commit
-8b1ef29, and dly2_1 at code 0 at tt and at code 3 at tt, ss and ff from the run of ``.ci/run`` at commit 86f9120. The buf_1 and dly2_1 pairs pass against the Liberty of commit 86f9120. The three
+8b1ef29, and dly2_1 at code 0 at tt and at code 3 at tt, ss and ff from the run of ``.ci/run`` at commit 86f9120. The buf_1 and dly2_1 pairs pass against the Liberty of commit 9f365c1. The three
 inv_1 pairs are listed misses, marked as expected to fail (strict), and the bar stays at 15 %.
 inv_1's Liberty fall delay read at four pin capacitances is 18 % to 21 % slower than the bench's
 fall into four real inverters. A falling inverter input takes 63 % of its charge below VDD/2,
@@ -1122,8 +1149,8 @@ brick7 beside the kit
 ``signoff extract``, with the same ramp, load and models at tt, ss and ff. It checks the fresh
 figures against ``reports/kit_comparison.txt``, which ``make compare-report`` writes.
 Characterisation, section Comparison with the kit, gives the conditions, the pairs and the checks.
-The report below was written by ``make compare-report JOBS=2`` from the netlists of the cells of
-commit 306b637.
+The report below was written by ``make compare-report JOBS=4`` from the netlists of the cells of
+commit 9f365c1.
 
 .. literalinclude:: ../reports/kit_comparison.txt
    :language: none
@@ -1145,7 +1172,7 @@ The report shows the following at tt, and ss and ff are in the table.
   over the six states is within 4 % of maj3_1's at tt.
 - dly2_1 is 9 % larger than the chain of three clkdlybuf4s50_1 and mux4_1 and takes 0.32 to 0.69
   times its energy a cycle, the least at code 3. Its delays at codes 1 to 3 lie within 9 % of the
-  chain's at tt, except the fall at code 1 (881.9 against 1105 ps), and at code 0 it rises in 613.7 ps where the chain rises in 310.3 ps. Its output
+  chain's at tt, except the fall at code 1 (881.8 against 1105 ps), and at code 0 it rises in 613.6 ps where the chain rises in 310.3 ps. Its output
   slews at code 3 are 2.1 to 2.4 times the chain's, and it leaks 0.28 times as much. Beside a single
   dlygate4sd1_1 at code 0 it is 7.0 times the area and takes 2.2 times the delay and 5.1 times the
   energy.

@@ -176,7 +176,7 @@ delay cell's delay from a clean edge with its delay from the edge of the widest 
 both from X at VDD/2 to B at VDD/2, as the benches print them in
 ``build/signoff/brick7/spec/setf_N/CORNER/run.log``. Before is the first release's delay cell with
 hvt pfets, in the signoff run of commit c45a995 (``signoff run signoff/brick7.toml``,
-2026-12-20). After is the redrawn cell in the signoff run of ``.ci/run`` at commit 86f9120 on two cores
+2026-12-20). After is the redrawn cell in the signoff run at commit 9f365c1 on eight cores
 (2026-12-21). Where the interval of I0 does not bracket the upset, the glitch is the widest the source
 makes, at 31.6 mA.
 
@@ -197,31 +197,31 @@ makes, at 31.6 mA.
      - 177.3
      - 151.4
      - 146.4
-     - 580.2
-     - 525.3
-     - 545.5
+     - 580.1
+     - 525.2
+     - 545.4
    * - 1
      - tt
      - 213.1
      - 179.8
      - 170.6
-     - 797.9
+     - 797.7
      - 741.8
-     - 778.6
+     - 778.5
    * - 2
      - tt
      - 299.0
      - 238.8
      - 214.7
-     - 1308.5
-     - 1279.1
+     - 1308.3
+     - 1279.3
      - B does not cross
    * - 3
      - tt
      - 798.5
      - 425.1
      - 319.7
-     - 1921.5
+     - 1921.0
      - B does not cross
      - B does not cross
    * - 0
@@ -229,23 +229,23 @@ makes, at 31.6 mA.
      - 297.1
      - 229.4
      - 208.0
-     - 967.0
-     - 903.5
-     - 804.8
+     - 966.8
+     - 903.4
+     - 804.7
    * - 1
      - ss
      - 356.4
      - 273.7
      - 235.3
-     - 1338.3
+     - 1338.1
      - 1312.1
-     - 1143.1
+     - 1143.0
    * - 2
      - ss
      - 500.5
      - 366.0
      - 291.2
-     - 2207.0
+     - 2206.6
      - B does not cross
      - B does not cross
    * - 3
@@ -253,7 +253,7 @@ makes, at 31.6 mA.
      - 1352.8
      - 649.0
      - 428.5
-     - 3256.2
+     - 3255.5
      - B does not cross
      - B does not cross
    * - 0
@@ -261,32 +261,32 @@ makes, at 31.6 mA.
      - 119.2
      - 106.7
      - 116.9
-     - 387.3
-     - 332.9
+     - 387.2
+     - 332.8
      - 411.7
    * - 1
      - ff
      - 143.7
      - 127.6
      - 135.0
-     - 521.6
+     - 521.5
      - 453.9
-     - 571.5
+     - 571.3
    * - 2
      - ff
      - 200.9
      - 168.4
      - 172.8
-     - 834.7
-     - 746.2
-     - 921.4
+     - 834.5
+     - 746.3
+     - 921.6
    * - 3
      - ff
      - 505.5
      - 298.0
      - 249.4
-     - 1208.2
-     - 1083.2
+     - 1207.8
+     - 1083.8
      - B does not cross
 
 .. list-table:: setf_2 (dly2_2), delay from X to B (ps)
@@ -306,23 +306,23 @@ makes, at 31.6 mA.
      - 201.9
      - 166.0
      - 163.2
-     - 595.2
+     - 595.1
      - 547.5
-     - 550.8
+     - 550.7
    * - 1
      - tt
      - 248.1
      - 200.7
      - 192.6
-     - 817.6
+     - 817.4
      - 765.3
-     - 789.2
+     - 789.1
    * - 2
      - tt
      - 365.8
      - 276.1
      - 249.3
-     - 1348.6
+     - 1348.4
      - B does not cross
      - B does not cross
    * - 3
@@ -330,7 +330,7 @@ makes, at 31.6 mA.
      - 1312.1
      - 567.5
      - 406.3
-     - 1976.6
+     - 1976.1
      - B does not cross
      - B does not cross
    * - 0
@@ -338,23 +338,23 @@ makes, at 31.6 mA.
      - 338.4
      - 249.9
      - 226.2
-     - 995.0
-     - 948.5
-     - 812.6
+     - 994.8
+     - 948.4
+     - 812.4
    * - 1
      - ss
      - 414.2
      - 302.9
      - 261.5
-     - 1372.8
-     - 1352.4
-     - 1175.5
+     - 1372.6
+     - 1352.5
+     - 1175.4
    * - 2
      - ss
      - 608.2
      - 418.8
      - 334.8
-     - 2265.8
+     - 2265.5
      - B does not cross
      - B does not cross
    * - 3
@@ -362,7 +362,7 @@ makes, at 31.6 mA.
      - 2053.2
      - 815.0
      - 526.4
-     - 3327.2
+     - 3326.5
      - B does not cross
      - B does not cross
    * - 0
@@ -378,23 +378,23 @@ makes, at 31.6 mA.
      - 168.0
      - 143.5
      - 156.6
-     - 533.0
-     - 465.5
-     - 580.1
+     - 532.9
+     - 465.6
+     - 580.0
    * - 2
      - ff
      - 247.8
      - 196.5
      - 205.9
-     - 863.1
-     - 770.6
+     - 862.9
+     - 770.8
      - B does not cross
    * - 3
      - ff
      - 835.0
      - 394.1
      - 319.7
-     - 1253.7
+     - 1253.3
      - B does not cross
      - B does not cross
 
@@ -405,15 +405,15 @@ glitch therefore started the slow starved edge early, and the filtered width gre
 slowly than the delay.
 
 In the redrawn cell no limiter gate sees A, and the delay from the glitch's edge stays at 0.82 to
-1.10 times the clean delay wherever B crosses. At tt in setf_1, code 2 gives 1279.1 ps against a
-clean 1308.5 ps, though X reaches 6.72 V, and codes 0 and 1 give 525.3 and 741.8 ps against 580.2
-and 797.9 ps (glitch up).
+1.10 times the clean delay wherever B crosses. At tt in setf_1, code 2 gives 1279.3 ps against a
+clean 1308.3 ps, though X reaches 6.72 V, and codes 0 and 1 give 525.2 and 741.8 ps against 580.1
+and 797.7 ps (glitch up).
 
 Results
 -------
 
-The figures below are those that ``benches/setf.py`` of commit 86f9120 reads from the run logs of
-the run of ``.ci/run`` at commit 86f9120. The two widths are the widest glitches that kept Y within 10 %, and
+The figures below are those that ``benches/setf.py`` reads from the run logs of the signoff run at
+commit 9f365c1 on eight cores (2026-12-21). The two widths are the widest glitches that kept Y within 10 %, and
 "no upset" marks a width at 31.6 mA, where the interval does not bracket the upset. The ratio is
 the narrower width over the delay. The limits are a ratio from 0.5 to 2.0 at every code and a span
 of at least 2.
@@ -431,84 +431,84 @@ of at least 2.
      - Charge (fC)
    * - 0
      - tt
-     - 580.2
+     - 580.1
      - 684.1
-     - 734.1
+     - 734.0
      - 1.179
      - 410.7
    * - 1
      - tt
-     - 797.9
+     - 797.7
      - 905.4
      - 888.6
      - 1.114
      - 2741.9
    * - 2
      - tt
-     - 1308.5
+     - 1308.3
      - 1056.0 (no upset)
      - 889.1
      - not measured
      - -
    * - 3
      - tt
-     - 1921.5
+     - 1921.0
      - 1056.6 (no upset)
      - 888.9
      - not measured
      - -
    * - 0
      - ss
-     - 967.0
-     - 1187.3
+     - 966.8
+     - 1187.2
      - 974.0
      - 1.007
      - 2123.1
    * - 1
      - ss
-     - 1338.3
+     - 1338.1
      - 1261.9 (no upset)
      - 975.2
      - not measured
      - -
    * - 2
      - ss
-     - 2207.0
+     - 2206.6
      - 1260.5 (no upset)
      - 974.8
      - not measured
      - -
    * - 3
      - ss
-     - 3256.2
+     - 3255.5
      - 1261.3 (no upset)
      - 974.7
      - not measured
      - -
    * - 0
      - ff
-     - 387.3
+     - 387.2
      - 434.8
-     - 562.3
+     - 562.2
      - 1.123
-     - 196.9
+     - 196.8
    * - 1
      - ff
-     - 521.6
+     - 521.5
      - 557.6
-     - 727.2
+     - 727.0
      - 1.069
      - 408.8
    * - 2
      - ff
-     - 834.7
+     - 834.5
      - 853.8
      - 853.8
      - 1.023
      - 3136.0
    * - 3
      - ff
-     - 1208.2
+     - 1207.8
      - 930.1 (no upset)
      - 853.2
      - not measured
@@ -527,56 +527,56 @@ of at least 2.
      - Charge (fC)
    * - 0
      - tt
-     - 595.2
+     - 595.1
      - 702.5
-     - 732.3
+     - 732.2
      - 1.180
      - 458.7
    * - 1
      - tt
-     - 817.6
+     - 817.4
      - 925.3
      - 890.9
      - 1.090
      - 2769.1
    * - 2
      - tt
-     - 1348.6
+     - 1348.4
      - 1056.7 (no upset)
      - 891.2
      - not measured
      - -
    * - 3
      - tt
-     - 1976.6
+     - 1976.1
      - 1057.4 (no upset)
      - 891.1
      - not measured
      - -
    * - 0
      - ss
-     - 995.0
-     - 1225.1
+     - 994.8
+     - 1225.0
      - 976.6
      - 0.982
      - 2146.2
    * - 1
      - ss
-     - 1372.8
-     - 1262.4 (no upset)
+     - 1372.6
+     - 1262.5 (no upset)
      - 977.5
      - not measured
      - -
    * - 2
      - ss
-     - 2265.8
+     - 2265.5
      - 1261.8 (no upset)
      - 977.3
      - not measured
      - -
    * - 3
      - ss
-     - 3327.2
+     - 3326.5
      - 1262.5 (no upset)
      - 977.3
      - not measured
@@ -590,21 +590,21 @@ of at least 2.
      - 205.0
    * - 1
      - ff
-     - 533.0
+     - 532.9
      - 567.1
-     - 731.8
+     - 731.7
      - 1.064
      - 431.8
    * - 2
      - ff
-     - 863.1
-     - 876.3
+     - 862.9
+     - 876.4
      - 855.8
-     - 0.991
+     - 0.992
      - 3171.7
    * - 3
      - ff
-     - 1253.7
+     - 1253.3
      - 930.6 (no upset)
      - 855.4
      - not measured
@@ -617,8 +617,8 @@ cannot be measured, because their delay is longer than the widest glitch the sou
 glitch down at its coupling limit, so those ratios are set by the source rather than by the delay
 cell. At ss this holds even for code 0, whose filtered width is 974.0 ps in setf_1.
 
-The post step of ``.ci/run`` at commit 86f9120 recorded these figures. Before that commit it
-stopped at the first code it could not measure and printed none.
+The post step recorded these figures in that run. Before commit 86f9120 it stopped at the first
+code it could not measure and printed none.
 
 Limits of the glitch source
 ---------------------------
@@ -697,7 +697,7 @@ delay cells were put back to those of commit c45a995 (2026-12-21). Figures are t
      - 1.49 / 1.50 / 1.67
      - 0.457 / 0.374 / 0.570
      - 1.66 / 1.64 / 1.89
-   * - the redrawn delay cell with the faster C-element (``.ci/run`` at commit 86f9120)
+   * - the redrawn delay cell with the faster C-element (signoff run at commit 9f365c1)
      - unmeasured
      - unmeasured
      - unmeasured
