@@ -29,7 +29,7 @@ xl3 y 0 0 sup sup o3 brick7__inv_1
 xl4 y 0 0 sup sup o4 brick7__inv_1
 .ends
 
-* the code lines are 0 or the case's own supply, as a tie cell powered with it would give
+* the code lines are 0 or the case's own supply, from ideal sources: no tie cell is powered up here
 x10ru ar 0 0 up y10ru case1
 x10fu afu 0 0 up y10fu case1
 x10ro ar 0 0 op y10ro case1

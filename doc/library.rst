@@ -891,8 +891,8 @@ Power-up
 
 ``benches/powerup.sp`` powers both cells up from 0 V in 1 ns with every node discharged and no
 initial condition, at every code, with A held low, or held high with the supply, and moves A 1 us
-after the ramp. The code lines are 0 or the ramping supply, as a tie cell powered with it gives.
-Each case runs beside the same case started from its operating point, with Y on four brick7
+after the ramp. The code lines are ideal sources at 0 or on the ramping supply; the bench does not
+power up the tie cells that give the codes in the block. Each case runs beside the same case started from its operating point, with Y on four brick7
 inverters, and ``benches/powerup.py`` reads the waveforms. A case is missed when Y is not on A's
 old side as A crosses half the supply, does not cross half the supply in A's direction after it,
 or does not end within a tenth of the supply of A's new rail. The rows ``dly2_N_powerup_missed``
@@ -903,8 +903,7 @@ delay against the case started from its operating point, at most 10 %) are judge
 In the signoff run at commit 9f365c1 (2026-12-21) no case of either cell was missed at any of the
 twelve points. The greatest change of a delay at a point ranged from 0.286 to 0.615 % in dly2_1
 (the most at ss, 1.6 V, -40 C) and from 0.292 to 0.616 % in dly2_2 (at ss, 1.6 V, 100 C). The same
-bench run
-at 36 points, -40, 0, 25 and 100 C and 1.6, 1.8 and 1.95 V at each corner (``signoff sim
+bench run at 36 points, -40, 0, 25 and 100 C and 1.6, 1.8 and 1.95 V at each corner (``signoff sim
 signoff/brick7.toml powerup --at temp=-40,0,25,100 --at vdd=1.6,1.8,1.95`` at commit 9f365c1),
 missed no case and gave the same greatest changes. The delays of the cases started from their
 operating point agree with the delay cell's own bench within 3 % at ss, 1.6 V, -40 C, where
